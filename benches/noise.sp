@@ -1,0 +1,60 @@
+* Hual noise bench: input-referred noise of one entropy latch at its
+* metastable point, an estimate from .noise (ngspice has no periodic noise
+* analysis and its devices are silent in transient). The cell is held in
+* equalization (PH1 high, PH2 and PH2D low, each phase from a static level
+* through 1 kohm), with the bench's 1 fF and 1 kohm on A and B, and the XOR
+* tree's input on Q and QB. The noise of A-B, which the cell samples when SE
+* opens, is integrated from 25 MHz (half the sampling rate) to 100 GHz.
+* Prints vn_mv, and from .op and .ac the figures that explain it: ca_ff (what
+* the bench's 1 fF sees on A at 10 GHz), i_inv_ua (self-bias current of one
+* inverter), gm_us (transconductance of one self-biased inverter, from the
+* impedance at A at 1 MHz), rse_kohm (SE on-resistance at the trip point) and
+* vm_v (trip point).
+VDD vdd 0 {vdd}
+VPH1 p1s 0 {vdd}
+RPH1 p1s ph1 1k
+VPH1B p1bs 0 0
+RPH1B p1bs ph1b 1k
+VPH2 p2s 0 0
+RPH2 p2s ph2 1k
+VPH2B p2bs 0 {vdd}
+RPH2B p2bs ph2b 1k
+VPH2D p2ds 0 0
+RPH2D p2ds ph2d 1k
+XD vdd 0 ph1 ph1b ph2 ph2b ph2d a b q qb hual_es
+CLQ q 0 3f
+CLQB qb 0 3f
+* bench coupling on A and B; VIA is the .noise input and the .ac probe of C_A
+VIA ia 0 dc 0 ac 1
+RIA ia ra 1k
+CIA ra a 1f
+VIB ib 0 dc 0
+RIB ib rb 1k
+CIB rb b 1f
+* AC current probe of the impedance at A (open at DC)
+IPA 0 a dc 0 ac 0
+.control
+* each analysis makes a plot of its own: figures are echoed as they come
+op
+let vm_v = v(a)
+let i_inv_ua = -i(vdd)/2*1e6
+echo "vm_v = $&vm_v"
+echo "i_inv_ua = $&i_inv_ua"
+noise v(a,b) via dec 20 25e6 100e9
+setplot noise2
+let vn_mv = onoise_total*1e3
+echo "vn_mv = $&vn_mv"
+* C_A: the 1 fF bench capacitor against everything on A, at 10 GHz
+ac lin 1 10e9 10e9
+let ca_ff = 1/abs(v(a)) - 1
+echo "ca_ff = $&ca_ff"
+* gm and SE resistance: 1 A of AC into A, VIA at zero
+alter via ac = 0
+alter ipa ac = 1
+ac lin 1 1e6 1e6
+let gm_us = 1/abs(v(a))*1e6
+let rse_kohm = abs(v(a) - v(xd.dl))/1e3
+echo "gm_us = $&gm_us"
+echo "rse_kohm = $&rse_kohm"
+.endc
+.end
