@@ -3,7 +3,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all pattern test generated check-generated offset-summary blocks clean
+.PHONY: all pattern test generated check-generated offset-summary bench-times blocks clean
 
 all: generated
 
@@ -38,6 +38,10 @@ check-generated:
 # d against the residual offset, per corner, from the last signoff run
 offset-summary:
 	$(PYTHON) benches/offset_summary.py build/signoff/hual/spec/offset
+
+# Measured time of each bench in the last signoff run (R15)
+bench-times:
+	$(PYTHON) benches/bench_times.py build/signoff/hual/spec
 
 # Block benches of the leaf cells (design aids, no row of their own)
 blocks:

@@ -25,35 +25,48 @@ RAW, CLK ─► hual_vn4w (SystemVerilog, not built yet) ─► bits[3:0], nbits
 ## Results
 
 All figures below are from the **schematic** (hand-written SPICE with junction
-areas and estimated wire loads, ngspice 45, the kit's `combined` models), made
-by the run named in the last column; nothing is extracted or modelled yet.
-"run A" is `signoff run signoff/hual.toml` on this commit's circuits
-(2026-12-22); its verdict is SIGNOFF FAIL before the pending list is applied,
-SIGNOFF OPEN with it. Rows not yet met or built stand in `signoff/pending`.
+areas and estimated wire loads, ngspice 45, the kit's `combined` models);
+nothing is extracted or modelled yet. They come from "run B":
+`signoff run signoff/hual.toml` on the circuits of this commit (2026-12-22,
+8 cores), whose verdict is SIGNOFF OPEN: every failure stands in
+`signoff/pending`. Rows that ask for an extracted layout are met on the
+schematic only, and say so.
 
-| Row (locked limit) | Limit | Figure | Where | Status | Run |
-|---|---|---|---|---|---|
-| pattern_1mv_tt: errors at ±1 mV | 0 | 0 | tt | met (schematic) | run A |
-| pattern_2mv: errors at ±2 mV | 0 | 0 | tt, ss, ff × 1.5/1.95 V × -40/105 C | met (schematic; the row asks for extracted) | run A |
-| power_tt | ≤ 250 uW | 93.2 uW | tt, 1.8 V, 27 C | met (schematic) | run A |
-| offset_sigma (50 samples) | ≤ 1.2 mV | 1.52 / 2.81 / 1.65 mV | tt / ss / ff | missed | run A |
-| noise_rms (.noise estimate) | ≥ 0.6 mV | 0.93 / 0.95 / 0.95 mV | tt / ss / ff at -40 C | met (schematic) | run A |
-| tres_slow | ≤ 4 ns | 6.63 ns | ss, 1.5 V, -40 C | missed | run A |
-| eq_residual | ≤ 60 uV | guard: 1e6 (residual 17 uV, A-DL 1.1 mV) | ss | missed | run A |
-| eq_loop_stability | ≥ 45 deg | 78.2 / 65.3 / 79.4 deg | tt / ss / ff | met (schematic) | run A |
-| xor_bias_median, model_tres_agreement, hmin_post | | not built | | pending | |
-| vn_bench, vn_exe, vn_reset, flow_* | | not built | | pending | |
+| Row (locked limit) | Limit | Figure (run B) | Where | Status |
+|---|---|---|---|---|
+| pattern_1mv_tt: errors at ±1 mV | 0 | 0 | tt | met (schematic) |
+| pattern_2mv: errors at ±2 mV | 0 | 0 in all 12 runs | tt, ss, ff × 1.5/1.95 V × -40/105 C | met on the schematic; the row asks for extracted |
+| power_tt | ≤ 250 uW | 167.7 uW | tt, 1.8 V, 27 C | met (schematic) |
+| offset_sigma (50 samples a corner) | ≤ 1.2 mV | 1.25 / 1.07 / 1.43 mV | tt / ss / ff | missed (pending) |
+| offset_sigma_stretch | ≤ 0.8 mV | 1.43 mV | ff | missed (stretch, gates nothing) |
+| noise_rms (.noise estimate) | ≥ 0.6 mV | 0.72 / 0.78 / 0.72 mV | tt / ss / ff at -40 C | met on the schematic |
+| tres_slow | ≤ 4 ns | 5.47 ns | ss, 1.5 V, -40 C | missed (pending) |
+| eq_residual | ≤ 60 uV | 5.5 uV (A-DL 0.46 mV) | ss, 1.5 V, -40 C | met on the schematic |
+| eq_loop_stability | ≥ 45 deg | 75.6 / 65.2 / 77.1 deg | tt / ss / ff | met (schematic) |
+| xor_bias_median, model_tres_agreement, hmin_post_stretch | | not built | | pending |
+| vn_bench, vn_exe, vn_reset, flow_* | | not built | | pending |
 
-The compensation at work (offset bench, run A, 50 mismatch samples a corner,
+Project rows (`signoff/hual.toml`), run B, all met on the schematic:
+offset_mean (flip point without mismatch, ±0.66 mV) 0.00 mV at every
+corner; ngen_gap12 0.46 / 0.76 / 0.37 ns and ngen_gap21 0.45 / 0.76 / 0.37 ns
+(tt / ss / ff, 0.3 to 1.0 ns); phases 9.2 ns or more; PH2D falls 41 ps or more
+ahead of PH2; XOR tree without error, 0.59 ns at ss; flip-flop without error,
+setup -0.014 ns and hold 0.123 ns at ss, the worst corner for both.
+
+The compensation at work (offset bench, run B, 50 mismatch samples a corner,
 `make offset-summary`): the raw trip-point difference d of the two halves has
-a sigma of 9.43 mV at tt, the residual offset of the same samples 1.52 mV, a
-ratio of 0.16 (ss: 10.05 against 2.81 mV; ff: 9.02 against 1.65 mV). The
-latch is not yet at its 1.2 mV row; `docs/design-log.md` says why.
+a sigma of 7.23 mV at tt and the residual offset of the same samples 1.25 mV,
+a ratio of 0.17 (ss: 7.60 against 1.07 mV; ff: 6.89 against 1.43 mV). The
+latch is not yet within its 1.2 mV row at tt and ff; `docs/design-log.md`
+says why and what was tried.
 
-Figures that explain them (pattern bench, tt, 1 mV, run A): smallest applied
-step 0.98 mV, non-overlap gap 0.41 ns, PH2D delay 1.06 ns, CLK to RAW 0.47 to
-0.50 ns, capture setup margin 7.6 ns and hold margin 12.3 ns, C_A 10.9 fF as
-the bench's capacitor sees it.
+Figures that explain them (pattern bench, tt, 1 mV, run B): smallest applied
+step 0.996 mV, non-overlap gap 0.42 ns, PH2D 1.06 ns after PH2, CLK to RAW
+0.46 to 0.49 ns (0.34 to 0.98 ns over all corners and ends), capture setup
+margin 7.6 ns (4.8 ns at worst, ss, 1.5 V, -40 C) and hold margin 12.2 ns,
+C_A 18.6 fF as the bench's 1 fF step sees it. Noise bench at ss, -40 C: 2.5 uA
+and 54 uS per inverter, SE 41 kohm. At ff, 1.95 V, -40 C the gap is 0.29 ns,
+under the plan's 0.3 ns (the plan sets it at ff, 105 C, where it is 0.37 ns).
 
 ## Sign-off
 
@@ -73,8 +86,8 @@ that all that failed stands in `signoff/pending`.
 `make test` checks that generated files are current, runs `signoff lock`, then
 `signoff run` whole on every configuration in `signoff/`, and prints
 `signoff/pending`. `make offset-summary` prints d against the residual offset
-from the last run; `make blocks` runs the leaf blocks' own benches at each
-corner.
+from the last run, `make bench-times` each bench's time, and `make blocks`
+runs the leaf blocks' own benches at each corner.
 
 ## Layout of the repository
 
@@ -90,8 +103,12 @@ corner.
 - `signoff/`: configuration, the locked limits, the pending list.
 - `docs/`: `design-log.md` (each design failure, its cause and fix),
   `review.md` (the design review's findings and what answers each).
+- `doc/design_review.rst`: the cases of the plan's second review that held.
 
 ## Bench times
 
-Measured in run A on 8 cores, one thread per ngspice run (R15): the whole
-`signoff run` took about 7 minutes, of which the `spec` check took 428 s.
+Run B on 8 cores, one thread per ngspice run (R15): the whole
+`signoff run` took about 9 minutes, the `spec` check 519 s. Per bench, summed
+over its runs, with its longest run (`make bench-times`): pattern 13 runs,
+824 s (74 s); offset 153 runs, 2579 s (25 s); tres 19 s; eqres 2 s; noise
+1 s; stability 1 s; blk_ngen 44 s; blk_xor4 58 s; blk_dff 243 s (83 s).
