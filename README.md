@@ -40,11 +40,15 @@ schematic only, and say so.
 | offset_sigma (50 samples a corner) | ≤ 1.2 mV | 1.25 / 1.07 / 1.43 mV | tt / ss / ff | missed (pending) |
 | offset_sigma_stretch | ≤ 0.8 mV | 1.43 mV | ff | missed (stretch, gates nothing) |
 | noise_rms (.noise estimate) | ≥ 0.6 mV | 0.72 / 0.78 / 0.72 mV | tt / ss / ff at -40 C | met on the schematic |
-| tres_slow | ≤ 4 ns | 5.47 ns | ss, 1.5 V, -40 C | missed (pending) |
-| eq_residual | ≤ 60 uV | 5.5 uV (A-DL 0.46 mV) | ss, 1.5 V, -40 C | met on the schematic |
+| tres_slow | ≤ 4 ns | 5.47 ns (2.57 ns at tt, run C) | ss, 1.5 V, -40 C | missed (pending) |
+| eq_residual | ≤ 60 uV | 5.5 uV (A-DL 0.46 mV); 4.5 uV at tt, run C | ss, 1.5 V, -40 C | met on the schematic |
 | eq_loop_stability | ≥ 45 deg | 75.6 / 65.2 / 77.1 deg | tt / ss / ff | met (schematic) |
 | xor_bias_median, model_tres_agreement, hmin_post_stretch | | not built | | pending |
 | vn_bench, vn_exe, vn_reset, flow_* | | not built | | pending |
+
+Run C: `signoff sim signoff/hual.toml tres --corner tt` and the same for
+eqres, on the same circuits, for the two rows that the specification sets at
+ss alone.
 
 Project rows (`signoff/hual.toml`), run B, all met on the schematic:
 offset_mean (flip point without mismatch, ±0.66 mV) 0.00 mV at every
