@@ -2,10 +2,12 @@
 # project's sign-off tool (see README.md); only SIGNOFF PASS is signed off.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+GDS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/hual_*.py))
 
-.PHONY: all pattern test generated check-generated offset-summary bench-times blocks clean
+.PHONY: all pattern test unit layout generated check-generated offset-summary bench-times blocks clean
 
-all: generated
+all: generated layout
 
 # The main job: the whole core reproduces the 64-cycle sign pattern at typical
 pattern: generated
@@ -13,7 +15,7 @@ pattern: generated
 
 # The test command (CI's): generated files current, the lock, then signoff run,
 # whole, on every configuration; the pending list is printed last
-test: check-generated
+test: check-generated unit layout
 	signoff lock
 	@status=0; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
@@ -21,6 +23,17 @@ test: check-generated
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
+
+# Tests of the project's own scripts
+unit:
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+
+# Layouts: GDS is built here, never committed
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.py
+	@mkdir -p build/gds
+	$(KLAYOUT_PYTHON) $< $@
 
 # Generated sources, committed with their generator
 generated: benches/pattern_sources.inc

@@ -1,55 +1,142 @@
 #!/usr/bin/env python3
-"""Summarise the offset bench's mismatch samples: the raw trip-point
-difference d of each sample against its residual offset, per corner.
-
-Reads the run logs that `signoff run` (or `signoff sim`) leaves under the
-given folder, one sub-folder per corner and sample (CORNER_sample_N/run.log).
-Usage: python3 benches/offset_summary.py build/signoff/hual/spec/offset
-"""
-import collections
 import math
 import os
 import re
 import sys
 
+USAGE = "usage: offset_summary.py FOLDER (the offset bench's runs, CORNER_sample_N/run.log)"
 
-def figure(text, name):
-    m = re.findall(rf"^{name} = (\S+)$", text, re.M)
-    if not m:
+SLOPE_MAX = 0.08
+UNCORRELATED_MAX_MV = 0.8
+
+# The flip-point search spans +-10 mV in steps of 20 uV, so a result within its
+# last step of the bound means that the search hit the bound, not a flip point.
+SEARCH_BOUND_MV = 10.0
+SEARCH_STEP_MV = 0.02
+
+# failing values printed by the benches (1e6 and up)
+SENTINEL = 1e5
+
+
+class SummaryError(Exception):
+    pass
+
+
+def figure(text, name, log):
+    found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.M)
+    if not found:
         return None
-    return float(m[-1])
+    try:
+        value = float(found[-1])
+    except ValueError:
+        raise SummaryError(f"{log}: {name} = {found[-1]} is not a number")
+    if not math.isfinite(value) or abs(value) >= SENTINEL:
+        raise SummaryError(f"{log}: {name} = {found[-1]}, a failing value")
+    return value
 
 
-def main():
-    if len(sys.argv) != 2 or not os.path.isdir(sys.argv[1]):
-        sys.exit("usage: offset_summary.py FOLDER (the offset bench's runs)")
-    root = sys.argv[1]
-    data = collections.defaultdict(list)
+def read_sample(log):
+    if not os.path.isfile(log):
+        raise SummaryError(f"{log} is missing")
+    with open(log, errors="replace") as stream:
+        text = stream.read()
+    offset, d = figure(text, "offset_mv", log), figure(text, "d_mv", log)
+    if offset is None or d is None:
+        raise SummaryError(f"{log} has no offset_mv or d_mv")
+
+    # both searches, where the log gives their half difference
+    memory = figure(text, "memory_mv", log)
+    flips = [offset] if memory is None else [offset + memory, offset - memory]
+    if any(abs(x) > SEARCH_BOUND_MV - SEARCH_STEP_MV for x in flips):
+        raise SummaryError(f"{log}: the flip-point search reached its "
+                           f"{SEARCH_BOUND_MV:g} mV bound")
+    return d, offset
+
+
+def read_samples(root):
+    if not os.path.isdir(root):
+        raise SummaryError(f"{root} is not a folder")
+    corners = {}
     for run in sorted(os.listdir(root)):
-        m = re.match(r"^(\w+?)_sample_(\d+)$", run)
-        log = os.path.join(root, run, "run.log")
-        if not m or not os.path.exists(log):
+        match = re.fullmatch(r"(.+)_sample_(\d+)", run)
+        if not match or not os.path.isdir(os.path.join(root, run)):
             continue
-        text = open(log).read()
-        off, d = figure(text, "offset_mv"), figure(text, "d_mv")
-        if off is None or d is None:
-            sys.exit(f"offset_summary: {log} has no offset_mv or d_mv")
-        data[m.group(1)].append((d, off))
-    if not data:
-        sys.exit(f"offset_summary: no sample runs under {root}")
+        sample = read_sample(os.path.join(root, run, "run.log"))
+        corners.setdefault(match.group(1), []).append(sample)
+    if not corners:
+        raise SummaryError(f"no sample runs (CORNER_sample_N) under {root}")
+    return corners
 
-    def sigma(xs):
-        mu = sum(xs) / len(xs)
-        return math.sqrt(sum((x - mu) ** 2 for x in xs) / (len(xs) - 1))
 
-    print("corner samples sigma_d_mv sigma_offset_mv ratio mean_offset_mv")
-    for corner, pairs in sorted(data.items()):
-        ds = [p[0] for p in pairs]
-        offs = [p[1] for p in pairs]
-        sd, so = sigma(ds), sigma(offs)
-        print(f"{corner} {len(pairs)} {sd:.3f} {so:.3f} {so / sd:.3f} "
-              f"{sum(offs) / len(offs):.3f}")
+def sigma(values):
+    mean = sum(values) / len(values)
+    return math.sqrt(sum((x - mean) ** 2 for x in values) / (len(values) - 1))
+
+
+def regress(pairs):
+    n = len(pairs)
+    if n < 3:
+        raise SummaryError(f"{n} samples: a regression needs 3 or more")
+    ds = [d for d, _ in pairs]
+    offsets = [r for _, r in pairs]
+    d_mean, r_mean = sum(ds) / n, sum(offsets) / n
+    sxx = sum((d - d_mean) ** 2 for d in ds)
+    if sxx == 0:
+        raise SummaryError("every sample has the same d, so mismatch did not act")
+    slope = sum((d - d_mean) * (r - r_mean) for d, r in pairs) / sxx
+    left = [r - r_mean - slope * (d - d_mean) for d, r in pairs]
+    return {
+        "samples": n,
+        "sigma_d_mv": sigma(ds),
+        "sigma_offset_mv": sigma(offsets),
+        "slope": slope,
+        "uncorrelated_mv": math.sqrt(sum(x * x for x in left) / (n - 2)),
+        "mean_offset_mv": r_mean,
+    }
+
+
+def summarize(root):
+    rows = {}
+    for corner, pairs in read_samples(root).items():
+        try:
+            rows[corner] = regress(pairs)
+        except SummaryError as error:
+            raise SummaryError(f"{corner}: {error}")
+        row = rows[corner]
+        row["slope_ok"] = abs(row["slope"]) <= SLOPE_MAX
+        row["uncorrelated_ok"] = row["uncorrelated_mv"] <= UNCORRELATED_MAX_MV
+    return rows
+
+
+def report(rows):
+    lines = ["corner samples sigma_d_mv sigma_offset_mv slope uncorrelated_mv "
+             "mean_offset_mv slope_ok uncorrelated_ok"]
+    for corner, row in sorted(rows.items()):
+        lines.append(
+            f"{corner} {row['samples']} {row['sigma_d_mv']:.3f} "
+            f"{row['sigma_offset_mv']:.3f} {row['slope']:.4f} "
+            f"{row['uncorrelated_mv']:.3f} {row['mean_offset_mv']:.3f} "
+            f"{'pass' if row['slope_ok'] else 'fail'} "
+            f"{'pass' if row['uncorrelated_ok'] else 'fail'}")
+
+    slope_worst = max(rows, key=lambda c: abs(rows[c]["slope"]))
+    left_worst = max(rows, key=lambda c: rows[c]["uncorrelated_mv"])
+    lines.append(f"worst slope {rows[slope_worst]['slope']:.4f} at {slope_worst} "
+                 f"(budget {SLOPE_MAX:g} in magnitude), worst uncorrelated part "
+                 f"{rows[left_worst]['uncorrelated_mv']:.3f} mV at {left_worst} "
+                 f"(budget {UNCORRELATED_MAX_MV:g} mV)")
+    return "\n".join(lines)
+
+
+def main(argv):
+    if len(argv) != 2:
+        sys.exit(USAGE)
+    try:
+        rows = summarize(argv[1])
+    except SummaryError as error:
+        sys.exit(f"offset_summary: {error}")
+    print(report(rows))
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv)

@@ -1,38 +1,283 @@
-Second review of the Hual plan: cases that held
-================================================
+Hual design review
+==================
 
-Cases found by reading the plan and the specification (nothing was simulated
-in the review). Each entry says the case in brief, whether it held for the
-plan, and what the project now does about it.
+Hual is a latch-based true random number generator on sky130. Four
+auto-zeroed entropy latches store their own trip points on their gate nodes
+during equalization, decide once per 50 MHz cycle, and are XORed through a
+transmission-gate tree into a capture flip-flop that gives RAW. A 4-bit
+von Neumann post-processor with waiting follows in logic.
 
-1. A fixed offset escapes every latch row
------------------------------------------
+The plan was reviewed before any circuit existed (R1 to R15), the first
+transistor circuit was reviewed next (R16 to R21), and the plan as revised
+by those findings was reviewed again (R22 to R25). A second review of the
+plan found two further cases that held for the plan. Every finding was shown
+by a failing case, and no requirement was eased for any of them. The table
+gives each finding with its severity, the fix or the reason for none, and the
+test or run that covers it. The numbers in the failing cases are the review's
+own. They are hand estimates for the plans, and for R16 to R21 they come from
+the first circuit's schematic (its whole sign-off run and single runs of the
+block and pattern benches). Figures and rows are named, not quoted, because
+they follow the circuit. A row that is not met yet stands in
+``signoff/pending``, which CI prints on every run.
 
-Held. The offset row takes the sigma of its samples, which removes their
-mean; ``tres`` centres on the flip point and ``eqres`` subtracts two runs, so
-both cancel a fixed offset too. A latch whose every sample leans the same way
-(unequal coupling in the layout, or a phase line over one latch node, which
-is planted fault 3) could pass all of them while its rms offset against its
-noise, the main figure, is over the limit.
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 26 30
 
-Now: the project's own row ``offset_mean`` (``signoff/hual.toml``) holds the
-offset bench's flip point without mismatch to within 0.66 mV at every corner,
-so that the mean and the 1.0 mV design sigma stay within 1.2 mV combined. On
-the schematic the mean is near zero, as the cell is drawn symmetric; the row
-is aimed at the extracted latch, and planted fault 3 must fail it. The layout
-and the fault are not built yet and stand in ``signoff/pending``.
-
-2. The position of the valid bits in ``bits[3:0]`` is undefined
----------------------------------------------------------------
-
-Held. The plan gives 0 to 4 bits a block with their count in ``nbits`` but
-not which end of ``bits[3:0]`` holds them; a collector that reads
-``bits[nbits-1:0]`` from an RTL that packs from the top would store constant
-zeros as key material, and a cocotb bench that follows the RTL's own packing
-would not see it.
-
-Now: the rule is part of the post-processor's description in
-``signoff/pending`` (the logic is not built yet): the valid bits are
-``bits[nbits-1:0]``, unused bits are zero, and ``valid`` is high for one clock
-per block with ``nbits`` above 0, checked in cocotb through a separate
-collector.
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1 Offset and noise on the first plan's capacitances
+     - A drain capacitance CD of 2.5 to 4 fF needs 40 fF on the gate for the
+       offset row, where noise at -40 C falls near 0.3 mV. Sized for noise,
+       the residual is near 0.5·d.
+     - high
+     - Every capacitance on both nodes is budgeted. The gate node C_A is set
+       by the noise row, and the offset row is met by a small CD and an
+       inverter gain of 50 or more. The outputs load the gate side.
+     - ``noise.ca_ff`` and ``offset.ca_ff`` print C_A. CD is answered by the
+       offset summary's slope (CD/C_A term) and the tres intervals; a
+       separate figure is not printed.
+   * - R2 Trip points stored at one bias, decided at another
+     - A footer switched at PH2 moves the inverters from the bias leg's few uA
+       to tens of uA as evaluation starts, leaving about 1 mV rms of beta and
+       weighting mismatch uncompensated.
+     - high
+     - The footer is driven by PH2D, delayed by four or more regeneration time
+       constants, so the decision is taken on the bias leg's current alone.
+     - ``pattern.ph2d_ns`` and ``blk_ngen.ph2d_delay_ns`` at each corner. The
+       trip points with the footer off and on are answered by the offset
+       summary's slope (CD/C_A term) and the tres intervals; a separate
+       figure is not printed.
+   * - R3 Capture raced the output gating, and (1,1) reached the XOR
+     - Q = NAND(DL, PH2) went to (1,1) on the PH2 fall that clocks the
+       flip-flop, with a hold margin near zero at ff.
+     - high
+     - Output NANDs gated by PH2D set a NAND SR latch in each cell, which
+       holds a complementary pair from one decision to the next.
+     - ``pattern.setup_margin_ns`` and ``pattern.hold_margin_ns``, and rows
+       ``dff_setup``, ``dff_hold`` and ``xor4_function``.
+   * - R4 The gap amplifies, so figures were referred to different inputs
+     - The free drains amplify what A and B hold when SE opens by 3 to 6
+       times, while a bench step later in the gap weighs 1, so ``offset_mv``
+       and ``vn_mv`` would be in different units.
+     - medium
+     - Every imbalance is referred to A-B at the instant SE opens, and each
+       bench lands its step there, timed from its own PH1 edge.
+     - Every latch bench prints ``tph1f_ns`` (PH1 falling at the cell) and
+       steps there. The pattern bench prints ``pattern.step_min_mv`` and
+       counts a step off its target in ``pattern.errors``.
+   * - R5 RAW into the post-processor was a same-edge race
+     - RAW moves 0.4 to 1.5 ns after the clock edge on which the logic would
+       sample it.
+     - medium
+     - The logic samples RAW on the opposite edge, and the flow's input delay
+       is taken from the measured CLK to RAW times.
+     - ``pattern.clk_raw_min_ns`` and ``pattern.clk_raw_max_ns`` at every
+       corner. The logic and its flow are not built yet.
+   * - R6 The capture edge reset the latch outputs at ff
+     - At ff, 1.95 V, 105 C a NAND plus the fastest XOR gives about 0.1 ns of
+       hold against 0.2 ns.
+     - high
+     - The SR latch of R3.
+     - ``pattern.setup_margin_ns`` and ``pattern.hold_margin_ns`` in every
+       pattern run, at every corner and end.
+   * - R7 Equalization could not clear the previous decision at ss
+     - At ss, -40 C, 1.5 V, Vtn + \|Vtp\| fills the supply, and a shared tail
+       starved by the bias leg gives under 1 uA and about 10 ns of slewing
+       in an 8 ns phase.
+     - high
+     - Low-threshold inverters and a bias leg per side, sized at that corner
+       for 3 uA or more.
+     - ``noise.i_inv_ua``, ``noise.gm_us`` and ``noise.rse_kohm`` at ss,
+       -40 C, and row ``eq_residual`` with the guards of ``eqres``
+       (design log, notes 2 and 4).
+   * - R8 The footer changed the operating point between storing and deciding
+     - Current-factor mismatch at ff moves the trip point differently in the
+       two states, about 1 to 2 mV.
+     - high
+     - The delayed footer of R2. Both terms enter the residual budget.
+     - As R2.
+   * - R9 eq_residual could pass a latch that never equalized
+     - With SE and SX swapped the latch self-biases in PH2 and latches in
+       PH1, so both runs end equal and read near 0 uV.
+     - high
+     - ``eqres`` prints a failing value unless the forcing cycles decided both
+       ways and A-DL and B-DR are under 1 mV at the end of equalization.
+     - ``eqres.decided_both``, ``eqres.equalized``, ``eqres.a_dl_uv`` and
+       ``eqres.b_dr_uv``. The guard has caught a circuit that did not
+       equalize (design log, note 4). Planted fault 1 is not built yet.
+   * - R10 Noise fell below 0.6 mV at the proposed gate capacitance
+     - With gamma near 2/3, 12.7 fF gives 0.58 mV at -40 C before wiring and
+       the bench capacitor, and MOS gate capacitance peaks at the cold fast
+       corner.
+     - high
+     - C_A is set at the corner where C(V) is largest, and the noise row runs
+       at every process corner at -40 C.
+     - Row ``noise_rms`` (``noise.vn_mv``) and ``noise.ca_ff`` at tt, ss and
+       ff, all at -40 C.
+   * - R11 The capacitor budget could not meet offset and noise together
+     - The inverters' own gates were missing from the noise capacitance, and
+       a realistic CD gave a residual of 1.8 to 3.3 mV.
+     - high
+     - As R1, with narrow long inverters and minimum switches with shared
+       diffusion.
+     - As R1.
+   * - R12 The offset budget left out terms and spent its headroom twice
+     - Switch injection, bias tracking and lower gain at ff were missing, and
+       the 10% standard error of a 50-sample sigma was counted as spare
+       budget.
+     - medium
+     - Every term is kept inside the 1.0 mV design target, with a first-cut
+       budget of about 0.8 mV.
+     - Row ``offset_sigma`` and ``make offset-summary``. The per-device
+       sensitivity runs of the design log (notes 3 and 7) are scratch runs.
+   * - R13 4 ns and 60 uV were out of reach at ss, -40 C, 1.5 V
+     - Standard-threshold devices at 0.2 to 0.4 uA give a time constant of
+       1.4 to 2.5 ns, and mid-rail transmission gates of 0.5 to 1 Mohm.
+     - high
+     - Low-threshold inverters and switches, with gm of 60 uS or more at that
+       corner. Their capacitance and injection are carried into R1 and R12.
+     - ``noise.gm_us`` and ``noise.rse_kohm`` at ss, -40 C, and rows
+       ``tres_slow`` and ``eq_residual``.
+   * - R14 Gap against phase length, and the hold race
+     - Phases of 8 ns need a gap of 1.0 ns or less at 45% duty, while a gate
+       gap spreads about 3 times across corners.
+     - medium
+     - A gap of 0.3 ns or more at ff and 1.0 ns or less at ss. The bench times
+       its step from the measured edge, and capture uses the SR latch of R3.
+     - Rows ``ngen_gap12``, ``ngen_gap21``, ``ngen_ph1_width`` and
+       ``ngen_ph2_width`` at every corner and at both supply and temperature
+       ends, the duty rows at 45% and 55% in ``blk_ngen``, and
+       ``pattern.gap_ns``.
+   * - R15 CI time was set by the model
+     - Six runs of 64-latch bisections, each on one core, take about 35 to
+       45 minutes.
+     - medium
+     - 12 groups (48 latches) a model run, and the measured time of each
+       bench is recorded against 8 cores and 30 minutes.
+     - ``make bench-times`` and the bench times in the README. The model is
+       not built yet.
+   * - R16 The residual offset has a part that the compensation cannot reach
+     - Regressed on d, the residual has a slope of 0.10 to 0.13 and leaves
+       0.80 to 1.11 mV that does not follow d, set by the switches' injection
+       mismatch.
+     - high
+     - Both parts are budgeted at every corner: slope 0.08 or less in
+       magnitude and an uncorrelated part of 0.8 mV or less.
+     - ``make offset-summary`` (slope and uncorrelated part per corner) and
+       row ``offset_sigma``.
+   * - R17 Resolution at ss is lost before the footer and after it
+     - At ss, -40 C, 1.5 V, PH2D arrives 1.5 ns after PH2 with A-B near
+       3 mV, and the rising side then slews for about 2.5 ns.
+     - high
+     - 1.0 ns or less from PH2 to the footer at ss, 3.5 ns in all.
+     - Row ``tres_slow`` and the three intervals of ``tres``:
+       ``tres.ph2d_ns`` (PH2 to PH2D), ``tres.grow_ns`` (PH2D to 30 mV) and
+       ``tres.full_ns`` (30 mV to 90% of VDD).
+   * - R18 The XOR sees (1,1) on every latch flip
+     - The NAND SR latch raises Q before QB falls, so both gates of a pair
+       conduct for about 220 ps and pull a held neighbour's output up to
+       0.35 V off its rail, coupling cells that the model takes as
+       independent.
+     - high
+     - Each gate pair of the XOR is selected by one wire and its local
+       inverse, never by Q and QB together.
+     - ``blk_xor4`` driven by real SR latches, and the pattern figures
+       ``overlap_max_ns`` and ``disturb_max_mv`` with a project row.
+   * - R19 Block rows judged on loads and conditions that are not the core's
+     - ``blk_ngen``'s loads show a larger gap and PH2D lead than the core,
+       and at ff, 1.95 V, -40 C the core's gap is under 0.3 ns where no row
+       runs.
+     - medium
+     - Block benches carry the real next stage and wire loads from the kit's
+       per-micron capacitance, and block rows hold at both supply and
+       temperature ends.
+     - Block rows with ``at`` at both supply and temperature ends, the real
+       next stages in the ``blk_*`` benches, and ``make crossings`` with
+       ``doc/crossings.md``.
+   * - R20 The project's measurement code had no tests, and some figures could
+       not fail
+     - The offset summary skipped a missing log and took nan and 1e6, and
+       the bench-time script skipped unfinished runs and printed negative
+       times. A margin with no RAW transition read 1e9 ns, and the
+       flip-point search returned 9.99 mV for a flip point beyond its bound.
+     - high
+     - Tests for every script of the project's own. A search that hits its
+       bound, and a margin that saw no transition, print a failing value.
+     - ``make unit`` (``tests/test_offset_summary.py``,
+       ``tests/test_bench_times.py``, ``tests/test_gen_pattern.py``,
+       ``tests/test_stability.py``), and the failing values that
+       ``benches/latch_flip.inc`` and ``benches/pattern.sp`` print for a
+       search at its bound and a margin without a transition.
+   * - R21 Claims without a record, and a frame that hides failures
+     - Duty ends claimed without a run, variant runs not reproducible from
+       the repository, CI replacing an empty HOME and losing the pending list
+       when an earlier step fails, and two review documents in two folders.
+     - medium
+     - Duty ends as rows of the generator's bench, variants named as scratch
+       runs, the pending list printed on every exit, and one ``doc/`` folder
+       with this one table.
+     - This table, ``.ci/run`` (which keeps the HOME it is given and prints
+       ``signoff/pending`` on every exit), and the duty rows at 45% and 55%
+       in ``blk_ngen``.
+   * - R22 A larger C_A cannot bring the injection part to its budget
+     - The uncorrelated 1.11 mV at ff needs 25.8 fF for 0.8 mV, where noise
+       falls under its row, and at the 0.65 mV noise guard the total is
+       still 1.07 mV.
+     - high
+     - The switches' channel charge itself must fall.
+     - The offset variants recorded in the design log (note 7) and row
+       ``offset_sigma``.
+   * - R23 An earlier footer alone cannot meet 4 ns
+     - After the footer the first circuit needs 3.97 ns more, about 0.65 ns
+       per e-fold, so a footer at 1.0 ns still gives 4.97 ns.
+     - high
+     - The growth after the footer is budgeted at 2.5 ns (an e-fold of 0.4 ns
+       or less at ss), with the tt power that it costs.
+     - As R17, row ``tres_slow`` with ``tres.ph2d_ns``, ``tres.grow_ns`` and
+       ``tres.full_ns``.
+   * - R24 An earlier footer brings back the output NANDs' kick
+     - With PH2D at 1.0 ns the NANDs switch near 1.5 ns, when A-B is about
+       3 mV, and kick the undecided pair by about 2 mV.
+     - medium
+     - PH2E is timed from resolution (A-B of 30 mV or more at ss), and the
+       capture setup margin is checked again.
+     - ``tres.ph2e_dab_mv`` (A-B when PH2E rises, at least 30 mV at ss,
+       project row ``ph2e_resolved``) and the pattern bench's setup margin.
+   * - R25 Planted fault 2 could not fail its model row, and model reruns were
+       not budgeted
+     - With gate capacitance moved to the drain, the offset-to-noise ratio
+       rises to about 2 and the median bias to about 0.08, far from 0.3,
+       while a 48-latch model deck costs 2.4 ks of CPU, and as much again
+       for a fault.
+     - medium
+     - Fault 2 becomes a one-sided slip with a systematic offset of
+       3 sigma_n or more, and the model's groups and fault reruns are counted
+       in the run budget.
+     - Comes with the model, which is not built yet (listed in
+       ``signoff/pending``).
+   * - Second review, case 1: a fixed offset escapes every latch row
+     - The offset row takes a sigma, which removes the mean, and ``tres`` and
+       ``eqres`` cancel a fixed offset too, so a latch whose samples all lean
+       one way (unequal layout coupling, a phase line over one node) passes.
+     - medium
+     - The project row ``offset_mean`` holds the flip point without mismatch
+       within 0.66 mV at every corner, so that mean and the 1.0 mV design
+       sigma stay within 1.2 mV together.
+     - Row ``offset_mean``, aimed at the extracted latch, and planted fault 3
+       (a phase line over node A), which must fail it. The layout and the
+       fault are not built yet.
+   * - Second review, case 2: the position of the valid bits in ``bits[3:0]``
+       is undefined
+     - A collector that reads ``bits[nbits-1:0]`` from logic that packs from
+       the top would store constant zeros as key material, and a bench that
+       follows the logic's own packing would not see it.
+     - high
+     - The valid bits are ``bits[nbits-1:0]``, unused bits are zero, and
+       ``valid`` is high for one clock per block with ``nbits`` above 0.
+     - A cocotb check through a collector of its own, with the
+       post-processor, which is not built yet (listed in
+       ``signoff/pending``).

@@ -68,9 +68,10 @@ note says otherwise; each names the bench or scratch run that gave it.
    local two-inverter delay. Without the dummy (variant E1 below) the offset
    at ss was 2.9 mV sigma and did not follow d at all.
 
-7. **Offset against speed, the variants tried.** Each from `signoff sim` with
-   a scratch configuration, 24 mismatch samples a corner (sigma in mV; tres
-   and eqres at ss, 1.5 V, -40 C; schematic):
+7. **Offset against speed, the variants tried.** Each variant is a scratch run
+   that the repository does not keep and cannot reproduce (`signoff sim` on an
+   edited copy of the cell, 24 mismatch samples a corner; sigma in mV; tres and
+   eqres at ss, 1.5 V, -40 C; schematic):
 
    | variant | inverters (lvt) | SE | dummy | CG | offset tt / ss / ff | tres ss | eqres ss |
    |---|---|---|---|---|---|---|---|
