@@ -5,7 +5,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 GDS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/hual_*.py))
 
-.PHONY: all pattern test unit layout generated check-generated offset-summary bench-times blocks clean
+.PHONY: all pattern test unit layout generated check-generated offset-summary bench-times blocks crossings plots clean
 
 all: generated layout
 
@@ -35,6 +35,17 @@ build/gds/%.gds: layout/%.py
 	@mkdir -p build/gds
 	$(KLAYOUT_PYTHON) $< $@
 
+# the latch's layout reads its device sizes from the schematic
+build/gds/hual_es.gds: cells/hual_es.spice
+
+# One committed picture of each layout
+PNG := $(patsubst layout/%.py,doc/%_layout.png,$(wildcard layout/hual_*.py))
+
+plots: $(PNG)
+
+doc/%_layout.png: build/gds/%.gds layout/plot_layout.py
+	$(KLAYOUT_PYTHON) layout/plot_layout.py $< $@
+
 # Generated sources, committed with their generator
 generated: benches/pattern_sources.inc
 
@@ -60,6 +71,26 @@ bench-times:
 blocks:
 	for b in blk_ngen blk_xor4 blk_dff; do for c in tt ss ff; do \
 	  signoff sim signoff/hual.toml $$b --corner $$c || exit 1; done; done
+
+# Crossings of the specification's ranges, outside CI: each block's shortest
+# bench once at slow and cold (1.5 and 1.95 V), fast and hot at 1.5 V, and the
+# kit's passives against the transistors (corners in benches/crossings.toml).
+# Each run's table is in build/signoff/crossings/CROSSING.BENCH/spec/table.md.
+CROSSING_BENCHES := eqres noise blk_ngen blk_xor4 blk_dff
+CROSSINGS := ss_cold_1v5:ss:1.5:-40 ss_cold_1v95:ss:1.95:-40 ff_hot_1v5:ff:1.5:105 \
+  ff_rc_high:ff_rc_high:1.95:105 ss_rc_low:ss_rc_low:1.5:-40
+
+crossings:
+	signoff validate benches/crossings.toml
+	@mkdir -p build/signoff/crossings
+	@status=0; for b in $(CROSSING_BENCHES); do for x in $(CROSSINGS); do \
+	  set -- $$(echo $$x | tr ':' ' '); \
+	  echo "== $$b at $$1 ($$2, $$3 V, $$4 C)"; \
+	  signoff sim benches/crossings.toml $$b --corner $$2 --at vdd=$$3 --at temp=$$4 -j 2 \
+	    --out build/signoff/crossings/$$1.$$b > build/signoff/crossings/$$1.$$b.log 2>&1 \
+	    || status=1; \
+	  grep '^row' build/signoff/crossings/$$1.$$b.log || { status=1; tail -3 build/signoff/crossings/$$1.$$b.log; }; \
+	done; done; exit $$status
 
 clean:
 	rm -rf build

@@ -1,52 +1,21 @@
 * blk_dff: hual_dff capture, clock-to-Q, setup, hold and power
-*
-* D and CK each come from a pulse source through 1 kohm and a pair of kit
-* inverters (W 0.42/0.84 um, L 0.15), as the XOR tree's restoring inverter
-* drives D. CK carries CCK, the rest of the PH2B line (four latches' switches
-* and wiring), and its last inverter has a 1.26 um PMOS for equal edges:
-* 10-90% edges of about 0.18 ns at tt, 0.15 ns at ff and 0.3 ns at ss (slower
-* than the generator's there, which only lengthens hold). ck_tr_ns and
-* ck_tf_ns print them. Q carries the post-processor's 5 fF. The block has
-* its own supply source VDD; the drivers have VDRV.
-*
-* Part 1, function and power: D toggles once per cycle (every capture
-* differs from the one before), 12 cycles at 50 MHz. Q is read 4 ns after
-* each CK rising edge (slave transparent) and 0.3 ns before the next one
-* (slave holding, master transparent); a read that is not the captured D
-* within 10% of the supply is an error. power_uw is VDD's average over 8
-* whole cycles times the supply.
-*
-* Part 2, setup and hold by bisection in this run. The first CK edge
-* (5 ns) captures the old value A; D moves to the new value B at T1 and back
-* to A at T2. The second edge (25 ns) is the one tested. A third edge (45 ns)
-* captures B again, so every measure always finds its crossing.
-*   setup: T1 = 25 ns - ts, T2 after the run; pass when Q goes to B at the
-*          second edge.
-*   hold:  T1 = 15 ns, T2 = 25 ns + th, and D is B again from 35 ns; pass
-*          when Q goes to B at the second edge and stays there.
-* Pass criterion (both): the clock-to-Q delay at the second edge is at most
-* 1.1 times its value with 5 ns of margin, and Q is at B within 10% of the
-* supply 8 ns after the edge. The figures are the times between the 50%
-* points of D and CK at the cell's pins, at the passing end of the bracket;
-* both directions of D are searched, and the larger is printed.
-
 .param dfun=1 dsrch=0 va=0 vb=1.8 t1=40n t2=60n t3=100n
-.param cck=16f
 
 VDD  vdd  0 {vdd}
 VDRV vdrv 0 {vdd}
 
-* ---- CK: pulse, 1 kohm, two kit inverters, PH2B line load
+* clock through 1 kohm, a predriver and a copy of the generator's PH2B driver,
+* loaded with the rest of the PH2B line (four drawn latches and 60 um of wire)
 VCK  ckp 0 PULSE(0 {vdd} 5n 0.1n 0.1n 9.4n 20n)
 RCK  ckp cki 1k
-XPC1 ckm cki vdrv vdrv sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XNC1 ckm cki 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPC2 ck ckm vdrv vdrv sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XNC2 ck ckm 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-CCK  ck 0 {cck}
+XPC1 ckm cki vdrv vdrv sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XNC1 ckm cki 0 0 sky130_fd_pr__nfet_01v8 W=0.63 L=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+XPC2 ck ckm vdrv vdrv sky130_fd_pr__pfet_01v8 W=2.8 L=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
+XNC2 ck ckm 0 0 sky130_fd_pr__nfet_01v8 W=1.15 L=0.15 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
+CCK  ck 0 {12.3f + 15f*sw_fox_cap}
 
-* ---- D: two sources in series (function pattern and search pattern, each
-* ---- switched by its scale), 1 kohm, two kit inverters
+* data, the function and search patterns in series, each switched by its
+* scale, through 1 kohm and two kit inverters of the XOR tree's output strength
 VDF  dp ds PULSE(0 {dfun*vdd} 19.9n 0.1n 0.1n 19.9n 40n)
 VDS  ds 0  PWL(0 {dsrch*va} {t1} {dsrch*va} {t1+0.1n} {dsrch*vb} {t2} {dsrch*vb} {t2+0.1n} {dsrch*va} {t3} {dsrch*va} {t3+0.1n} {dsrch*vb})
 RD   dp di 1k
@@ -54,14 +23,23 @@ XPD1 dm di vdrv vdrv sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 p
 XND1 dm di 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPD2 d dm vdrv vdrv sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XND2 d dm 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+CWX  d 0 {2.5f*sw_fox_cap}
 
-* ---- the block and its load
 XDUT vdd 0 d ck q hual_dff
-CQ   q 0 5f
+
+* RAW load, 50 um of wire and the D-pin inverter of the post-processor's input
+* flip-flop (dfxtp_1)
+CWRAW q 0 {12.5f*sw_fox_cap}
+XPPP pp q vdrv vdrv sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPPN pp q 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+CPP  pp 0 1f
 
 .control
 save v(vdd) v(d) v(ck) v(q) i(VDD)
-* ================================================================ part 1
+
+* function and power
+* D toggles every cycle, and Q is read 4 ns after each rising CK edge and
+* 0.3 ns before the next one.
 tran 5p 250n 0 20p
 let vs = v(vdd)[0]
 let vh = vs/2
@@ -92,7 +70,6 @@ while k lt 12
   let expv = 1 - expv
   let k = k + 1
 end
-* functional clock-to-Q, both directions (edges 1 and 2 of the pattern)
 meas tran tcq_fr trig v(ck) val=$&vh rise=2 targ v(q) val=$&vh rise=1 td=20n
 meas tran tcq_ff trig v(ck) val=$&vh rise=3 targ v(q) val=$&vh fall=1 td=40n
 let tcq_fr_ns = tcq_fr*1e9
@@ -103,10 +80,14 @@ set ckr = "$&ck_tr_ns"
 set ckf = "$&ck_tf_ns"
 set fr = "$&tcq_fr_ns"
 set ff = "$&tcq_ff_ns"
-* ================================================================ part 2
+
+* setup and hold by bisection: the CK edge at 5 ns takes the old value A, the
+* one at 25 ns is tested, the one at 45 ns takes B again. D moves to B at t1
+* and back to A at t2. A trial passes when clock-to-Q at 25 ns is within 1.1
+* times its value with 5 ns of margin and Q is at B 8 ns after the edge.
 alterparam dfun=0
 alterparam dsrch=1
-* kind: 0 setup, 1 hold; dir: 0 D rises (A=0), 1 D falls (A=1)
+* kind: 0 setup, 1 hold; dir: 0 D rises, 1 D falls
 foreach kind 0 1
   foreach dir 0 1
     if $dir = 0
@@ -116,13 +97,13 @@ foreach kind 0 1
       alterparam va=$vsv
       alterparam vb=0
     end
-    * lo: failing offset, hi: passing offset (at the sources, s); trial 0
-    * is the 5 ns reference. Should hi never pass, the figure stays at the
-    * reference's 5 ns and fails its budget, so a wrong bracket cannot pass.
+    * trial 0 is the 5 ns reference. Should hi never pass, the figure stays
+    * at the reference's 5 ns and fails its budget, so a wrong bracket cannot
+    * pass.
     set lo = -1e-9
     set hi = 2e-9
     set it = 0
-    while $it lt 13
+    while $it lt 11
       if $it = 0
         set x = 5e-9
       else
@@ -144,10 +125,9 @@ foreach kind 0 1
       end
       reset
       echo "trial kind $kind dir $dir it $it offset $x"
-      * maximum step off the round grid of the sources' breakpoints: a step
-      * that divides them makes ngspice's breakpoint control fail (timestep
-      * too small) at some offsets
-      tran 2p 52n 0 5.0123p
+      * the maximum step stays off the sources' round breakpoints, where
+      * ngspice's breakpoint control fails with a timestep too small
+      tran 2p 52n 0 10.0123p
       let vs = v(vdd)[0]
       let vh = vs/2
       meas tran tck when v(ck)=$&vh rise=2
@@ -210,6 +190,8 @@ foreach kind 0 1
     echo "search kind $kind dir $dir: boundary_ns $&mres tcq_at_boundary_ns $&tres bracket $lo $hi"
   end
 end
+
+* worst of both directions
 let setup_ns = $su_r
 if $su_f gt $su_r
   let setup_ns = $su_f

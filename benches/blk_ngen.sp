@@ -1,18 +1,12 @@
-* blk_ngen: hual_ngen alone, 50 MHz clock through a kit-inverter driver, phase loads
-* Figures (50% of VDD on the loaded outputs, one cycle after four settled ones):
-*   gap12_ns  PH1 falling to PH2 rising      gap21_ns  PH2 falling to PH1 rising
-*   ph1_ns, ph2_ns  high widths              ph2d_delay_ns  PH2 rising to PH2D rising
-*   ph2d_fall_lead_ns  PH2 falling minus PH2D falling (>= 0)
-*   skew1_ps, skew2_ps  largest |PH - not PHB| crossing difference over both edges
-*   power_uw  block supply alone, averaged over five whole cycles
-* The clock duty is the parameter duty (0.5 nominal; 0.45 and 0.55 for the width check).
+* blk_ngen: hual_ngen in the core's own surroundings
 .param duty=0.5 tper=20n tedge=100p
+.param tkick={1n+duty*tper}
 
+* generator on its own supply, so its power is measured alone
 VDD vdd 0 {vdd}
-* the block has its own supply branch, so its current is measured alone
-VPWR vdd vddb 0
+VNGEN vddn 0 {vdd}
 
-* clock: pulse source, 1 kohm, two kit inverters (the clock buffer ahead of the block)
+* clock through 1 kohm and two kit inverters
 VCK src 0 pulse(0 {vdd} 1n {tedge} {tedge} {duty*tper-tedge} {tper})
 RCK src cin 1k
 XMP_B1 cm cin vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -20,26 +14,65 @@ XMN_B1 cm cin 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1
 XMP_B2 ckin cm vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN_B2 ckin cm 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-XDUT vddb 0 ckin ph1 ph1b ph2 ph2b ph2d hual_ngen
+XDUT vddn 0 ckin ph1 ph1b ph2 ph2b ph2d hual_ngen
 
-* phase loads: four latches, the capture flip-flop and wiring
-CL1 ph1 0 10f
-CL1B ph1b 0 10f
-CL2 ph2 0 10f
-CL2B ph2b 0 14f
-CL2D ph2d 0 25f
+* next stage, as in hual_core
+XES0 vdd 0 ph1 ph1b ph2 ph2b ph2d a0 b0 q0 qb0 hual_es
+XES1 vdd 0 ph1 ph1b ph2 ph2b ph2d a1 b1 q1 qb1 hual_es
+XES2 vdd 0 ph1 ph1b ph2 ph2b ph2d a2 b2 q2 qb2 hual_es
+XES3 vdd 0 ph1 ph1b ph2 ph2b ph2d a3 b3 q3 qb3 hual_es
+XXOR vdd 0 q0 qb0 q1 qb1 q2 qb2 q3 qb3 x hual_xor4
+XDFF vdd 0 x ph2b raw hual_dff
+
+* wire loads outside the latch row, as in hual_core (0.25 fF/um of metal 2)
+CWPH1 ph1 0 {5f*sw_fox_cap}
+CWPH1B ph1b 0 {5f*sw_fox_cap}
+CWPH2 ph2 0 {5f*sw_fox_cap}
+CWPH2B ph2b 0 {15f*sw_fox_cap}
+CWPH2D ph2d 0 {5f*sw_fox_cap}
+CWQ0 q0 0 {15f*sw_fox_cap}
+CWQB0 qb0 0 {15f*sw_fox_cap}
+CWQ1 q1 0 {5f*sw_fox_cap}
+CWQB1 qb1 0 {5f*sw_fox_cap}
+CWQ2 q2 0 {5f*sw_fox_cap}
+CWQB2 qb2 0 {5f*sw_fox_cap}
+CWQ3 q3 0 {15f*sw_fox_cap}
+CWQB3 qb3 0 {15f*sw_fox_cap}
+CWX x 0 {2.5f*sw_fox_cap}
+
+* RAW load, 50 um of wire and the D-pin inverter of the post-processor's input
+* flip-flop (dfxtp_1)
+CWRAW raw 0 {12.5f*sw_fox_cap}
+XPPP pp raw vdd vdd sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPPN pp raw 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+CPP pp 0 1f
+
+* decisions
+* The 1 fF kicks ramp over 2 ns from the clock's falling edge, so that part of
+* each lands after SE opens at every corner. Latch 0 alternates and the others
+* decide one way, so RAW toggles.
+VKA0 ka0 0 pulse(0 0.4 {tkick} 2n 2n {tper-2n} {2*tper})
+VKA ka 0 pulse(0 0.4 {tkick} 2n 2n 7n {tper})
+RKA0 ka0 ra0 1k
+CKA0 ra0 a0 1f
+RKA1 ka ra1 1k
+CKA1 ra1 a1 1f
+RKA2 ka ra2 1k
+CKA2 ra2 a2 1f
+RKA3 ka ra3 1k
+CKB3 ra3 b3 1f
 
 .control
-save v(vdd) v(ckin) v(ph1) v(ph1b) v(ph2) v(ph2b) v(ph2d) i(vpwr)
-tran 2p 121n
+save v(raw) v(vdd) v(ph1) v(ph1b) v(ph2) v(ph2b) v(ph2d) i(vngen)
+tran 5p 81n 0 50p
 let vh = v(vdd)[0]/2
 let v10 = v(vdd)[0]*0.1
 let v90 = v(vdd)[0]*0.9
 let inv1b = v(vdd) - v(ph1b)
 let inv2b = v(vdd) - v(ph2b)
 
-* the window: source rises at 81 ns (PH1 on) and 101 ns (PH2 off, PH1 on again)
-* every time starts at -1, so a measure that finds nothing leaves a figure out
+* source rises at 41 ns (PH1 on) and 61 ns (PH2 off, PH1 on again); every
+* time starts at -1, so a measure that finds nothing leaves its figure out
 let t1r = -1
 let t1f = -1
 let t1r2 = -1
@@ -51,18 +84,18 @@ let s1r = -1
 let s1f = -1
 let s2r = -1
 let s2f = -1
-meas tran t1r when v(ph1)=$&vh rise=1 td=75n
-meas tran t1f when v(ph1)=$&vh fall=1 td=85n
-meas tran t1r2 when v(ph1)=$&vh rise=1 td=95n
-meas tran t2r when v(ph2)=$&vh rise=1 td=85n
-meas tran t2f when v(ph2)=$&vh fall=1 td=95n
-meas tran t2dr when v(ph2d)=$&vh rise=1 td=85n
-meas tran t2df when v(ph2d)=$&vh fall=1 td=95n
-meas tran s1r when inv1b=$&vh rise=1 td=75n
-meas tran s1f when inv1b=$&vh fall=1 td=85n
-meas tran s2r when inv2b=$&vh rise=1 td=85n
-meas tran s2f when inv2b=$&vh fall=1 td=95n
-meas tran pavg avg i(vpwr) from=21n to=121n
+meas tran t1r when v(ph1)=$&vh rise=1 td=35n
+meas tran t1f when v(ph1)=$&vh fall=1 td=45n
+meas tran t1r2 when v(ph1)=$&vh rise=1 td=55n
+meas tran t2r when v(ph2)=$&vh rise=1 td=45n
+meas tran t2f when v(ph2)=$&vh fall=1 td=55n
+meas tran t2dr when v(ph2d)=$&vh rise=1 td=45n
+meas tran t2df when v(ph2d)=$&vh fall=1 td=55n
+meas tran s1r when inv1b=$&vh rise=1 td=35n
+meas tran s1f when inv1b=$&vh fall=1 td=45n
+meas tran s2r when inv2b=$&vh rise=1 td=45n
+meas tran s2f when inv2b=$&vh fall=1 td=55n
+meas tran pavg avg i(vngen) from=21n to=81n
 
 let ok = (t1r gt 0) & (t1f gt 0) & (t1r2 gt 0) & (t2r gt 0) & (t2f gt 0)
 let okd = ok & (t2dr gt 0) & (t2df gt 0)
@@ -97,15 +130,27 @@ if oks
   echo "skew1_ps = $&sk1"
   echo "skew2_ps = $&sk2"
 end
-let pw = pavg*v(vdd)[0]*1e6
+* RAW sampled mid-cycle, to show that the latches decide and the flip-flop
+* captures (not judged)
+let toggles = 0
+let rprev = -1
+foreach tm 31n 51n 71n
+  meas tran rnow find v(raw) at=$tm
+  if (rprev ge 0) & (abs(rnow - rprev) gt vh)
+    let toggles = toggles + 1
+  end
+  let rprev = rnow
+end
+echo "raw_toggles = $&toggles"
+let pw = -pavg*v(vdd)[0]*1e6
 echo "power_uw = $&pw"
 
-* edges, 10 to 90% (explain the figures; not judged)
+* edges, 10 to 90%, not judged
 foreach nd ph1 ph1b ph2 ph2b ph2d
-  meas tran ra when v($nd)=$&v10 rise=1 td=85n
-  meas tran rb when v($nd)=$&v90 rise=1 td=85n
-  meas tran fa when v($nd)=$&v90 fall=1 td=85n
-  meas tran fb when v($nd)=$&v10 fall=1 td=85n
+  meas tran ra when v($nd)=$&v10 rise=1 td=45n
+  meas tran rb when v($nd)=$&v90 rise=1 td=45n
+  meas tran fa when v($nd)=$&v90 fall=1 td=45n
+  meas tran fb when v($nd)=$&v10 fall=1 td=45n
   let trp = (rb - ra)*1e12
   let tfp = (fb - fa)*1e12
   echo "edges $nd rise $&trp ps fall $&tfp ps"

@@ -1,10 +1,4 @@
-* Hual eqres bench: differential equalize residual of one entropy latch from
-* its previous decision. One run, on benches/latch_fixture.inc: cycle 1 forces
-* A above B (+20 mV), cycle 2 forces B above A (-20 mV); A-B is read at the end
-* of the equalizations that follow them (200 ps before PH1 falls at the cell),
-* and residual_uv is half the difference. It prints 1e6 instead when the
-* forcing cycles did not decide both ways, or when A-DL or B-DR exceeds 1 mV
-* at the end of either equalization (the cell never equalized).
+* Hual eqres bench: differential equalize residual from the previous decision
 .include $ROOT/benches/latch_fixture.inc
 .include $ROOT/benches/latch_cal.inc
 .control
@@ -19,14 +13,14 @@ let vh = v(vddp)[0]/2
 let dab = v(a) - v(b)
 let dadl = v(a) - v(xd.dl)
 let dbdr = v(b) - v(xd.dr)
-* decisions of the forcing cycles, read 7 ns after their steps
-let t1q = 1*20e-9 + $tph1f_s + 7e-9
-let t2q = 2*20e-9 + $tph1f_s + 7e-9
+* decisions of the forcing cycles, read 9 ns after their steps, ahead of the capture edge
+let t1q = 1*20e-9 + $tph1f_s + 9e-9
+let t2q = 2*20e-9 + $tph1f_s + 9e-9
 meas tran q1 find v(q) at=$&t1q
 meas tran q2 find v(q) at=$&t2q
-* ends of the equalizations after them
-let t2e = 2*20e-9 + $tph1f_s - 200e-12
-let t3e = 3*20e-9 + $tph1f_s - 200e-12
+* ends of the equalizations after them, ahead of the first coupling of the PH1 edge
+let t2e = 2*20e-9 + $tph1f_s - 500e-12
+let t3e = 3*20e-9 + $tph1f_s - 500e-12
 meas tran dp find dab at=$&t2e
 meas tran dm find dab at=$&t3e
 meas tran adl2 find dadl at=$&t2e

@@ -1,12 +1,7 @@
-* Calibration of the latch benches (offset, tres, eqres), on latch_fixture.inc.
-* Run 1 finds PH1 falling at the cell (tph1f); run 2 lands a step of nominally
-* 8 mV there and finds the source swing per mV of A-B (kc), the raw trip-point
-* difference d (A-B at the end of an equalization, SE still closed) and the
-* gate node capacitance C_A that the step sees. Results cross to the later
-* .control sections as variables: tph1f_s, kc_s, d_s (mV), ca_s (fF).
+* latch bench calibration: PH1 falling at the cell, source volts per mV of A-B, d and C_A
 .control
 save v(vddp) v(a) v(b) v(q) v(ph1) v(ph2) v(xd.dl) v(xd.dr)
-* ---- run 1: PH1 falling at the cell in cycle 1
+* run 1: PH1 falling at the cell in cycle 1
 alterparam s1 = 8
 alterparam s2 = 20
 tran 10p 35n 0 100p
@@ -16,7 +11,7 @@ let tph1f_new = tph1 - 20e-9
 set tph1f_s = $&tph1f_new
 alterparam tph1f = $tph1f_s
 reset
-* ---- run 2: a step of nominally 8 mV in cycle 1 (kc = 0.08 per volt)
+* run 2: a step of nominally 8 mV in cycle 1 (kc = 0.08 per volt)
 tran 10p 35n 0 100p
 let tc = 20e-9 + $tph1f_s
 let t_eq = tc - 300e-12

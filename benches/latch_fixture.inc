@@ -27,16 +27,17 @@ XDN2 clk ck1 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2
 XG vddc 0 clk ph1 ph1b ph2 ph2b ph2d hual_ngen
 XD vddc 0 ph1 ph1b ph2 ph2b ph2d a b q qb hual_es
 
-* three more latches (about 1.1 fF on PH1, PH1B, PH2 each and 3.1 fF on PH2D
-* per latch), the flip-flop's clock input on PH2B, hual_core's wire loads
-CLPH1 ph1 0 5.3f
-CLPH1B ph1b 0 5.3f
-CLPH2 ph2 0 5.3f
-CLPH2B ph2b 0 7.5f
-CLPH2D ph2d 0 11.3f
-* the XOR tree's input on each latch output
-CLQ q 0 3f
-CLQB qb 0 3f
+* three more latches (7.5 fF on PH1, 4.7 fF on PH1B, 2.9 fF on PH2, 3.1 fF on
+* PH2B, 13 fF on PH2D each, extracted, tt), the flip-flop's clock input on
+* PH2B (1.6 fF), hual_core's wire loads
+CLPH1 ph1 0 {22.4f + 5f*sw_fox_cap}
+CLPH1B ph1b 0 {14.1f + 5f*sw_fox_cap}
+CLPH2 ph2 0 {8.7f + 5f*sw_fox_cap}
+CLPH2B ph2b 0 {10.8f + 15f*sw_fox_cap}
+CLPH2D ph2d 0 {39f + 5f*sw_fox_cap}
+* the XOR tree's input (2.1 and 1.8 fF, tt) and the wire from an outer latch
+CLQ q 0 {2.1f + 15f*sw_fox_cap}
+CLQB qb 0 {1.8f + 15f*sw_fox_cap}
 
 VIA ia 0 pwl(0 0
 + {1*tper+tph1f} 0 {1*tper+tph1f+20p} {s1*0.5m/kc} {1*tper+tph1f+12n} {s1*0.5m/kc} {1*tper+tph1f+12n+20p} 0

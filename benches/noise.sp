@@ -1,15 +1,4 @@
-* Hual noise bench: input-referred noise of one entropy latch at its
-* metastable point, an estimate from .noise (ngspice has no periodic noise
-* analysis and its devices are silent in transient). The cell is held in
-* equalization (PH1 high, PH2 and PH2D low, each phase from a static level
-* through 1 kohm), with the bench's 1 fF and 1 kohm on A and B, and the XOR
-* tree's input on Q and QB. The noise of A-B, which the cell samples when SE
-* opens, is integrated from 25 MHz (half the sampling rate) to 100 GHz.
-* Prints vn_mv, and from .op and .ac the figures that explain it: ca_ff (what
-* the bench's 1 fF sees on A at 10 GHz), i_inv_ua (self-bias current of one
-* inverter), gm_us (transconductance of one self-biased inverter, from the
-* impedance at A at 1 MHz), rse_kohm (SE on-resistance at the trip point) and
-* vm_v (trip point).
+* Hual noise bench: input-referred noise at the metastable point, an estimate from .noise
 VDD vdd 0 {vdd}
 VPH1 p1s 0 {vdd}
 RPH1 p1s ph1 1k

@@ -12,7 +12,12 @@
 * Prints: errors (wrong RAW bits, plus cycles whose measured applied step is
 * off its target by more than 10%), power_uw (core supply alone over the 64
 * cycles), and the figures that explain them: step_min_mv, gap_ns, ph2d_ns,
-* clk_raw_min_ns, clk_raw_max_ns, setup_margin_ns, hold_margin_ns, ca_ff.
+* clk_raw_min_ns, clk_raw_max_ns, setup_margin_ns, hold_margin_ns, ca_ff,
+* overlap_max_ns (longest time that a latch's Q and QB are both above half
+* the supply) and disturb_max_mv, disturb_max_pct (largest excursion from its
+* rail of a latch output or XOR node that none of its latches moved in that
+* cycle, in mV and in % of the supply). A margin
+* that saw no RAW transition prints -1.
 
 .param imb_mv=1
 .param tper=20n
@@ -77,6 +82,11 @@ CB3 rb3 b3 1f
 
 .control
 save v(vddp) v(imbp) v(clk) v(raw) v(a0) v(b0) v(a1) v(b1) v(a2) v(b2) v(a3) v(b3) v(xc.ph1) v(xc.ph2) v(xc.ph2b) v(xc.ph2d) v(xc.x) i(vddc)
++ v(xc.q0) v(xc.qb0) v(xc.q1) v(xc.qb1) v(xc.q2) v(xc.qb2) v(xc.q3) v(xc.qb3)
++ v(xc.xxor.sel0b) v(xc.xxor.sel0) v(xc.xxor.n1) v(xc.xxor.p1) v(xc.xxor.d1) v(xc.xxor.d1b)
++ v(xc.xxor.m01) v(xc.xxor.a) v(xc.xxor.ab) v(xc.xxor.sel2b) v(xc.xxor.sel2) v(xc.xxor.n3)
++ v(xc.xxor.p3) v(xc.xxor.d3) v(xc.xxor.d3b) v(xc.xxor.m23) v(xc.xxor.n23) v(xc.xxor.b)
++ v(xc.xxor.bb)
 * ---- run 1: PH1 falling at the cells in cycle 4
 * (values cross from one run's plot to the next as variables: set ... = $&x)
 tran 10p 100n 0 100p
@@ -132,6 +142,8 @@ let cr_min = 1
 let cr_max = 0
 let su_min = 1
 let ho_min = 1
+let su_count = 0
+let ho_count = 0
 let k = 0
 while k lt 64
   let tk = tpat0 + k*tper0 + tph1f_new
@@ -181,8 +193,10 @@ while k lt 64
       end
       * setup: X's last move before the capture edge of this cycle
       let tx0 = tpat0 + k*tper0
+      let txl = tcap + 1e-9
       meas tran txl when v(xc.x)=$&vh cross=last from=$&tx0 to=$&tcap
       let su = tcap - txl
+      let su_count = su_count + 1
       if su lt su_min
         let su_min = su
       end
@@ -191,8 +205,10 @@ while k lt 64
   * hold: X's first move after the previous capture edge
   if k gt 0
     if rx ne rxp
+      let txf = tcap_prev - 1e-9
       meas tran txf when v(xc.x)=$&vh cross=1 from=$&tcap_prev
       let ho = txf - tcap_prev
+      let ho_count = ho_count + 1
       if ho lt ho_min
         let ho_min = ho
       end
@@ -202,6 +218,118 @@ while k lt 64
   let k = k + 1
 end
 let errors = raw_errors + step_errors
+
+* Q/QB overlap of every decision, and disturbance of held nodes: the
+* level each node should hold and the latches it depends on, as 0/1 over
+* the cycles; a node is held through a cycle when none of those flips
+foreach n 0 1 2 3
+  let both$n = (v(xc.q$n) gt vh)*(v(xc.qb$n) gt vh)
+end
+let ovmax = 0
+let x01 = pos0 + pos1 - 2*pos0*pos1
+let x23 = pos2 + pos3 - 2*pos2*pos3
+let lv_q0 = pos0
+let lv_qb0 = 1 - pos0
+let lv_q1 = pos1
+let lv_qb1 = 1 - pos1
+let lv_q2 = pos2
+let lv_qb2 = 1 - pos2
+let lv_q3 = pos3
+let lv_qb3 = 1 - pos3
+let lv_sel0b = 1 - pos0
+let lv_sel0 = pos0
+let lv_n1 = 1 - pos1
+let lv_p1 = pos1
+let lv_d1 = pos1
+let lv_d1b = 1 - pos1
+let lv_m01 = x01
+let lv_a = 1 - x01
+let lv_ab = x01
+let lv_sel2b = 1 - pos2
+let lv_sel2 = pos2
+let lv_n3 = 1 - pos3
+let lv_p3 = pos3
+let lv_d3 = pos3
+let lv_d3b = 1 - pos3
+let lv_m23 = x23
+let lv_n23 = 1 - x23
+let lv_b = x23
+let lv_bb = 1 - x23
+compose dep_q0 values 1 0 0 0
+compose dep_qb0 values 1 0 0 0
+compose dep_q1 values 0 1 0 0
+compose dep_qb1 values 0 1 0 0
+compose dep_q2 values 0 0 1 0
+compose dep_qb2 values 0 0 1 0
+compose dep_q3 values 0 0 0 1
+compose dep_qb3 values 0 0 0 1
+compose dep_sel0b values 1 0 0 0
+compose dep_sel0 values 1 0 0 0
+compose dep_n1 values 0 1 0 0
+compose dep_p1 values 0 1 0 0
+compose dep_d1 values 0 1 0 0
+compose dep_d1b values 0 1 0 0
+compose dep_m01 values 1 1 0 0
+compose dep_a values 1 1 0 0
+compose dep_ab values 1 1 0 0
+compose dep_sel2b values 0 0 1 0
+compose dep_sel2 values 0 0 1 0
+compose dep_n3 values 0 0 0 1
+compose dep_p3 values 0 0 0 1
+compose dep_d3 values 0 0 0 1
+compose dep_d3b values 0 0 0 1
+compose dep_m23 values 0 0 1 1
+compose dep_n23 values 0 0 1 1
+compose dep_b values 0 0 1 1
+compose dep_bb values 0 0 1 1
+let dmax = 0
+let dcycle = 0
+set dnode = none
+let k = 0
+while k lt 64
+  let t0 = tpat0 + k*tper0 + tph1f_new
+  let t1 = t0 + tper0
+  foreach n 0 1 2 3
+    let ov = 1
+    meas tran ov integ both$n from=$&t0 to=$&t1
+    if ov gt ovmax
+      let ovmax = ov
+    end
+  end
+  if k gt 0
+    let win = (time gt t0)*(time lt t1)
+    let km1 = k - 1
+    let f0 = pos0[k] ne pos0[km1]
+    let f1 = pos1[k] ne pos1[km1]
+    let f2 = pos2[k] ne pos2[km1]
+    let f3 = pos3[k] ne pos3[km1]
+    foreach nd q0 qb0 q1 qb1 q2 qb2 q3 qb3
+      let lv = lv_$nd
+      let dep = dep_$nd
+      if (f0*dep[0] + f1*dep[1] + f2*dep[2] + f3*dep[3]) eq 0
+        let dv = vecmax(abs(v(xc.$nd) - lv[k]*vdd0)*win)
+        if dv gt dmax
+          let dmax = dv
+          let dcycle = k
+          set dnode = $nd
+        end
+      end
+    end
+    foreach nd sel0b sel0 n1 p1 d1 d1b m01 a ab sel2b sel2 n3 p3 d3 d3b m23 n23 b bb
+      let lv = lv_$nd
+      let dep = dep_$nd
+      if (f0*dep[0] + f1*dep[1] + f2*dep[2] + f3*dep[3]) eq 0
+        let dv = vecmax(abs(v(xc.xxor.$nd) - lv[k]*vdd0)*win)
+        if dv gt dmax
+          let dmax = dv
+          let dcycle = k
+          set dnode = xxor.$nd
+        end
+      end
+    end
+  end
+  let k = k + 1
+end
 
 * ---- phases at the cells and supply power over the 64 cycles
 let t5 = tpat0 + 5*tper0
@@ -227,6 +355,15 @@ let clk_raw_min_ns = cr_min*1e9
 let clk_raw_max_ns = cr_max*1e9
 let setup_margin_ns = su_min*1e9
 let hold_margin_ns = ho_min*1e9
+if su_count eq 0
+  let setup_margin_ns = -1
+end
+if ho_count eq 0
+  let hold_margin_ns = -1
+end
+let overlap_max_ns = ovmax*1e9
+let disturb_max_mv = dmax*1e3
+let disturb_max_pct = 100*dmax/vdd0
 let ca_ff = 1/kcal - 1
 echo "errors = $&errors"
 echo "raw_errors = $&raw_errors"
@@ -240,5 +377,9 @@ echo "clk_raw_max_ns = $&clk_raw_max_ns"
 echo "setup_margin_ns = $&setup_margin_ns"
 echo "hold_margin_ns = $&hold_margin_ns"
 echo "ca_ff = $&ca_ff"
+echo "overlap_max_ns = $&overlap_max_ns"
+echo "disturb_max_mv = $&disturb_max_mv"
+echo "disturb_max_pct = $&disturb_max_pct"
+echo "worst disturbance: $dnode, cycle $&dcycle"
 .endc
 .end

@@ -12,17 +12,32 @@ XES2 VDD VSS PH1 PH1B PH2 PH2B PH2D A2 B2 Q2 QB2 hual_es
 XES3 VDD VSS PH1 PH1B PH2 PH2B PH2D A3 B3 Q3 QB3 hual_es
 XXOR VDD VSS Q0 QB0 Q1 QB1 Q2 QB2 Q3 QB3 X hual_xor4
 XDFF VDD VSS X PH2B RAW hual_dff
-* phase lines run past four latches and the flip-flop
-CWPH1 PH1 VSS 2f
-* ^ wire load estimate: about 60 um of metal 2 along the latch row
-CWPH1B PH1B VSS 2f
-* ^ wire load estimate: as PH1
-CWPH2 PH2 VSS 2f
-* ^ wire load estimate: as PH1
-CWPH2B PH2B VSS 2.5f
-* ^ wire load estimate: as PH1, plus the branch to the flip-flop
-CWPH2D PH2D VSS 2f
-* ^ wire load estimate: as PH1
-CWX X VSS 0.5f
-* ^ wire load estimate: XOR output to the flip-flop, short
+
+* wire loads
+* Metal 2 is taken at 0.25 fF/um from the kit's extraction rules, 0.17 fF/um of
+* it to the neighbours 0.28 um away on both sides and counted to ground. Every
+* load follows the kit's capacitor corner (sw_fox_cap, 19% either way). The
+* phase lines inside the drawn latch row are in its extracted netlist, so only
+* the routing outside the row is estimated here.
+* phase lines, 20 um from the generator to the row, PH2B 40 um more to the
+* flip-flop
+CWPH1 PH1 VSS {5f*sw_fox_cap}
+CWPH1B PH1B VSS {5f*sw_fox_cap}
+CWPH2 PH2 VSS {5f*sw_fox_cap}
+CWPH2B PH2B VSS {15f*sw_fox_cap}
+CWPH2D PH2D VSS {5f*sw_fox_cap}
+
+* latch outputs to the XOR tree below the middle of the row, 60 um from the
+* outer latches and 20 um from the inner ones
+CWQ0 Q0 VSS {15f*sw_fox_cap}
+CWQB0 QB0 VSS {15f*sw_fox_cap}
+CWQ1 Q1 VSS {5f*sw_fox_cap}
+CWQB1 QB1 VSS {5f*sw_fox_cap}
+CWQ2 Q2 VSS {5f*sw_fox_cap}
+CWQB2 QB2 VSS {5f*sw_fox_cap}
+CWQ3 Q3 VSS {15f*sw_fox_cap}
+CWQB3 QB3 VSS {15f*sw_fox_cap}
+
+* XOR output to the flip-flop, 10 um
+CWX X VSS {2.5f*sw_fox_cap}
 .ends hual_core

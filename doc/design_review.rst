@@ -38,8 +38,9 @@ they follow the circuit. A row that is not met yet stands in
        by the noise row, and the offset row is met by a small CD and an
        inverter gain of 50 or more. The outputs load the gate side.
      - ``noise.ca_ff`` and ``offset.ca_ff`` print C_A. CD is answered by the
-       offset summary's slope (CD/C_A term) and the tres intervals; a
-       separate figure is not printed.
+       offset summary's slope (the CD/C_A term) and by the extracted wiring
+       of DL and DR in design-log note 18b; a separate figure is not
+       printed.
    * - R2 Trip points stored at one bias, decided at another
      - A footer switched at PH2 moves the inverters from the bias leg's few uA
        to tens of uA as evaluation starts, leaving about 1 mV rms of beta and
@@ -47,10 +48,12 @@ they follow the circuit. A row that is not met yet stands in
      - high
      - The footer is driven by PH2D, delayed by four or more regeneration time
        constants, so the decision is taken on the bias leg's current alone.
-     - ``pattern.ph2d_ns`` and ``blk_ngen.ph2d_delay_ns`` at each corner. The
-       trip points with the footer off and on are answered by the offset
-       summary's slope (CD/C_A term) and the tres intervals; a separate
-       figure is not printed.
+     - ``pattern.ph2d_ns`` and ``blk_ngen.ph2d_delay_ns`` at each corner.
+       The trip points with the footer off and on are not printed; the
+       sensitivity runs of design-log note 9, with and without the footer
+       (inverter NMOS 0.139 and PMOS 0.080 of their d with it, 0.105 and
+       0.108 without, at ff, schematic), show what the footer's timing does
+       to the compensation.
    * - R3 Capture raced the output gating, and (1,1) reached the XOR
      - Q = NAND(DL, PH2) went to (1,1) on the PH2 fall that clocks the
        flip-flop, with a hold margin near zero at ff.
@@ -174,7 +177,8 @@ they follow the circuit. A row that is not met yet stands in
        3 mV, and the rising side then slews for about 2.5 ns.
      - high
      - 1.0 ns or less from PH2 to the footer at ss, 3.5 ns in all.
-     - Row ``tres_slow`` and the three intervals of ``tres``:
+     - Row ``tres_slow``, the three attempts of design-log note 12, and the
+       three intervals of ``tres``:
        ``tres.ph2d_ns`` (PH2 to PH2D), ``tres.grow_ns`` (PH2D to 30 mV) and
        ``tres.full_ns`` (30 mV to 90% of VDD).
    * - R18 The XOR sees (1,1) on every latch flip
@@ -186,7 +190,8 @@ they follow the circuit. A row that is not met yet stands in
      - Each gate pair of the XOR is selected by one wire and its local
        inverse, never by Q and QB together.
      - ``blk_xor4`` driven by real SR latches, and the pattern figures
-       ``overlap_max_ns`` and ``disturb_max_mv`` with a project row.
+       ``overlap_max_ns`` and ``disturb_max_pct`` with the project row
+       ``xor4_disturbance``.
    * - R19 Block rows judged on loads and conditions that are not the core's
      - ``blk_ngen``'s loads show a larger gap and PH2D lead than the core,
        and at ff, 1.95 V, -40 C the core's gap is under 0.3 ns where no row
@@ -229,8 +234,8 @@ they follow the circuit. A row that is not met yet stands in
        still 1.07 mV.
      - high
      - The switches' channel charge itself must fall.
-     - The offset variants recorded in the design log (note 7) and row
-       ``offset_sigma``.
+     - The offset variants and the sensitivity runs recorded in the design
+       log (notes 7, 9, 10 and 18b) and row ``offset_sigma``.
    * - R23 An earlier footer alone cannot meet 4 ns
      - After the footer the first circuit needs 3.97 ns more, about 0.65 ns
        per e-fold, so a footer at 1.0 ns still gives 4.97 ns.
@@ -243,10 +248,13 @@ they follow the circuit. A row that is not met yet stands in
      - With PH2D at 1.0 ns the NANDs switch near 1.5 ns, when A-B is about
        3 mV, and kick the undecided pair by about 2 mV.
      - medium
-     - PH2E is timed from resolution (A-B of 30 mV or more at ss), and the
-       capture setup margin is checked again.
-     - ``tres.ph2e_dab_mv`` (A-B when PH2E rises, at least 30 mV at ss,
-       project row ``ph2e_resolved``) and the pattern bench's setup margin.
+     - The output NANDs are replaced by resolution detectors, NOR(A, PH2DB)
+       and NOR(B, PH2DB), which set the SR latch only once a gate node has
+       fallen to about a third of VDD, and the capture setup margin is
+       checked again.
+     - ``tres.ph2e_dab_mv`` (A-B when a detector trips, at least 30 mV at
+       every corner, project row ``ph2e_resolved``) and the pattern bench's
+       ``setup_margin_ns``.
    * - R25 Planted fault 2 could not fail its model row, and model reruns were
        not budgeted
      - With gate capacitance moved to the drain, the offset-to-noise ratio

@@ -3,12 +3,14 @@
 Hual is a latch-based true random number generator macro on SkyWater 130 nm
 (kit `sky130`, 1.8 V core devices) that seeds the key and nonce generator of a
 MACsec engine. Four auto-zeroed entropy latches decide once per cycle of a
-50 MHz clock; their decisions are XORed and captured as RAW. Each latch stores
-its own trip point on its gate node while it equalizes, so that it starts its
-decision at its own metastable point: this mismatch self-compensation, without
-trim, calibration loop or feedback, is what keeps each latch's residual offset
-near its noise. A 4-bit von Neumann post-processor with waiting follows in
-logic (not built yet).
+50 MHz clock, and their decisions are XORed and captured as RAW. Each latch
+stores its own trip point on its gate node while it equalizes, so that it
+starts its decision at its own metastable point. This mismatch
+self-compensation, without trim, calibration loop or feedback, is what keeps
+each latch's residual offset near its noise. A resolution detector on each
+gate node sets the latch's output SR latch only once the pair has decided. A
+4-bit von Neumann post-processor with waiting follows in logic (not built
+yet).
 
 ```
            hual_core (SPICE top, wiring only)
@@ -22,55 +24,93 @@ CLK ─►[hual_ngen]─ PH1 PH1B PH2 PH2B PH2D ─┬────────�
 RAW, CLK ─► hual_vn4w (SystemVerilog, not built yet) ─► bits[3:0], nbits[2:0], valid
 ```
 
+The entropy latch (`hual_es`) and the XOR tree (`hual_xor4`) are drawn by
+klayout.db scripts. Every bench of `signoff/hual.toml` simulates their
+capacitance-only extraction. The generator (`hual_ngen`) and the flip-flop
+(`hual_dff`) are not drawn and are simulated as schematics, with wire loads
+estimated from the kit's per-micron capacitance.
+
+| Layout | Area | DRC (Magic, KLayout) | LVS (netgen) | Picture |
+|---|---|---|---|---|
+| `hual_es` | 620.6 um2 | clean | match | `doc/hual_es_layout.png` |
+| `hual_xor4` | 321.3 um2 | clean | match | `doc/hual_xor4_layout.png` |
+
+(`signoff run signoff/hual_es.toml` and `signoff/hual_xor4.toml`, run D:
+SIGNOFF PASS on both.)
+
 ## Results
 
-All figures below are from the **schematic** (hand-written SPICE with junction
-areas and estimated wire loads, ngspice 45, the kit's `combined` models);
-nothing is extracted or modelled yet. They come from "run B":
-`signoff run signoff/hual.toml` on the circuits of this commit (2026-12-22,
-8 cores), whose verdict is SIGNOFF OPEN: every failure stands in
-`signoff/pending`. Rows that ask for an extracted layout are met on the
-schematic only, and say so.
+The figures are from run D, `signoff run signoff/hual.toml` on the circuits
+of this commit (2026-12-23, 8 cores), with the latch and the XOR extracted
+and the generator and flip-flop as schematics. Its verdict is SIGNOFF OPEN:
+everything that failed stands in `signoff/pending`. signoff prints "on the
+schematic" for every row whose bench also holds an undrawn block.
 
-| Row (locked limit) | Limit | Figure (run B) | Where | Status |
+| Row (locked limit) | Limit | Figure (run D) | Where | Status |
 |---|---|---|---|---|
-| pattern_1mv_tt: errors at ±1 mV | 0 | 0 | tt | met (schematic) |
-| pattern_2mv: errors at ±2 mV | 0 | 0 in all 12 runs | tt, ss, ff × 1.5/1.95 V × -40/105 C | met on the schematic; the row asks for extracted |
-| power_tt | ≤ 250 uW | 167.7 uW | tt, 1.8 V, 27 C | met (schematic) |
-| offset_sigma (50 samples a corner) | ≤ 1.2 mV | 1.25 / 1.07 / 1.43 mV | tt / ss / ff | missed (pending) |
-| offset_sigma_stretch | ≤ 0.8 mV | 1.43 mV | ff | missed (stretch, gates nothing) |
-| noise_rms (.noise estimate) | ≥ 0.6 mV | 0.72 / 0.78 / 0.72 mV | tt / ss / ff at -40 C | met on the schematic |
-| tres_slow | ≤ 4 ns | 5.47 ns (2.57 ns at tt, run C) | ss, 1.5 V, -40 C | missed (pending) |
-| eq_residual | ≤ 60 uV | 5.5 uV (A-DL 0.46 mV); 4.5 uV at tt, run C | ss, 1.5 V, -40 C | met on the schematic |
-| eq_loop_stability | ≥ 45 deg | 75.6 / 65.2 / 77.1 deg | tt / ss / ff | met (schematic) |
+| pattern_1mv_tt: errors at ±1 mV | 0 | 0 | tt | met |
+| pattern_2mv: errors at ±2 mV | 0 | 0 in all 12 runs | tt, ss, ff × 1.5/1.95 V × -40/105 C | met |
+| power_tt | ≤ 250 uW | 248.5 uW | tt, 1.8 V, 27 C | met, 0.6% margin |
+| offset_sigma (50 samples a corner) | ≤ 1.2 mV | 1.27 / 1.23 / 1.44 mV | tt / ss / ff | missed (pending) |
+| offset_sigma_stretch | ≤ 0.8 mV | 1.44 mV | ff | missed (stretch, gates nothing) |
+| noise_rms (.noise estimate) | ≥ 0.6 mV | 0.605 / 0.619 / 0.603 mV | tt / ss / ff at -40 C | met, 0.5% margin |
+| tres_slow | ≤ 4 ns | 7.49 ns | ss, 1.5 V, -40 C | missed (pending) |
+| eq_residual | ≤ 60 uV | 46.0 uV | ss, 1.5 V, -40 C | met |
+| eq_loop_stability | ≥ 45 deg | 60.9 / 74.9 / 76.8 deg | ss / tt / ff | met |
 | xor_bias_median, model_tres_agreement, hmin_post_stretch | | not built | | pending |
 | vn_bench, vn_exe, vn_reset, flow_* | | not built | | pending |
 
-Run C: `signoff sim signoff/hual.toml tres --corner tt` and the same for
-eqres, on the same circuits, for the two rows that the specification sets at
-ss alone.
+Project rows (`signoff/hual.toml`), run D: offset_mean (flip point without
+mismatch, ±0.66 mV) 0.09 / -0.17 / 0.13 mV at tt / ss / ff; eq_residual_ends
+46.0 uV worst over every corner and supply and temperature end;
+ph2e_resolved (A-B when a detector sets the output latch, at least 30 mV)
+854 mV or more; the generator's gaps 0.35 to 0.89 ns, phases 8.11 ns or more
+at 45% and 55% duty, PH2D 0.85 ns after PH2 at ss, 1.5 V, -40 C, and falling
+50 ps or more ahead of PH2; XOR tree without error, 1.495 ns at ss, 1.5 V,
+-40 C; flip-flop without error, setup 0.040 ns and hold 0.096 ns at worst.
+xor4_disturbance (a held latch output or XOR node at most 10% of the supply
+off its rail) is missed, 12.8% at worst (ff, 1.95 V, -40 C), and stands in
+`signoff/pending`.
 
-Project rows (`signoff/hual.toml`), run B, all met on the schematic:
-offset_mean (flip point without mismatch, ±0.66 mV) 0.00 mV at every
-corner; ngen_gap12 0.46 / 0.76 / 0.37 ns and ngen_gap21 0.45 / 0.76 / 0.37 ns
-(tt / ss / ff, 0.3 to 1.0 ns); phases 9.2 ns or more; PH2D falls 41 ps or more
-ahead of PH2; XOR tree without error, 0.59 ns at ss; flip-flop without error,
-setup -0.014 ns and hold 0.123 ns at ss, the worst corner for both.
+The compensation at work (run D, `make offset-summary`, extracted latch):
 
-The compensation at work (offset bench, run B, 50 mismatch samples a corner,
-`make offset-summary`): the raw trip-point difference d of the two halves has
-a sigma of 7.23 mV at tt and the residual offset of the same samples 1.25 mV,
-a ratio of 0.17 (ss: 7.60 against 1.07 mV; ff: 6.89 against 1.43 mV). The
-latch is not yet within its 1.2 mV row at tt and ff; `docs/design-log.md`
-says why and what was tried.
+| Corner | sigma of d | sigma of the residual | slope on d | part not following d |
+|---|---|---|---|---|
+| tt | 5.62 mV | 1.27 mV | 0.19 | 0.68 mV |
+| ss | 5.72 mV | 1.23 mV | 0.19 | 0.56 mV |
+| ff | 5.53 mV | 1.44 mV | 0.21 | 0.82 mV |
 
-Figures that explain them (pattern bench, tt, 1 mV, run B): smallest applied
-step 0.996 mV, non-overlap gap 0.42 ns, PH2D 1.06 ns after PH2, CLK to RAW
-0.46 to 0.49 ns (0.34 to 0.98 ns over all corners and ends), capture setup
-margin 7.6 ns (4.8 ns at worst, ss, 1.5 V, -40 C) and hold margin 12.2 ns,
-C_A 18.6 fF as the bench's 1 fF step sees it. Noise bench at ss, -40 C: 2.5 uA
-and 54 uS per inverter, SE 41 kohm. At ff, 1.95 V, -40 C the gap is 0.29 ns,
-under the plan's 0.3 ns (the plan sets it at ff, 105 C, where it is 0.37 ns).
+On the schematic (17 samples a corner, scratch runs of design-log note 9) the
+slopes are 0.12 / 0.09 / 0.14 and the residual 1.00 / 0.76 / 1.16 mV. The
+drawn drain nodes DL and DR carry 4.3 to 4.4 fF of wiring, which roughly
+doubles the slope (design-log note 18b), so the next step is in the latch's
+layout.
+
+Speed against power: tres at ss is 5.61 ns on the schematic and 7.49 ns
+extracted (PH2 to PH2D 0.91 ns, PH2D to 30 mV 3.06 ns, 30 mV to 90% of VDD
+3.53 ns, run D). The regeneration e-fold there is about 0.6 ns, set by 54 uS
+per inverter against about 20 fF per gate node. The 4 ns row needs about 1.6
+times the inverter current, which at tt would take the analog power from
+248.5 uW well past the 250 uW row (design-log notes 12 and 18c).
+
+Figures that explain them (pattern bench, tt, 1 mV, run D): non-overlap gap
+0.50 ns, CLK to RAW 0.56 to 0.59 ns, capture setup margin 6.04 ns and hold
+margin 13.51 ns, longest (1,1) overlap of a latch output 0.33 ns. The capture
+setup margin is 0.04 ns at ss, 1.5 V, -40 C and 2 mV, the thinnest of the 13
+pattern runs. Noise bench at -40 C, extracted: C_A 23.0 / 20.2 / 23.0 fF at
+tt / ss / ff.
+
+## Planted faults
+
+Each is a patch that signoff applies to a copy of the project; its first lines
+say that it is a deliberate test bug. Both were caught in run D.
+
+| Fault | Patch | Row that must fail |
+|---|---|---|
+| 1, SE and SX NMOS phases swapped in the latch | `tests/faults/se_sx_swap.patch` | eq_residual |
+| 3, a PH1B line routed over node A only in the latch's layout | `tests/faults/phase_over_a.patch` | offset_mean (extracted) |
+| 2, a one-sided slip in the latch | not built (with the model) | xor_bias_median |
+| 4, two waiting-table entries swapped | not built (with the logic) | vn_bench |
 
 ## Sign-off
 
@@ -87,32 +127,44 @@ that all that failed stands in `signoff/pending`.
   typical corner: `make pattern`
 - The tests (what CI runs): `make test`
 
-`make test` checks that generated files are current, runs `signoff lock`, then
-`signoff run` whole on every configuration in `signoff/`, and prints
-`signoff/pending`. `make offset-summary` prints d against the residual offset
-from the last run, `make bench-times` each bench's time, and `make blocks`
-runs the leaf blocks' own benches at each corner.
+`make test` checks that generated files are current, runs the tests of the
+project's own scripts (`make unit`), builds the layouts (`make layout`, GDS in
+`build/gds/` only), runs `signoff lock`, then `signoff run` whole on every
+configuration in `signoff/`, and prints `signoff/pending`. `make
+offset-summary` prints d against the residual offset and its two parts from
+the last run, `make bench-times` each bench's time, `make blocks` the leaf
+blocks' own benches at each corner, `make crossings` each block's shortest
+bench at the crossings of the operating ranges (outside CI, results in
+`doc/crossings.md`), and `make plots` the layout pictures.
 
 ## Layout of the repository
 
 - `cells/`: one block a file, hand-written SPICE (`hual_es`, `hual_ngen`,
   `hual_xor4`, `hual_dff`, and the wiring-only top `hual_core`).
+- `layout/`: the klayout.db scripts of the latch and the XOR tree (the
+  latch's reads its device sizes from `cells/hual_es.spice`), and the
+  picture script.
 - `benches/`: plain ngspice decks, one for each transistor row (`pattern`,
-  `offset`, `noise`, `tres`, `eqres`), the stability bench
-  (`stability.py`, a loop break in a copy of the simulated netlist), the
-  latch benches' shared fixture and searches (`latch_*.inc`), and the leaf
-  blocks' benches (`blk_*.sp`). `pattern_sources.inc` is generated from
-  `tests/cases/pattern64.txt` by `gen_pattern.py`.
-- `tests/cases/`: the project's own test inputs (the 64-cycle sign pattern).
-- `signoff/`: configuration, the locked limits, the pending list.
-- `docs/`: `design-log.md` (each design failure, its cause and fix),
-  `review.md` (the design review's findings and what answers each).
-- `doc/design_review.rst`: the cases of the plan's second review that held.
+  `offset`, `noise`, `tres`, `eqres`), the stability bench (`stability.py`,
+  a loop break in a copy of the simulated netlist), the latch benches' shared
+  fixture and searches (`latch_*.inc`), the leaf blocks' benches
+  (`blk_*.sp`), the crossings configuration, and the summary scripts.
+  `pattern_sources.inc` is generated from `tests/cases/pattern64.txt` by
+  `gen_pattern.py`.
+- `tests/`: tests of the project's own scripts, the project's test inputs
+  (`tests/cases/`) and the planted faults (`tests/faults/`).
+- `signoff/`: configurations (`hual.toml`, and `hual_es.toml`,
+  `hual_xor4.toml` for the drawn blocks), the locked limits, the pending list.
+- `doc/`: the design log, the design review table (`design_review.rst`), the
+  crossings table and the layout pictures.
 
 ## Bench times
 
-Run B on 8 cores, one thread per ngspice run (R15): the whole
-`signoff run` took about 9 minutes, the `spec` check 519 s. Per bench, summed
-over its runs, with its longest run (`make bench-times`): pattern 13 runs,
-824 s (74 s); offset 153 runs, 2579 s (25 s); tres 19 s; eqres 2 s; noise
-1 s; stability 1 s; blk_ngen 44 s; blk_xor4 58 s; blk_dff 243 s (83 s).
+Run D on 8 cores, one thread per ngspice run (R15), with `make crossings`
+running beside it on two more: the whole `signoff run signoff/hual.toml` took
+about 17 minutes, the `spec` check 892 s, the two faults 22 s. Per bench,
+summed over its runs, with its longest run (`make bench-times`): pattern 13
+runs, 1537 s (148 s); offset 153 runs, 3833 s (34 s); tres 94 s; eqres 13
+runs, 57 s; noise 2 s; stability 2 s; blk_ngen 24 runs, 250 s; blk_xor4 12
+runs, 799 s (76 s); blk_dff 12 runs, 477 s (43 s). The two drawn blocks'
+configurations take about a minute each.

@@ -92,6 +92,127 @@ note says otherwise; each names the bench or scratch run that gave it.
    D's figures; so does tres at ss, where 54 uS against about 16 fF is still
    too slow for 4 ns.
 
+9. **The offset was set by the inverters' compensation at ff and by SE.**
+   A sensitivity scratch run of the first circuit at ff (one gate shifted by
+   10 mV at a time through a series source, no mismatch, offset bench) gave
+   per 10 mV: inverter NMOS -0.66 mV of offset for -4.05 mV of d, inverter
+   PMOS -0.61 mV for -5.63 mV of d, SE +0.39 mV, its dummy -0.17 mV, SX
+   NMOS -0.06 mV, SX PMOS -0.09 mV. Weighted by each device's threshold sigma
+   this is 0.9 mV from the inverters and 1.05 mV from the switches, 1.4 mV in
+   all, as CI measured. Regressing the residual on d over 20 samples a
+   corner (scratch runs, the same seeds for every variant) gave slopes of
+   0.13 to 0.21, so the part that follows d was as large as the switches'.
+   Cause: CD against C_A sets the slope, and the 2 um PMOS drain with its
+   overlap is most of CD. Fix, in three recorded steps (offset sigma, slope
+   and uncorrelated part, 17 to 20 samples, tt / ss / ff, scratch runs):
+
+   | step | change | offset sigma (mV) | slope | uncorrelated (mV) |
+   |---|---|---|---|---|
+   | first circuit | | 1.42 / 1.26 / 1.67 (8 samples) | 0.17 / 0.13 / 0.21 | 0.41 / 0.66 / 0.63 |
+   | attempt 1 | CG 0.84/0.85, drains shared | 1.20 / 0.85 / 1.41 | 0.12 / 0.08 / 0.16 | 0.96 / 0.69 / 1.07 |
+   | attempt 2 | as 1, resolution detectors on the outputs | 1.06 / 0.80 / 1.26 | 0.12 / 0.09 / 0.15 | 0.79 / 0.57 / 0.89 |
+   | attempt 3 | inverters N 1.2/1.0 and P 2.4/1.0, no CG, drains shared | 0.76 / 0.72 / 0.81 | 0.10 / 0.11 / 0.12 | 0.63 / 0.49 / 0.65 |
+   | chosen | as 3, with the first circuit's CG (0.42/0.5) | 1.00 / 0.76 / 1.16 | 0.12 / 0.09 / 0.14 | 0.78 / 0.57 / 0.87 |
+
+   The larger inverters lower d itself (5.6 mV sigma over the chosen cell's
+   17 samples, 6.3 mV expected from the kit's coefficients, against 7.2 mV)
+   and raise the gain. Attempt 3 and the chosen cell differ by CG alone, but
+   CG shifts every later mismatch draw, so their samples differ: attempt 3
+   drew d at 4.6 mV sigma, and its lower figures are mostly that. The
+   spread of a 17-sample sigma is about 17%. CG stays, because C_A
+   carries the compensation, and noise at -40 C is then 0.65 / 0.70 /
+   0.64 mV at tt / ss / ff (noise bench, scratch run), against 0.68 / 0.73 /
+   0.68 mV without it. A sensitivity run of the chosen cell at ff gives what
+   is left: per 10 mV of threshold, inverter NMOS 0.56 mV of offset for
+   4.0 mV of d, PMOS 0.46 mV for 5.7 mV, SE 0.32 mV, its dummy 0.13 mV,
+   SX 0.05 and 0.07 mV, the detector 0.01 mV. With the footer left out
+   (R2, scratch run) the inverters' shares of their d are 0.105 (NMOS) and
+   0.108 (PMOS) against 0.139 and 0.080 with it, which is no better once
+   weighted by their threshold sigmas, so the footer stays. Weighted, SE alone is 0.7 mV
+   of the about 1.0 mV expected at ff, and a smaller SE brings back the
+   common-mode run-off of note 10.
+
+10. **Without the SE dummy the slow corner lost its compensation.** Half-size
+    SE and no dummy (variant E1 of note 7), 12 samples at ss (scratch run):
+    3.0 mV, of which 2.6 mV does not follow d. A sensitivity run of the same
+    cell at ss gave 0.75 mV of offset per 10 mV of the SX NMOS threshold
+    (0.06 mV with the dummy). Cause: the common-mode charge that SE leaves
+    runs the drains off in the gap, so SX closes between nodes 0.1 V apart
+    and its threshold sets how much of that reaches the pair. A standard
+    threshold dummy (A = 3.36 mV um) was tried for its better matching: at
+    ss it is off and works as an overlap capacitor (1.10 mV, 12 samples),
+    but at tt and ff it gave 1.8 and 2.0 mV. Fix: the half-size lvt dummy is
+    kept.
+
+11. **The output NANDs could still kick an undecided pair.** With PH2D moved
+    to 0.88 ns after PH2 at ss, the old fixed PH2E delay would have enabled
+    the output NANDs when A-B was near 3 mV (R24). Fix: the NANDs on A and B
+    are replaced by resolution detectors, NOR(A, PH2DB) and NOR(B, PH2DB),
+    skewed to trip at about a third of VDD (0.31 to 0.37 VDD over tt, ss, ff
+    and the crossings, against the latch's own 0.45 to 0.51 VDD, scratch DC
+    run), which set the SR latch. A-B is 0.78 V when the detector trips at
+    ss (tres bench), and the detectors draw nothing in equalization.
+
+12. **tres_slow stays missed.** tres at ss, 1.5 V, -40 C (tres bench,
+    schematic, scratch runs on the chosen latch):
+
+    | attempt | change | tres (ns) | PH2 to PH2D / to 30 mV / to 90% (ns) |
+    |---|---|---|---|
+    | first circuit | | 5.47 | 1.5 / about 1.5 / 2.5 |
+    | 1 | PH2D at 0.88 ns after PH2 | 5.61 | 0.88 / 1.99 / 2.70 |
+    | 2 | SX N and P at 0.84 um | 4.98 | 0.88 / 1.66 / 2.44 |
+    | 3 | as 2, a PMOS on each gate node, on once the detector trips | 4.81 | 0.88 / 1.69 / 2.25 |
+
+    The earlier footer buys nothing at ss because the bias leg drops only
+    15 mV there (ML is 5.5 kohm and the inverter carries 2.5 uA), so the
+    footer does not change the regeneration current. The e-fold is about
+    0.6 ns before and after PH2D, set by 54 uS against about 18 fF and the
+    SX resistance; 4 ns needs about 0.35 ns. Wider SX raised the offset
+    slope from 0.10 to 0.15 (0.91 and 0.97 mV at tt and ff, 9 samples), and
+    1.6 times the inverter current would take the tt power (195 uW, pattern
+    bench) past 250 uW. The chosen latch keeps minimum SX and no restoring
+    PMOS; the row stays in `signoff/pending` with 5.61 ns.
+
+## Phase generator (hual_ngen)
+
+13. **The gap fell under 0.3 ns in the core at ff, 1.95 V, -40 C.** The
+    pattern bench read 0.293 ns there (run B), while blk_ngen, at the ff
+    corner alone and on lumped loads of 10 to 25 fF, read 0.370 ns. Cause:
+    the block bench did not carry the core's loads, no generator row ran at
+    the supply and temperature ends, and the gap is shortest when cold
+    because the low-threshold feedback stages slow down when hot. Fix:
+    blk_ngen carries the four latches (extracted), the XOR tree, the
+    flip-flop and the core's wire loads, and every generator row runs at both
+    supply and temperature ends and at 45% and 55% input duty. On these loads
+    the phase edges are slower, and the feedback senses them later, so the
+    gap is 0.351 ns at ff, 1.95 V, -40 C and 0.889 ns at ss, 1.5 V, 105 C
+    with the feedback stages unchanged. Longer feedback stages (L = 0.5 and
+    0.55 um) took the slow end to 0.968 ns and were dropped. The gap costs
+    phase width, so at 45% duty PH1 is 8.12 ns at ss, 1.5 V, 105 C
+    (`signoff sim signoff/hual.toml blk_ngen`, schematic generator).
+
+14. **The phase drivers were sized for a third of the real load.** The core
+    carried 2 fF for 60 um of metal 2 on each phase line, where the kit's
+    extraction rules give 0.078 fF/um to the substrate for a 0.14 um line and
+    0.17 fF/um more to neighbours 0.28 um away on both sides. The drawn latch
+    now carries its own stretch of every phase line (7.5 fF on PH1 and 13 fF
+    on PH2D per latch, extracted, tt), so the core adds only the routing
+    outside the row at 0.25 fF/um. With the old drivers PH1 rose in 426 ps
+    (10 to 90%) at ss, 1.5 V, -40 C on 15 fF lines (scratch run of
+    blk_ngen). Fix: the phase drivers and their predrivers are about twice
+    as wide and the PH2D gate 1.55 times. PH1 rises in 357 ps and PH2D in
+    487 ps there on the extracted latches, and the generator draws 51.5 uW
+    at tt (blk_ngen, schematic generator).
+
+15. **PH2D rose 1.5 ns after PH2 at ss (R17, R23).** With the core's loads
+    the delay was 1.73 ns at ss, 1.5 V, -40 C (scratch run of blk_ngen).
+    Cause: the two low-threshold delay stages were 1.6 um long, sized for
+    four regeneration time constants of the first latch. Fix: L = 0.8 um.
+    The delay is now 0.853 ns there, 0.890 ns at ss, 1.5 V, 105 C and
+    0.328 ns at ff, 1.95 V, -40 C, the shortest, and PH2D still falls
+    50 ps or more ahead of PH2 (`signoff sim signoff/hual.toml blk_ngen`,
+    schematic generator).
+
 ## Benches
 
 8. **The pattern bench's checks did nothing at first.** The first run printed
@@ -105,3 +226,133 @@ note says otherwise; each names the bench or scratch run that gave it.
    variables; the pattern's vectors in the constant plot. Checked by a run
    with every expected RAW bit set to 0: errors = 25, the number of ones in
    the expected stream.
+
+## Entropy latch layout
+
+16. **A shared routing channel put every latch node across it.** The first
+    layout placed one channel of met2 tracks between the NMOS and PMOS rows,
+    so each inverter's gate and drain ran the whole channel height (about
+    11 um) by poly, li1 and a met1 riser. Extracted wiring on A was 10.5 fF,
+    and the noise bench gave 0.54 mV at -40 C against 0.64 mV on the
+    schematic (`signoff sim signoff/hual.toml noise --corner tt --at
+    temp=-40`, inverters then at L = 0.85 um). Fix: the rows face each other
+    across the VSS and VDD rails, each inverter's gate and drain are joined
+    straight across them, the channels lie outside the rows, and long gates
+    narrow to a 0.27 um line past their end caps. Wiring on A fell to 3.8 fF.
+    Noise is still 0.584 mV extracted against 0.647 mV schematic (same
+    command, present sizes), so the row stays missed until C_A falls by
+    about 1.5 fF elsewhere.
+
+17. **A width step in a shared diffusion failed Magic's poly.7.** Where XMLR
+    (W = 0.42 um) shares SR with XMFR (W = 1 um), the wider gate had 0.15 um
+    of diffusion beyond it above the narrower device's width. Fix: a shared
+    region with a width step is 0.33 um long and steps 0.25 um from the wider
+    gate, which also keeps the narrower gate's poly 0.075 um from the wider
+    diffusion. Steps under 0.15 um are not shared.
+
+18. **The extracted latch does not resolve its output at ss.** At ss, 1.5 V,
+    -40 C the offset bisection leaves its range and prints 1e6, eqres reads
+    Q at 1.21 V and 1.28 V after the forcing cycles (decided_both = 0), and
+    tres finds no ALOW edge (`signoff sim signoff/hual.toml offset --corner
+    ss --samples 0`, then eqres and tres, extracted). The schematic passes
+    all three. Cause: the output path's wires, which the schematic does not
+    estimate, load minimum devices. Extracted, Q and QB carry 14 fF each,
+    PH2DB 11.7 fF, RN and SN 6.6 fF, ALOW and BLOW 5.0 fF, because the
+    output latch's halves sit at the two ends of the cell and cross at the
+    axis. Fix: the output latch, its set and reset inverters and the PH2DB
+    inverter at twice minimum. The latch benches also read Q 9 ns after
+    the step, just ahead of the capture edge, in place of 7 ns: at ss a
+    decision near the flip point sets Q about 8 ns after the step, and an
+    early read made the bisection walk to its bound. eqres then reads
+    53 uV at ss (`signoff sim build/scratch/lead.toml eqres --corner ss`,
+    extracted), and the pattern at ss, 1.5 V, -40 C and 2 mV has no error
+    with 0.31 ns of capture setup margin.
+
+18d. **RAW missed two decisions at ss, 1.5 V, -40 C.** With the bias leg
+    at L = 0.6 um the pattern bench at that end and 2 mV read 2 errors, with
+    RAW moving up to 21 ns after CLK (scratch run of the pattern bench,
+    extracted latch and XOR). Cause: at ss a 20 mV decision took 5.3 ns from
+    PH2 to Q, of which 2.6 ns were the output path (A at 0.5 V to ALOW
+    0.9 ns, ALOW to QB 1.07 ns, QB to Q 0.6 ns, eqres waveform). Fix: the
+    NMOS that assert set and reset at twice minimum. The pattern then has
+    no error there, with 0.04 ns of capture setup margin. Wider detector
+    PMOS (0.55 um) gave 0.23 ns of margin but took the tt power to 251.1 uW
+    and the ff noise to 0.600 mV, so they stay at minimum.
+
+18a. **The extracted noise fell under 0.6 mV.** The extracted wiring adds
+    3.8 fF to A and to B: noise 0.584 / 0.597 / 0.586 mV at tt / ss / ff,
+    -40 C. Fix: CG at minimum (0.42/0.15) and the inverters at L = 0.9 um
+    (N 1.2/0.9, P 2.4/0.9): 0.611 / 0.623 / 0.611 mV, extracted (noise
+    bench, same scratch configuration).
+
+18b. **The extracted latch misses the offset and resolution rows.**
+    Extracted, the offset over 16 samples a corner is 1.42 / 1.25 / 1.59 mV
+    at tt / ss / ff, with slopes on d of 0.21 / 0.21 / 0.24 against 0.12 /
+    0.09 / 0.14 on the schematic; tres at ss is 7.3 ns (scratch runs,
+    `signoff sim build/scratch/lead.toml offset --samples 16`, tres). Cause:
+    DL and DR carry 4.3 to 4.4 fF of wiring, of which 0.93 fF couples DL to
+    DR, where the schematic estimated 0.2 fF. Their tracks run side by side
+    through the routing channel to reach the SX devices of the other half.
+    Moving the met3 and met4 risers of the DL/DR crossing apart was tried and
+    changed the coupling by 1% (0.924 against 0.933 fF), so it is the
+    channel. The next step is the layout itself: SX placed beside the
+    inverter whose drain it passes, so that the gate nodes, not the drains,
+    cross the axis, with the noise margin that C_A then costs paid by a
+    smaller CG-free inverter. Both rows stay in `signoff/pending`.
+
+18c. **Analog power went over 250 uW at tt.** The pattern bench at tt
+    read 252 uW with the extracted latch and XOR, against 195.5 uW before
+    they were drawn (scratch runs of the pattern bench). Cause: the drawn
+    phase and output wiring, the generator's drivers doubled for it (51.5 uW
+    at tt), and the latch inverters at L = 0.9 um (14.5 uA each at tt).
+    Tried, each in a scratch configuration with its own extracted latch:
+    the bias leg ML at L = 0.6 um, 247.8 uW; ML at L = 0.7 um, 244.2 uW
+    with the noise at ff, -40 C down to 0.599 mV; the detectors' series PMOS
+    at L = 0.25 um, 249.2 uW. Fix: ML at L = 0.6 um alone. Both rows are
+    then met with little margin (power 247.8 uW, noise 0.603 mV at ff,
+    -40 C), because the inverter current that sets the power also sets the
+    noise.
+
+## XOR tree (hual_xor4)
+
+19. **Held data nodes dipped when a select flipped.** The first rewrite for
+    R18 selected each mux by one latch output and a local inverter, and fed
+    the data through minimum inverters. blk_xor4, now driven by four NAND SR
+    latches (scratch run xor, schematic), read 188 mV at tt and 241 mV at ff
+    on D3, which the latch that selects it moves through its transmission
+    gate. Cause: for one inverter delay after every select edge both gates of
+    the mux conduct and join D3 to D3B, and the mux node then takes its charge
+    from the newly selected data node. Fix: each gate conducts only while its
+    own wire is low (PMOS on Q or QB, NMOS on that wire's local inverse), so
+    the (1,1) of every flip turns both gates off and the mux breaks before it
+    makes. The data drivers are four times minimum, and latch outputs reach
+    gates only. Same run: 64 to 87 mV at ff on the first level.
+
+20. **The extracted tree was too slow at ss.** The first layout gave
+    tpd_max_ns = 1.85 ns at ss, 1.5 V, -40 C (signoff sim of
+    signoff/hual_xor4.toml, extracted), against 1.06 ns on the schematic.
+    Cause: the (1,1) overlap counts in the delay, because a mux makes only on
+    the falling wire, and it grew from 0.39 to 0.57 ns with the layout's load
+    on Q and QB. The mux nodes also carried 4 to 5 fF of wiring against the
+    0.5 fF estimate, mostly local interconnect strips drawn over the whole
+    cell height. Fix: minimum select inverters (overlap 0.50 ns), strips drawn
+    only as far as their track, and the second-level gates and the output
+    inverter at twice minimum: 1.49 ns (run X below). The wider gates raise
+    the held-node excursion at 1.95 V to 10.3 to 12.3% of the supply in the
+    block bench (B and BB). In the whole core (pattern at tt, extracted
+    XOR and latch, run Y) the row xor4_disturbance misses: 11.2% of the
+    supply at 1 mV and 9.5 to 12.0% at the supply and temperature ends, on
+    BB, where the second-level select and its local inverse conduct together
+    for one inverter delay. Open, in signoff/pending.
+
+21. **Local interconnect failed li.5 at every strip end.** Both Magic and
+    KLayout flagged the end contacts of each source and drain strip: a
+    strip that stops at the diffusion edge encloses its last licon by
+    0.06 um, and li.5 needs 0.08 um on one of each pair of adjacent sides.
+    Fix: every strip runs 0.1 um past its diffusion.
+
+Run X: `signoff sim build/scratch/xor.toml blk_xor4 -j 3` (include
+signoff/hual.toml, the extracted XOR, the flip-flop as schematic), every
+corner at both supply and temperature ends.
+Run Y: `signoff sim build/scratch/xor.toml pattern --corner tt -j 3`, the same
+configuration, with the pattern_2mv ends at tt.
