@@ -1,0 +1,89 @@
+import os
+import re
+import subprocess
+import sys
+import tempfile
+import unittest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PYTHON = os.environ.get("PYTHON_EXE", sys.executable)
+PORTS = {
+    "hual_es": ["VDD", "VSS", "PH1", "PH1B", "PH2", "PH2B", "PH2D", "A", "B", "Q", "QB"],
+    "hual_xor4": ["VDD", "VSS", "Q0", "QB0", "Q1", "QB1", "Q2", "QB2", "Q3", "QB3", "X"],
+}
+
+# reads back the GDS: top cell name and the text labels on it
+READ_BACK = """
+import sys
+import klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+top = layout.top_cell()
+texts = set()
+for index in layout.layer_indexes():
+    for shape in top.shapes(index).each():
+        if shape.is_text():
+            texts.add(shape.text.string)
+print(top.name)
+print(" ".join(sorted(texts)))
+"""
+
+
+def run(*args):
+    return subprocess.run([PYTHON, *args], capture_output=True, text=True, cwd=ROOT)
+
+
+class DrawnCells(unittest.TestCase):
+    def draw(self, cell, folder, *extra):
+        gds = os.path.join(folder, f"{cell}.gds")
+        result = run(os.path.join("layout", f"{cell}.py"), gds, *extra)
+        return result, gds
+
+    def read_back(self, gds):
+        result = run("-c", READ_BACK, gds)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        name, labels = result.stdout.splitlines()
+        return name, set(labels.split())
+
+    def test_every_port_labelled(self):
+        for cell, ports in PORTS.items():
+            with self.subTest(cell=cell), tempfile.TemporaryDirectory() as folder:
+                result, gds = self.draw(cell, folder)
+                self.assertEqual(result.returncode, 0, result.stderr)
+                name, labels = self.read_back(gds)
+                self.assertEqual(name, cell)
+                self.assertTrue(set(ports) <= labels, set(ports) - labels)
+
+    def test_latch_probes_labelled(self):
+        with tempfile.TemporaryDirectory() as folder:
+            result, gds = self.draw("hual_es", folder)
+            self.assertEqual(result.returncode, 0, result.stderr)
+            self.assertTrue({"DL", "DR", "ALOW", "BLOW"} <= self.read_back(gds)[1])
+
+    def test_latch_refuses_an_asymmetric_schematic(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with open(os.path.join(ROOT, "cells", "hual_es.spice")) as handle:
+                text = handle.read()
+            text = re.sub(r"^(XMNL .* W=)1\.2 ", r"\g<1>1.4 ", text, flags=re.M)
+            schematic = os.path.join(folder, "hual_es.spice")
+            with open(schematic, "w") as handle:
+                handle.write(text)
+            result, gds = self.draw("hual_es", folder, "--schematic", schematic)
+            self.assertNotEqual(result.returncode, 0)
+            self.assertIn("mirror", result.stdout + result.stderr)
+            self.assertFalse(os.path.exists(gds))
+
+    def test_latch_missing_schematic_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            result, gds = self.draw("hual_es", folder, "--schematic",
+                                    os.path.join(folder, "none.spice"))
+            self.assertNotEqual(result.returncode, 0)
+            self.assertFalse(os.path.exists(gds))
+
+    def test_xor_wrong_arguments_fail(self):
+        result = run(os.path.join("layout", "hual_xor4.py"))
+        self.assertNotEqual(result.returncode, 0)
+
+
+if __name__ == "__main__":
+    unittest.main()
