@@ -9,12 +9,8 @@ USAGE = "usage: offset_summary.py FOLDER (the offset bench's runs, CORNER_sample
 SLOPE_MAX = 0.08
 UNCORRELATED_MAX_MV = 0.8
 
-# The flip-point search spans +-10 mV in steps of 20 uV, so a result within its
-# last step of the bound means that the search hit the bound, not a flip point.
-SEARCH_BOUND_MV = 10.0
-SEARCH_STEP_MV = 0.02
-
-# failing values printed by the benches (1e6 and up)
+# failing values printed by the benches (1e6 and up, also for a flip-point
+# search that reached its bound)
 SENTINEL = 1e5
 
 
@@ -43,13 +39,8 @@ def read_sample(log):
     offset, d = figure(text, "offset_mv", log), figure(text, "d_mv", log)
     if offset is None or d is None:
         raise SummaryError(f"{log} has no offset_mv or d_mv")
-
-    # both searches, where the log gives their half difference
-    memory = figure(text, "memory_mv", log)
-    flips = [offset] if memory is None else [offset + memory, offset - memory]
-    if any(abs(x) > SEARCH_BOUND_MV - SEARCH_STEP_MV for x in flips):
-        raise SummaryError(f"{log}: the flip-point search reached its "
-                           f"{SEARCH_BOUND_MV:g} mV bound")
+    # a garbled memory figure fails the sample too
+    figure(text, "memory_mv", log)
     return d, offset
 
 

@@ -146,10 +146,8 @@ class BadInput(unittest.TestCase):
         self.assertFails("not a number")
 
     def test_search_at_its_bound(self):
-        self.replace_log(log_text(5.0, 1.0, memory=4.99))
-        self.assertFails("bound")
-        self.replace_log(log_text(-9.99, 1.0, memory=0.0))
-        self.assertFails("bound")
+        self.replace_log(log_text("1E+06", 1.0, memory=0.0))
+        self.assertFails("failing value")
 
     def test_no_samples(self):
         with tempfile.TemporaryDirectory() as empty:

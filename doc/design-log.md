@@ -130,7 +130,9 @@ note says otherwise; each names the bench or scratch run that gave it.
    0.108 (PMOS) against 0.139 and 0.080 with it, which is no better once
    weighted by their threshold sigmas, so the footer stays. Weighted, SE alone is 0.7 mV
    of the about 1.0 mV expected at ff, and a smaller SE brings back the
-   common-mode run-off of note 10.
+   common-mode run-off of note 10. The cell was changed again once it was
+   drawn (notes 18, 18a, 18c and 18d): inverters at L = 0.9 um, CG at
+   0.42/0.2, the bias leg at L = 0.6 um and a wider output stage.
 
 10. **Without the SE dummy the slow corner lost its compensation.** Half-size
     SE and no dummy (variant E1 of note 7), 12 samples at ss (scratch run):
@@ -148,10 +150,11 @@ note says otherwise; each names the bench or scratch run that gave it.
     to 0.88 ns after PH2 at ss, the old fixed PH2E delay would have enabled
     the output NANDs when A-B was near 3 mV (R24). Fix: the NANDs on A and B
     are replaced by resolution detectors, NOR(A, PH2DB) and NOR(B, PH2DB),
-    skewed to trip at about a third of VDD (0.31 to 0.37 VDD over tt, ss, ff
-    and the crossings, against the latch's own 0.45 to 0.51 VDD, scratch DC
-    run), which set the SR latch. A-B is 0.78 V when the detector trips at
-    ss (tres bench), and the detectors draw nothing in equalization.
+    skewed to trip at 0.36 to 0.42 of VDD over tt, ss, ff and the crossings
+    (the latch's own trip point is at 0.45 to 0.51 VDD, scratch DC run),
+    which set the SR latch. A-B is 0.78 V when the detector trips at ss
+    (tres bench, schematic; 1.14 V extracted in run D of README.md), and the
+    detectors draw nothing in equalization.
 
 12. **tres_slow stays missed.** tres at ss, 1.5 V, -40 C (tres bench,
     schematic, scratch runs on the chosen latch):
