@@ -3,9 +3,10 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+VENV := build/venv
 GDS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/hual_*.py))
 
-.PHONY: all pattern test unit layout generated check-generated offset-summary bench-times blocks crossings plots clean
+.PHONY: all venv pattern test unit layout generated check-generated offset-summary bench-times blocks crossings plots datasheet-plots flow clean
 
 all: generated layout
 
@@ -15,7 +16,7 @@ pattern: generated
 
 # The test command (CI's): generated files current, the lock, then signoff run,
 # whole, on every configuration; the pending list is printed last
-test: check-generated unit layout
+test: check-generated unit layout venv
 	signoff lock
 	@status=0; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
@@ -23,6 +24,15 @@ test: check-generated unit layout
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
+
+# cocotb and matplotlib, from PyPI
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	rm -rf $(VENV)
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
 
 # Tests of the project's own scripts
 unit:
@@ -45,6 +55,14 @@ plots: $(PNG)
 
 doc/%_layout.png: build/gds/%.gds layout/plot_layout.py
 	$(KLAYOUT_PYTHON) layout/plot_layout.py $< $@
+
+# Datasheet curves from the last signoff run (offset samples, regeneration at ss)
+datasheet-plots: venv
+	$(VENV)/bin/python benches/plot_datasheet.py build/signoff/hual/spec
+
+# The post-processor through the stock flow by hand (signoff runs flow/flow.py itself)
+flow:
+	flow/run_flow.sh build/flow
 
 # Generated sources, committed with their generator
 generated: benches/pattern_sources.inc

@@ -1,5 +1,6 @@
 * latch bench calibration: PH1 falling at the cell, source volts per mV of A-B, d and C_A
 .control
+set flip_on_pair = 0
 save v(vddp) v(a) v(b) v(q) v(ph1) v(ph2) v(xd.dl) v(xd.dr)
 * run 1: PH1 falling at the cell in cycle 1
 alterparam s1 = 8

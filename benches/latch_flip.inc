@@ -1,6 +1,9 @@
 * latch bench flip-point search, after latch_cal.inc
 .control
-* bisection: forced +F and -F (F = 20 mV), flip points in +-10 mV, to 20 uV
+* bisection: forced +F and -F (F = 20 mV), flip points in +-10 mV, to 20 uV.
+* The decision is read on Q, or on the sign of A-B where the bench has set
+* flip_on_pair to 1: at ss a decision that comes late in its phase leaves Q
+* at the one before it, so only the pair shows its own flip point.
 alterparam s1 = 20
 alterparam s2 = 20
 alterparam s4 = -20
@@ -20,14 +23,23 @@ foreach it 1 2 3 4 5 6 7 8 9 10
   let vh = v(vddp)[0]/2
   let t3 = 3*20e-9 + $tph1f_s + 9e-9
   let t5 = 5*20e-9 + $tph1f_s + 9e-9
+  let vab = v(a) - v(b)
   meas tran q3 find v(q) at=$&t3
   meas tran q5 find v(q) at=$&t5
-  if q3 gt vh
+  meas tran ab3 find vab at=$&t3
+  meas tran ab5 find vab at=$&t5
+  let up3 = q3 gt vh
+  let up5 = q5 gt vh
+  if $flip_on_pair eq 1
+    let up3 = ab3 gt 0
+    let up5 = ab5 gt 0
+  end
+  if up3
     set hip_s = $xp_s
   else
     set lop_s = $xp_s
   end
-  if q5 gt vh
+  if up5
     set him_s = $xm_s
   else
     set lom_s = $xm_s

@@ -1,0 +1,212 @@
+import itertools
+import math
+import os
+import sys
+import unittest
+from fractions import Fraction
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
+import hual_model as model
+
+
+class Fixed:
+    def __init__(self, p):
+        self.p = p
+
+    def p_one(self):
+        return self.p
+
+
+def latch_line(n, group, xp=-0.5, xm=0.5, y=0.0, inside=1, t_up=5e-9, t_down=4e-9, right=1):
+    return (f"latch {n} {group} {xp} {xm} {y} {inside} 1.0 0.045 21.0 0.01 "
+            f"{t_up} {t_down} {right}")
+
+
+def groups_text(groups, **latch):
+    lines = [f"group {g} 1.09e-08 8.2e-10" for g in range(groups)]
+    lines += [latch_line(n, n // model.PER_GROUP, **latch) for n in range(groups * model.PER_GROUP)]
+    return "\n".join(lines) + "\n"
+
+
+class Statistics(unittest.TestCase):
+    def test_phi(self):
+        self.assertEqual(model.phi(0), 0.5)
+        self.assertAlmostEqual(model.phi(1.959964), 0.975, places=6)
+        self.assertAlmostEqual(model.phi(-1), 1 - model.phi(1), places=12)
+
+    def test_sign_of_offset(self):
+        # a flip point above zero needs a positive imbalance: fewer ones
+        self.assertLess(model.Latch(1.0, 0, 0.6).p_one(), 0.5)
+        self.assertGreater(model.Latch(-1.0, 0, 0.6).p_one(), 0.5)
+        self.assertAlmostEqual(model.Latch(0.6, 0, 0.6).p_one(), model.phi(-1), places=12)
+
+    def test_sign_of_memory(self):
+        # a positive residual pushes the next decision the way of the last
+        latch = model.Latch(0.0, 0.3, 0.6)
+        self.assertAlmostEqual(latch.p_after(1), model.phi(0.5), places=12)
+        self.assertAlmostEqual(latch.p_after(0), model.phi(-0.5), places=12)
+        self.assertAlmostEqual(latch.p_one(), 0.5, places=12)
+
+    def test_markov_stationary(self):
+        latch = model.Latch(0.2, 0.1, 0.5)
+        rise, stay = latch.p_after(0), latch.p_after(1)
+        p = latch.p_one()
+        self.assertAlmostEqual(p, (1 - p) * rise + p * stay, places=12)
+
+    def test_noise_must_be_positive(self):
+        with self.assertRaises(ValueError):
+            model.Latch(0.1, 0, 0)
+
+    def test_piling_up_against_enumeration(self):
+        ps = [0.6, 0.7, 0.8, 0.9]
+        self.assertAlmostEqual(model.xor_bias([Fixed(p) for p in ps]), 8 * 0.1 * 0.2 * 0.3 * 0.4,
+                               places=12)
+        ones = 0.0
+        for bits in itertools.product((0, 1), repeat=4):
+            prob = math.prod(p if b else 1 - p for p, b in zip(ps, bits))
+            ones += prob if sum(bits) % 2 else 0
+        self.assertAlmostEqual(model.xor_bias([Fixed(p) for p in ps]), abs(ones - 0.5), places=12)
+
+    def test_one_fair_latch_clears_the_bias(self):
+        self.assertEqual(model.xor_bias([Fixed(0.9), Fixed(0.5), Fixed(0.1), Fixed(0.99)]), 0)
+
+    def test_median_both_orders(self):
+        values = [0.4, 0.1, 0.3, 0.2]
+        self.assertAlmostEqual(model.median(values), 0.25)
+        self.assertAlmostEqual(model.median(values[::-1]), 0.25)
+        self.assertEqual(model.median([3, 1, 2]), 2)
+        for order in (values, values[::-1]):
+            self.assertEqual(order[model.upper_median_index(order)], 0.3)
+        with self.assertRaises(ValueError):
+            model.median([])
+
+
+class PostProcessor(unittest.TestCase):
+    def test_exact_efficiency(self):
+        self.assertEqual(model.efficiency(Fraction(1, 2)), Fraction(15, 32))
+        self.assertLess(model.efficiency(Fraction(3, 4)), Fraction(15, 32))
+        self.assertEqual(model.efficiency(0), 0)
+
+    def test_tables(self):
+        self.assertEqual(len(model.DIRECT), 16)
+        for block, (bits, flag) in model.DIRECT.items():
+            weight = block.count("1")
+            self.assertEqual(len(bits), {0: 0, 1: 2, 2: 1, 3: 2, 4: 0}[weight])
+            self.assertEqual(flag is not None, weight == 2)
+        # each group's members get distinct codes
+        for weight in range(5):
+            codes = [v for b, v in model.DIRECT.items() if b.count("1") == weight]
+            self.assertEqual(len(set(codes)), len(codes))
+        self.assertEqual(model.WAITING[(2, 2)], "")
+        self.assertEqual(sorted(v for v in model.WAITING.values() if v),
+                         [format(i, "03b") for i in range(8)])
+
+    def test_processor_waits_for_two_flags(self):
+        processor = model.Processor()
+        words = [processor.push(b) for b in "0011" + "1100"]
+        self.assertEqual(words[3], "1")
+        self.assertEqual(words[7], "0" + model.WAITING[(0, 2)])
+        with self.assertRaises(ValueError):
+            processor.push("x")
+
+    def test_independent_source_gives_full_entropy(self):
+        latches = [model.Latch(d, 0.0, 0.6) for d in (0.3, -0.8, 1.1, 0.2)]
+        self.assertAlmostEqual(model.hmin_per_bit(model.word_distribution(latches)), 1.0, places=9)
+
+    def test_memory_lowers_the_entropy(self):
+        latches = [model.Latch(0.0, 0.4, 0.6) for _ in range(4)]
+        self.assertLess(model.hmin_per_bit(model.word_distribution(latches)), 0.99)
+
+    def test_hmin_picks_the_worst_length(self):
+        # one bit: 0.74 per bit; two bits, only two of four words: 0.5 per bit
+        words = {"0": 0.3, "1": 0.2, "00": 0.25, "01": 0.25}
+        self.assertAlmostEqual(model.hmin_per_bit(words), 0.5)
+        reordered = dict(reversed(list(words.items())))
+        self.assertAlmostEqual(model.hmin_per_bit(reordered), 0.5)
+        with self.assertRaises(ValueError):
+            model.hmin_per_bit({})
+
+
+class Resolution(unittest.TestCase):
+    def test_known_answer(self):
+        # two e-folds before the footer, two more to the level, then the tail
+        level = 200e-6
+        t = model.tres_predicted(1e-9, 0.5e-9, 2e-9, level * math.exp(-4), 0.5e-9, level)
+        self.assertAlmostEqual(t, 2e-9 + 1e-9 + 0.5e-9, delta=1e-15)
+
+    def test_start_above_the_level(self):
+        level = 200e-6
+        t = model.tres_predicted(1e-9, 0.5e-9, 0.0, level * math.exp(1), 1e-9, level)
+        self.assertAlmostEqual(t, 0.5e-9, delta=1e-15)
+
+    def test_bad_input(self):
+        with self.assertRaises(ValueError):
+            model.tres_predicted(0, 1e-9, 1e-9, 1e-3, 1e-9)
+        with self.assertRaises(ValueError):
+            model.tres_predicted(1e-9, 1e-9, 1e-9, 1e-3, -1e-9)
+
+
+class Reading(unittest.TestCase):
+    def test_reads_every_latch(self):
+        groups, latches = model.read_groups(groups_text(2), 2)
+        self.assertEqual(len(latches), 8)
+        self.assertAlmostEqual(groups[1]["footer"], 8.2e-10)
+        self.assertEqual(latches[5]["group"], 1)
+        self.assertAlmostEqual(latches[5]["xp"], -0.5)
+        self.assertAlmostEqual(latches[5]["y"], 0.0)
+
+    def test_missing_latch_fails(self):
+        text = groups_text(2).replace(latch_line(3, 0) + "\n", "")
+        with self.assertRaises(model.ModelError):
+            model.read_groups(text, 2)
+
+    def test_garbled_lines_fail(self):
+        with self.assertRaises(model.ModelError):
+            model.read_groups(groups_text(1).replace("0.045", "0.0x5"), 1)
+        with self.assertRaises(model.ModelError):
+            model.read_groups(groups_text(1).replace("0.045 ", ""), 1)
+        with self.assertRaises(model.ModelError):
+            model.read_groups(groups_text(1).replace("1.09e-08 8.2e-10", "1.09e-08 nan"), 1)
+
+    def test_read_value(self):
+        self.assertEqual(model.read_value("x\nvn_mv = 0.61\n", "vn_mv"), 0.61)
+        with self.assertRaises(model.ModelError):
+            model.read_value("vn_mv = \n", "vn_mv")
+        with self.assertRaises(model.ModelError):
+            model.read_value("vn_mv = 1\nvn_mv = 2\n", "vn_mv")
+
+
+class Evaluation(unittest.TestCase):
+    def test_figures(self):
+        groups, latches = model.read_groups(groups_text(3), 3)
+        figures, biases = model.evaluate(groups, latches, 0.6, 1e-9, 0.5e-9, 1e-9)
+        # flip points -0.5 after a 1 and +0.5 after a 0: d = 0, memory 0.5 mV
+        self.assertAlmostEqual(figures["bias_median"], 0, places=12)
+        self.assertAlmostEqual(figures["memory_median_mv"], 0.5)
+        self.assertAlmostEqual(figures["offset_noise_ratio"], 0)
+        self.assertLess(figures["hmin_post"], 1)
+        predicted = model.tres_predicted(1e-9, 0.5e-9, 8.2e-10, 0.2e-3, 1e-9)
+        self.assertAlmostEqual(figures["tres_error_pct"], abs(predicted - 5e-9) / 5e-9 * 100)
+
+    def test_offset_sets_the_bias(self):
+        groups, latches = model.read_groups(groups_text(1, xp=0.6, xm=0.6, y=-0.3), 1)
+        figures, _ = model.evaluate(groups, latches, 0.6, 1e-9, 0.5e-9, 1e-9)
+        e = model.phi(-1) - 0.5
+        self.assertAlmostEqual(figures["bias_median"], 8 * e ** 4, places=12)
+        # the main figure takes the pair's own flip point, not Q's
+        self.assertAlmostEqual(figures["offset_noise_ratio"], 0.25)
+
+    def test_wrong_decisions_leave_no_resolution_figure(self):
+        groups, latches = model.read_groups(groups_text(1, right=0), 1)
+        figures, _ = model.evaluate(groups, latches, 0.6, 1e-9, 0.5e-9, 1e-9)
+        self.assertEqual(figures["tres_latches"], 0)
+        self.assertEqual(figures["tres_error_pct"], 1e6)
+
+    def test_flip_point_beyond_the_bound(self):
+        groups, latches = model.read_groups(groups_text(1, inside=0), 1)
+        figures, _ = model.evaluate(groups, latches, 0.6, 1e-9, 0.5e-9, 1e-9)
+        self.assertAlmostEqual(figures["bias_median"], 0.5)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -176,6 +176,35 @@ note says otherwise; each names the bench or scratch run that gave it.
     bench) past 250 uW. The chosen latch keeps minimum SX and no restoring
     PMOS; the row stays in `signoff/pending` with 5.61 ns.
 
+22. **tres at ss was timed from Q's flip point, not the pair's.** The flip
+    point search read Q 9 ns after the step. At ss a decision near the flip
+    point sets Q only after that read, so Q still shows the decision before
+    it, and Q's flip point after a 1 sat 1.15 mV below the pair's (offset
+    bench, ss, nominal, extracted: memory -1.15 mV on Q, -0.20 mV on the
+    sign of A-B, scratch run of the offset bench with the sign read). tres
+    was then taken about 1.4 mV past the pair's flip point, and read
+    7.49 ns. Fix: tres searches on the sign of A-B (flip_on_pair in the
+    shared search), and its crossings count only within the phase. At
+    0.2 mV past the pair's flip point the falling decision does not reach
+    90% of VDD before PH2 ends, so tres prints the phase's end, 9.18 ns
+    (run T1). The offset bench still reads Q, as the capture flip-flop
+    does.
+
+23. **Slow decisions repeat at ss.** The model's group runs find Q's flip
+    points 1.0 to 1.4 mV apart after a 1 and after a 0 at ss (median half
+    difference, both samples), and well under 0.1 mV at tt and ff. A latch
+    then leaves the state that its offset favours only on a large noise
+    excursion, so its stationary bias grows with the offset far faster than
+    the error-function law alone gives, and the median XOR bias at ss misses
+    0.3 (run M). Cause: the same slow regeneration as tres_slow (note 12).
+    A decision that takes most of the phase reaches Q after the capture
+    edge, and RAW keeps that latch's previous decision. A floating node in
+    the resolution detectors' PMOS stack was suspected first. With the
+    stack turned round (PH2DB at the supply) the extracted memory at ss
+    fell from 1.15 to 0.83 mV (nominal, scratch runs), so it is not the
+    cause, and the cell keeps its stack. The fix is the faster regeneration
+    that tres_slow needs. Both rows stay in `signoff/pending`.
+
 ## Phase generator (hual_ngen)
 
 13. **The gap fell under 0.3 ns in the core at ff, 1.95 V, -40 C.** The
