@@ -236,8 +236,10 @@ def read_regeneration(run, row):
     if corner != row["where"]:
         raise SummaryError(f"{run} ran at {corner}, the tres_slow row is at {row['where']}")
     log = os.path.join(run, "run.log")
-    names = ["tres_ns"] + [decision[key] for decision in DECISIONS for key in ("edge", "grow", "full", "tres")]
+    names = ["tres_ns"] + [decision[key] for decision in DECISIONS for key in ("edge", "grow", "tres")]
     figures = log_figures(log, names)
+    with open(log, errors="replace") as stream:
+        text = stream.read()
     path = os.path.join(run, WAVEFORM)
     waveform = read_waveform(path)
     times, dab = waveform["time"], waveform["dab"]
@@ -247,9 +249,21 @@ def read_regeneration(run, row):
     for decision in DECISIONS:
         edge = figures[decision["edge"]]
         tres_ns = figures[decision["tres"]]
-        if not math.isclose(tres_ns, (figures[decision["full"]] - edge) * 1e9, abs_tol=1e-3):
-            raise SummaryError(f"{log}: {decision['tres']} = {tres_ns:g} is not {decision['full']} - {decision['edge']}")
-        for key, level in ((decision["grow"], GROW_V), (decision["full"], full_v)):
+        # a decision that does not reach full level within the phase has no
+        # crossing measure, and its time is the phase's end
+        full = figure(text, decision["full"], log)
+        checks = [(decision["grow"], GROW_V)]
+        if full is None:
+            seen = rising_crossing(times, dab, full_v, edge)
+            if seen is not None and seen <= edge + tres_ns * 1e-9 + CROSSING_TOLERANCE_S:
+                raise SummaryError(f"{path}: A-B reaches full level at {seen} s, but {log} has no "
+                                   f"{decision['full']}")
+        else:
+            if not math.isclose(tres_ns, (full - edge) * 1e9, abs_tol=1e-3):
+                raise SummaryError(f"{log}: {decision['tres']} = {tres_ns:g} is not {decision['full']} - {decision['edge']}")
+            figures[decision["full"]] = full
+            checks.append((decision["full"], full_v))
+        for key, level in checks:
             seen = rising_crossing(times, dab, level, edge)
             if seen is None or abs(seen - figures[key]) > CROSSING_TOLERANCE_S:
                 raise SummaryError(f"{path}: A-B crosses {level * 1e3:g} mV at {seen} s, "
@@ -260,6 +274,7 @@ def read_regeneration(run, row):
         decisions.append({
             "cycle": decision["cycle"],
             "tres_ns": tres_ns,
+            "full": full is not None,
             "time_ns": [(times[i] - edge) * 1e9 for i in inside],
             "dab_mv": [dab[i] * 1e3 for i in inside],
             "ph2": [waveform["v(ph2)"][i] for i in inside],
@@ -382,7 +397,8 @@ def draw_regeneration(data, png):
         slower = decision["cycle"] == regeneration["slower"]
         top.semilogy(decision["time_ns"], [max(x, 1e-4) for x in decision["dab_mv"]],
                      linewidth=2 if slower else 1,
-                     label=f"cycle {decision['cycle']}, {decision['tres_ns']:.2f} ns"
+                     label=(f"cycle {decision['cycle']}, {decision['tres_ns']:.2f} ns" if decision["full"]
+                            else f"cycle {decision['cycle']}, not full by the phase's end")
                            + (" (slower)" if slower else ""))
     top.axhline(GROW_V * 1e3, color="0.5", linestyle=":", linewidth=1, label=f"{GROW_V * 1e3:g} mV")
     top.axhline(regeneration["full_mv"], color="0.3", linestyle="--", linewidth=1,

@@ -22,7 +22,8 @@ alterparam s4 = 20
 alterparam s5 = $x5_s
 reset
 save v(vddp) v(a) v(b) v(q) v(ph2) v(ph2d) v(xd.alow) v(xd.blow)
-tran 10p 120n 0 100p
+* on to the end of the fifth cycle's evaluation, about 121 ns
+tran 10p 122n 0 100p
 let vdd0 = v(vddp)[0]
 let vh = vdd0/2
 let v90 = 0.9*vdd0

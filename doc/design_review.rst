@@ -79,7 +79,10 @@ they follow the circuit. A row that is not met yet stands in
      - The logic samples RAW on the opposite edge, and the flow's input delay
        is taken from the measured CLK to RAW times.
      - ``pattern.clk_raw_min_ns`` and ``pattern.clk_raw_max_ns`` at every
-       corner. The logic and its flow are not built yet.
+       corner. ``rtl/hual_vn4w.sv`` takes RAW on the falling edge of clk,
+       and the flow's SDC gives RAW an input delay of 0.42 to 1.20 ns after
+       the rising edge, the least and greatest of those figures; the flow's
+       rows time the path at slow and fast.
    * - R6 The capture edge reset the latch outputs at ff
      - At ff, 1.95 V, 105 C a NAND plus the fastest XOR gives about 0.1 ns of
        hold against 0.2 ns.
@@ -111,7 +114,8 @@ they follow the circuit. A row that is not met yet stands in
        ways and A-DL and B-DR are under 1 mV at the end of equalization.
      - ``eqres.decided_both``, ``eqres.equalized``, ``eqres.a_dl_uv`` and
        ``eqres.b_dr_uv``. The guard has caught a circuit that did not
-       equalize (design log, note 4). Planted fault 1 is not built yet.
+       equalize (design log, note 4). Planted fault 1 (SE and SX phases
+       swapped) must fail ``eq_residual``.
    * - R10 Noise fell below 0.6 mV at the proposed gate capacitance
      - With gamma near 2/3, 12.7 fF gives 0.58 mV at -40 C before wiring and
        the bench capacitor, and MOS gate capacitance peaks at the cold fast
@@ -159,10 +163,11 @@ they follow the circuit. A row that is not met yet stands in
      - Six runs of 64-latch bisections, each on one core, take about 35 to
        45 minutes.
      - medium
-     - 12 groups (48 latches) a model run, and the measured time of each
-       bench is recorded against 8 cores and 30 minutes.
-     - ``make bench-times`` and the bench times in the README. The model is
-       not built yet.
+     - Groups cut to what the median needs. The model's run holds five
+       groups of four latches (20), each on a phase generator of its own,
+       and the measured time of each bench, the fault reruns included, is
+       recorded against 8 cores and 30 minutes.
+     - ``make bench-times`` and the bench times in the README.
    * - R16 The residual offset has a part that the compensation cannot reach
      - Regressed on d, the residual has a slope of 0.10 to 0.13 and leaves
        0.80 to 1.11 mV that does not follow d, set by the switches' injection
@@ -265,8 +270,10 @@ they follow the circuit. A row that is not met yet stands in
      - Fault 2 becomes a one-sided slip with a systematic offset of
        3 sigma_n or more, and the model's groups and fault reruns are counted
        in the run budget.
-     - Comes with the model, which is not built yet (listed in
-       ``signoff/pending``).
+     - Planted fault 2, the SE dummy drawn in one half of the latch only,
+       must fail ``xor_bias_median``. Its flip points leave the 10 mV search
+       range, so every group reads the bias of a latch that always decides
+       one way.
    * - Second review, case 1: a fixed offset escapes every latch row
      - The offset row takes a sigma, which removes the mean, and ``tres`` and
        ``eqres`` cancel a fixed offset too, so a latch whose samples all lean
@@ -276,8 +283,7 @@ they follow the circuit. A row that is not met yet stands in
        within 0.66 mV at every corner, so that mean and the 1.0 mV design
        sigma stay within 1.2 mV together.
      - Row ``offset_mean``, aimed at the extracted latch, and planted fault 3
-       (a phase line over node A), which must fail it. The layout and the
-       fault are not built yet.
+       (a phase line over node A), which must fail it.
    * - Second review, case 2: the position of the valid bits in ``bits[3:0]``
        is undefined
      - A collector that reads ``bits[nbits-1:0]`` from logic that packs from
@@ -286,6 +292,7 @@ they follow the circuit. A row that is not met yet stands in
      - high
      - The valid bits are ``bits[nbits-1:0]``, unused bits are zero, and
        ``valid`` is high for one clock per block with ``nbits`` above 0.
-     - A cocotb check through a collector of its own, with the
-       post-processor, which is not built yet (listed in
-       ``signoff/pending``).
+     - The cocotb bench (``vn_bench``) reads every word through a collector
+       of its own that takes ``bits[nbits-1:0]`` and counts a set unused
+       bit, a valid with ``nbits`` at 0 and a valid of more than one clock
+       as failures. Planted fault 4 must fail it.

@@ -85,9 +85,10 @@ def phi(x):
 
 
 class Latch:
-    """One entropy latch: flip point d (mV), residual r (mV), noise sigma (mV).
+    """One entropy latch: flip point d, memory r and noise sigma, all in mV.
 
-    A decision is 1 when the noise, plus the residual that the previous
+    d and r are the mean and half the difference of the flip points after a
+    0 and after a 1. A decision is 1 when the noise, plus what the previous
     decision left, exceeds the flip point: p(1 | last) = Phi((+-r - d)/sigma).
     """
 
@@ -236,9 +237,9 @@ def tres_predicted(tau_before, tau_after, footer_delay, start, tail, level=200e-
 
 
 # block runs
-GROUPS = 6
+GROUPS = 3
 PER_GROUP = 4
-ITERATIONS = 9
+ITERATIONS = 8
 TRAN_NS = 122
 BOUND_MV = 10.0
 FORCE_MV = 20.0
@@ -309,16 +310,17 @@ def group_deck(header, cells, groups):
 def control(groups):
     latches = range(groups * PER_GROUP)
     group_of = {n: n // PER_GROUP for n in latches}
-    c = [".control"]
-    c.append("save v(vddp) " + " ".join(f"v(ph1_{g}) v(ph2_{g}) v(ph2d_{g})" for g in range(groups))
-             + " " + " ".join(f"v(na{n}) v(nb{n}) v(nq{n})" for n in latches))
+    # reset drops the save list, so it is given again before every run
+    save = ("save v(vddp) " + " ".join(f"v(ph1_{g}) v(ph2_{g}) v(ph2d_{g})" for g in range(groups))
+            + " " + " ".join(f"v(na{n}) v(nb{n}) v(nq{n})" for n in latches))
+    c = [".control", save]
 
     # PH1 falling at each group's cells
     c += ["alterparam s1 = 8", "tran 10p 35n 0 100p", "let vh = v(vddp)[0]/2"]
     for g in range(groups):
         c += [f"meas tran tph1_{g} when v(ph1_{g})=$&vh fall=1 from=20n",
               f"let tnew = tph1_{g} - 20e-9", f"set t{g}_s = $&tnew", f"alterparam t{g} = $t{g}_s"]
-    c.append("reset")
+    c += ["reset", save]
 
     # a nominal 8 mV step in cycle 1: volts per mV of A-B, d and C_A
     c.append("tran 10p 35n 0 100p")
@@ -352,7 +354,7 @@ def control(groups):
               f"let x = ($lom{n} + $him{n})/2", f"set xm{n} = $&x",
               f"let x = ($loy{n} + $hiy{n})/2", f"set y{n} = $&x",
               f"alterparam p{n} = $xp{n}", f"alterparam m{n} = $xm{n}", f"alterparam u{n} = $y{n}"]
-    c += ["reset", f"tran 10p {TRAN_NS}n 0 100p", "let vh = v(vddp)[0]/2"]
+    c += ["reset", save, f"tran 10p {TRAN_NS}n 0 100p", "let vh = v(vddp)[0]/2"]
     for g in range(groups):
         c += [f"let t2_{g} = 2*20e-9 + $t{g}_s + 9e-9", f"let t4_{g} = 4*20e-9 + $t{g}_s + 9e-9",
               f"let t5_{g} = 5*20e-9 + $t{g}_s + 9e-9"]
@@ -383,7 +385,7 @@ def control(groups):
               f"if $in{n} eq 0", "let x2 = 0", "let x4 = 0", "end",
               "set x2_s = $&x2", "set x4_s = $&x4",
               f"alterparam p{n} = $x2_s", f"alterparam m{n} = $x4_s", f"alterparam u{n} = 0"]
-    c += ["reset", f"tran 10p {TRAN_NS}n 0 100p", "let vdd0 = v(vddp)[0]", "let vh = vdd0/2",
+    c += ["reset", save, f"tran 10p {TRAN_NS}n 0 100p", "let vdd0 = v(vddp)[0]", "let vh = vdd0/2",
           "let v90 = 0.9*vdd0"]
     for g in range(groups):
         c += [f"let t2 = 2*20e-9 + $t{g}_s", f"let t4 = 4*20e-9 + $t{g}_s",

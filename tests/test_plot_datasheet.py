@@ -101,7 +101,7 @@ class Run:
         tau = self.tres[cycle] * 1e-9 / math.log(0.9 * VDD / FLOOR)
         return tau, EDGES[cycle] + self.tres[cycle] * 1e-9
 
-    def write_tres(self, shift=0.0, tres_ns=None, drop=None):
+    def write_tres(self, shift=0.0, tres_ns=None, drop=None, short=None):
         lines = [" time dab v(ph2) v(ph2d) v(a) v(b) v(vddp)"]
         for k in range(int(round(END / STEP)) + 1):
             t = k * STEP
@@ -110,6 +110,8 @@ class Run:
                 tau, _ = self.full_time(cycle)
                 if edge <= t - shift <= edge + 9e-9:
                     dab = min(FLOOR * math.exp((t - shift - edge) / tau), VDD)
+                    if cycle == short:
+                        dab = min(dab, 0.5 * VDD)
                 if edge <= t <= edge + 9e-9:
                     ph2 = VDD
                 if edge + 0.9e-9 <= t <= edge + 9e-9:
@@ -125,6 +127,8 @@ class Run:
             figures[f"td{cycle}"] = full
             figures[f"tres_{name}_ns"] = self.tres[cycle]
         figures["tres_ns"] = max(self.tres.values()) if tres_ns is None else tres_ns
+        if short is not None:
+            drop = f"td{short}"
         text = "".join(f"{name:<20}=  {value:.7e}\n" for name, value in figures.items()
                        if name.startswith("t") and name[2:].isdigit() and name != drop)
         text += "".join(f"{name} = {value:g}\n" for name, value in figures.items()
@@ -306,6 +310,13 @@ class BadInput(Case):
         self.run.write_tres()
         self.run.write_values(tres_value=7.4)
         self.assertFails(self.run, "values.csv has 7.4")
+
+    def test_decision_short_of_full_level(self):
+        # no td5: the decision stays under full level up to the phase's end
+        self.run.write_tres(short=5)
+        data = self.run.collect()
+        decisions = {d["cycle"]: d["full"] for d in data["regeneration"]["decisions"]}
+        self.assertEqual(decisions, {3: True, 5: False})
 
     def test_wrong_corner(self):
         write(os.path.join(self.run.run, "run.sp"), "* run at tt, 1.8 V, 27 C\n")

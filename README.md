@@ -9,8 +9,11 @@ starts its decision at its own metastable point. This mismatch
 self-compensation, without trim, calibration loop or feedback, is what keeps
 each latch's residual offset near its noise. A resolution detector on each
 gate node sets the latch's output SR latch only once the pair has decided. A
-4-bit von Neumann post-processor with waiting follows in logic (not built
-yet).
+4-bit von Neumann post-processor with waiting follows in logic
+(`rtl/hual_vn4w.sv`). A Python model (`model/hual_model.py`) takes its
+parameters from block runs of the extracted latch at each corner and turns
+them into the raw XOR bias, the post-processor's min-entropy and a predicted
+resolution time. The datasheet is `doc/datasheet.md`.
 
 ```
            hual_core (SPICE top, wiring only)
@@ -21,7 +24,7 @@ CLK ─►[hual_ngen]─ PH1 PH1B PH2 PH2B PH2D ─┬────────�
                                            └────────────┴─────┬──────┴────────────┘
                                                          [hual_xor4]─X─►[hual_dff]─► RAW
                                                                  CK = PH2B ┘
-RAW, CLK ─► hual_vn4w (SystemVerilog, not built yet) ─► bits[3:0], nbits[2:0], valid
+RAW, CLK ─► hual_vn4w (SystemVerilog) ─► bits[3:0], nbits[2:0], valid
 ```
 
 The entropy latch (`hual_es`) and the XOR tree (`hual_xor4`) are drawn by
@@ -32,35 +35,45 @@ estimated from the kit's per-micron capacitance.
 
 | Layout | Area | DRC (Magic, KLayout) | LVS (netgen) | Picture |
 |---|---|---|---|---|
-| `hual_es` | 620.6 um2 | clean | match | `doc/hual_es_layout.png` |
+| `hual_es` | 621.6 um2 | clean | match | `doc/hual_es_layout.png` |
 | `hual_xor4` | 321.3 um2 | clean | match | `doc/hual_xor4_layout.png` |
 
-(`signoff run signoff/hual_es.toml` and `signoff/hual_xor4.toml`, run D:
+(`signoff run signoff/hual_es.toml` and `signoff/hual_xor4.toml`, run G:
 SIGNOFF PASS on both.)
 
 ## Results
 
-The figures are from run D, `signoff run signoff/hual.toml` on the circuits
+The figures are from run G, `signoff run signoff/hual.toml` on the circuits
 of this commit (2026-12-23, 8 cores), with the latch and the XOR extracted
 and the generator and flip-flop as schematics. Its verdict is SIGNOFF OPEN:
 everything that failed stands in `signoff/pending`. signoff prints "on the
-schematic" for every row whose bench also holds an undrawn block.
+schematic" for every row whose bench also holds an undrawn block. Model
+figures come from the model's equations on the block runs of the extracted
+latch that the model bench makes at each corner and sample.
 
-| Row (locked limit) | Limit | Figure (run D) | Where | Status |
-|---|---|---|---|---|
-| pattern_1mv_tt: errors at ±1 mV | 0 | 0 | tt | met |
-| pattern_2mv: errors at ±2 mV | 0 | 0 in all 12 runs | tt, ss, ff × 1.5/1.95 V × -40/105 C | met |
-| power_tt | ≤ 250 uW | 248.5 uW | tt, 1.8 V, 27 C | met, 0.6% margin |
-| offset_sigma (50 samples a corner) | ≤ 1.2 mV | 1.27 / 1.23 / 1.44 mV | tt / ss / ff | missed (pending) |
-| offset_sigma_stretch | ≤ 0.8 mV | 1.44 mV | ff | missed (stretch, gates nothing) |
-| noise_rms (.noise estimate) | ≥ 0.6 mV | 0.605 / 0.619 / 0.603 mV | tt / ss / ff at -40 C | met, 0.5% margin |
-| tres_slow | ≤ 4 ns | 7.49 ns | ss, 1.5 V, -40 C | missed (pending) |
-| eq_residual | ≤ 60 uV | 46.0 uV | ss, 1.5 V, -40 C | met |
-| eq_loop_stability | ≥ 45 deg | 60.9 / 74.9 / 76.8 deg | ss / tt / ff | met |
-| xor_bias_median, model_tres_agreement, hmin_post_stretch | | not built | | pending |
-| vn_bench, vn_exe, vn_reset, flow_* | | not built | | pending |
+| Row (locked limit) | Limit | Figure (run G) | Where | Source | Status |
+|---|---|---|---|---|---|
+| pattern_1mv_tt: errors at ±1 mV | 0 | 0 | tt | transistors | met |
+| pattern_2mv: errors at ±2 mV | 0 | 0 in all 12 runs | tt, ss, ff × 1.5/1.95 V × -40/105 C | transistors | met |
+| power_tt | ≤ 250 uW | 248.5 uW | tt, 1.8 V, 27 C | transistors | met, 0.6% margin |
+| offset_sigma (50 samples a corner) | ≤ 1.2 mV | 1.27 / 1.23 / 1.44 mV | tt / ss / ff | extracted | missed (pending) |
+| offset_sigma_stretch | ≤ 0.8 mV | 1.44 mV | ff | extracted | missed (stretch, gates nothing) |
+| noise_rms (.noise estimate) | ≥ 0.6 mV | 0.605 / 0.619 / 0.603 mV | tt / ss / ff at -40 C | extracted | met, 0.5% margin |
+| tres_slow | ≤ 4 ns | 8.78 ns | ss, 1.5 V, -40 C | extracted | missed (pending) |
+| eq_residual | ≤ 60 uV | 46.0 uV | ss, 1.5 V, -40 C | extracted | met |
+| eq_loop_stability | ≥ 45 deg | 60.9 / 74.9 / 76.8 deg | ss / tt / ff | extracted | met |
+| xor_bias_median (2 samples a corner) | ≤ 0.3 | 0.033 / 0.067, 0.372 / 0.350, 0.056 / 0.042 | tt, ss, ff | model | missed at ss (pending) |
+| model_tres_agreement | ≤ 20% | 1.8 / 2.3%, 12.2% / none resolved, 4.8 / 3.5% | tt, ss, ff | model against extracted | missed at ss (pending) |
+| hmin_post_stretch | ≥ 0.997 | 1.000 / 1.000, 0.559 / 0.636, 1.000 / 1.000 | tt, ss, ff | model | missed at ss (stretch, gates nothing) |
+| vn_bench: failures | 0 | 0 | every block and flag pair, Figure 3.7, 2^18 bits | cocotb on Icarus | met |
+| vn_exe: efficiency error | ≤ 1% | 0.124% (0.46817 against 15/32) | 2^18 unbiased bits | cocotb on Icarus | met |
+| vn_reset: unknown outputs | 0 | 0 | after reset | Icarus | met |
+| flow_period, flow_derate | ≤ 20 ns, ≥ 5% | 20 ns, 5% early and late | sky130hd | OpenROAD flow | met |
+| flow_setup_slow, flow_hold_slow | ≥ 0 | 2.02 ns, 1.30 ns | ss, 1.44 V, -40 C Liberty | routed, extracted RC | met |
+| flow_setup_fast, flow_hold_fast | ≥ 0 | 4.46 ns, 0.26 ns | ff, 1.95 V, -40 C Liberty | routed, extracted RC | met |
+| flow_route_drc, flow_antenna | 0 | 0, 0 | after detailed routing | OpenROAD flow | met |
 
-Project rows (`signoff/hual.toml`), run D: offset_mean (flip point without
+Project rows (`signoff/hual.toml`), run G: offset_mean (flip point without
 mismatch, ±0.66 mV) 0.09 / -0.17 / 0.13 mV at tt / ss / ff; eq_residual_ends
 46.0 uV worst over every corner and supply and temperature end;
 ph2e_resolved (A-B when a detector sets the output latch, at least 30 mV)
@@ -68,11 +81,13 @@ ph2e_resolved (A-B when a detector sets the output latch, at least 30 mV)
 at 45% and 55% duty, PH2D 0.85 ns after PH2 at ss, 1.5 V, -40 C, and falling
 50 ps or more ahead of PH2; XOR tree without error, 1.495 ns at ss, 1.5 V,
 -40 C; flip-flop without error, setup 0.040 ns and hold 0.096 ns at worst.
-xor4_disturbance (a held latch output or XOR node at most 10% of the supply
-off its rail) is missed, 12.8% at worst (ff, 1.95 V, -40 C), and stands in
-`signoff/pending`.
+Two project rows are missed and stand in `signoff/pending`: xor4_disturbance
+(a held latch output or XOR node at most 10% of the supply off its rail),
+12.8% at worst (ff, 1.95 V, -40 C), and offset_within_noise, the
+specification's main figure in the model's form (the rms flip point of the
+model's 12 latches against twice their noise, at most 1), 0.99 to 1.04.
 
-The compensation at work (run D, `make offset-summary`, extracted latch):
+The compensation at work (run G, `make offset-summary`, extracted latch):
 
 | Corner | sigma of d | sigma of the residual | slope on d | part not following d |
 |---|---|---|---|---|
@@ -86,31 +101,49 @@ drawn drain nodes DL and DR carry 4.3 to 4.4 fF of wiring, which roughly
 doubles the slope (design-log note 18b), so the next step is in the latch's
 layout.
 
-Speed against power: tres at ss is 5.61 ns on the schematic and 7.49 ns
-extracted (PH2 to PH2D 0.91 ns, PH2D to 30 mV 3.06 ns, 30 mV to 90% of VDD
-3.53 ns, run D). The regeneration e-fold there is about 0.6 ns, set by 54 uS
-per inverter against about 20 fF per gate node. The 4 ns row needs about 1.6
-times the inverter current, which at tt would take the analog power from
-248.5 uW well past the 250 uW row (design-log notes 12 and 18c).
+Speed against power, and what it costs at ss. At tt and ff a 0.2 mV decision
+reaches full level in 3.42 and 3.09 ns (tres bench, extracted). At ss,
+1.5 V, -40 C it takes 8.78 ns, most of the 9 ns evaluation phase (PH2 to
+PH2D 0.91 ns, PH2D to 30 mV 4.32 ns, 30 mV to 90% of VDD 3.56 ns). The regeneration time constant there is about 1 ns with the footer
+on (model's growth run), set by the inverters' current against about 20 fF
+per gate node. The 4 ns row needs about 1.6 times that current, which at tt
+would take the analog power from 248.5 uW well past the 250 uW row
+(design-log notes 12 and 18c). A decision that takes most of the phase
+reaches Q after the capture edge, so at ss each latch tends to repeat its
+last decision. The model sees this as about 1 mV of memory in Q's flip
+points, and it is why the median XOR bias and the post-processed
+min-entropy miss at ss only (design-log notes 22 and 23).
 
-Figures that explain them (pattern bench, tt, 1 mV, run D): non-overlap gap
-0.50 ns, CLK to RAW 0.56 to 0.59 ns, capture setup margin 6.04 ns and hold
-margin 13.51 ns, longest (1,1) overlap of a latch output 0.33 ns. The capture
-setup margin is 0.04 ns at ss, 1.5 V, -40 C and 2 mV, the thinnest of the 13
-pattern runs. Noise bench at -40 C, extracted: C_A 23.0 / 20.2 / 23.0 fF at
-tt / ss / ff.
+Figures that explain them (pattern bench, tt, 1 mV, run G): non-overlap gap
+0.50 ns, CLK to RAW 0.56 to 0.59 ns (0.42 to 1.20 ns over every corner and
+end), capture setup margin 6.04 ns and hold margin 13.51 ns, longest (1,1)
+overlap of a latch output 0.33 ns. The capture setup margin is 0.04 ns at
+ss, 1.5 V, -40 C and 2 mV, the thinnest of the 13 pattern runs. Noise bench
+at -40 C, extracted: C_A 23.0 / 20.2 / 23.0 fF at tt / ss / ff. Model,
+median over its runs: regeneration time constants before and after the
+footer 0.42 and 0.30 ns at tt, 1.2 to 1.3 and 0.9 to 1.0 ns at ss, 0.25 to
+0.27 and 0.26 ns at ff.
+
+The model's prediction of the resolution time takes the growth before the
+footer at the small-signal time constant from PH2 to PH2D, then the footer's
+time constant up to 200 uV, and from there to 90% of VDD the time that a
+static run of the same latch took with its footer on. None of it is fitted
+to the 0.2 mV transient of the group deck, against which it is judged.
 
 ## Planted faults
 
 Each is a patch that signoff applies to a copy of the project; its first lines
-say that it is a deliberate test bug. Both were caught in run D.
+say that it is a deliberate test bug.
 
-| Fault | Patch | Row that must fail |
-|---|---|---|
-| 1, SE and SX NMOS phases swapped in the latch | `tests/faults/se_sx_swap.patch` | eq_residual |
-| 3, a PH1B line routed over node A only in the latch's layout | `tests/faults/phase_over_a.patch` | offset_mean (extracted) |
-| 2, a one-sided slip in the latch | not built (with the model) | xor_bias_median |
-| 4, two waiting-table entries swapped | not built (with the logic) | vn_bench |
+| Fault | Patch | Row that must fail | Run F |
+|---|---|---|---|
+| 1, SE and SX NMOS phases swapped in the latch | `tests/faults/se_sx_swap.patch` | eq_residual | caught (1e6, the cell never equalized) |
+| 2, the SE dummy drawn in one half of the latch only | `tests/faults/one_sided_slip.patch` | xor_bias_median | bias 0.5 at every corner, but not counted: the row also fails without it at ss (pending) |
+| 3, a PH1B line routed over node A only in the latch's layout | `tests/faults/phase_over_a.patch` | offset_mean (extracted) | caught (-6.2 to -8.1 mV) |
+| 4, two waiting-table entries swapped in the post-processor | `tests/faults/vn_table_swap.patch` | vn_bench | caught (2682 failures) |
+
+Fault 2 is drawn rather than written in the schematic, because the layout
+script refuses a schematic whose halves are not mirror images.
 
 ## Sign-off
 
@@ -129,13 +162,21 @@ that all that failed stands in `signoff/pending`.
 
 `make test` checks that generated files are current, runs the tests of the
 project's own scripts (`make unit`), builds the layouts (`make layout`, GDS in
-`build/gds/` only), runs `signoff lock`, then `signoff run` whole on every
+`build/gds/` only) and the Python environment of the logic's bench
+(`make venv`), runs `signoff lock`, then `signoff run` whole on every
 configuration in `signoff/`, and prints `signoff/pending`. `make
 offset-summary` prints d against the residual offset and its two parts from
 the last run, `make bench-times` each bench's time, `make blocks` the leaf
 blocks' own benches at each corner, `make crossings` each block's shortest
 bench at the crossings of the operating ranges (outside CI, results in
-`doc/crossings.md`), and `make plots` the layout pictures.
+`doc/crossings.md`), `make plots` the layout pictures, `make
+datasheet-plots` the datasheet's curves from the last run, and `make flow`
+the post-processor through the stock flow by hand (in `build/flow`).
+
+`make venv` installs cocotb 2.0.1 and matplotlib 3.10.8 from PyPI
+(`requirements.txt`) into `build/venv`. The logic's bench runs by hand as
+`SIGNOFF_DIR=build/vn build/venv/bin/python tb/vn_bench.py`, and the reset
+test as `SIGNOFF_DIR=build/vn python3 tb/vn_reset.py`.
 
 ## Layout of the repository
 
@@ -148,23 +189,33 @@ bench at the crossings of the operating ranges (outside CI, results in
   `offset`, `noise`, `tres`, `eqres`), the stability bench (`stability.py`,
   a loop break in a copy of the simulated netlist), the latch benches' shared
   fixture and searches (`latch_*.inc`), the leaf blocks' benches
-  (`blk_*.sp`), the crossings configuration, and the summary scripts.
-  `pattern_sources.inc` is generated from `tests/cases/pattern64.txt` by
-  `gen_pattern.py`.
+  (`blk_*.sp`), the crossings configuration, the summary scripts and the
+  datasheet's plot script. `pattern_sources.inc` is generated from
+  `tests/cases/pattern64.txt` by `gen_pattern.py`.
+- `model/`: the Python model (`hual_model.py`, standard library only), which
+  is also the `model` bench and writes the post-processor's mapping table.
+- `rtl/`: the post-processor `hual_vn4w.sv`.
+- `tb/`: its cocotb bench (`vn_bench.py`, `vn_cocotb.py`, `vn_check.py`) and
+  the Icarus reset test (`hual_vn4w_reset_tb.sv`, `vn_reset.py`).
+- `flow/`: the post-processor's OpenROAD flow on sky130hd (`run_flow.sh`,
+  `config.mk`, the SDC and hooks) and its bench (`flow.py`).
 - `tests/`: tests of the project's own scripts, the project's test inputs
-  (`tests/cases/`) and the planted faults (`tests/faults/`).
+  (`tests/cases/`), files typed in from a reference (`tests/fixtures/`,
+  the thesis's Figure 3.7 sequence) and the planted faults (`tests/faults/`).
 - `signoff/`: configurations (`hual.toml`, and `hual_es.toml`,
   `hual_xor4.toml` for the drawn blocks), the locked limits, the pending list.
-- `doc/`: the design log, the design review table (`design_review.rst`), the
-  crossings table and the layout pictures.
+- `doc/`: the datasheet, the design log, the design review table
+  (`design_review.rst`), the crossings table and the PNG plots.
 
 ## Bench times
 
-Run D on 8 cores, one thread per ngspice run (R15), with `make crossings`
-running beside it on two more: the whole `signoff run signoff/hual.toml` took
-about 17 minutes, the `spec` check 892 s, the two faults 22 s. Per bench,
-summed over its runs, with its longest run (`make bench-times`): pattern 13
-runs, 1537 s (148 s); offset 153 runs, 3833 s (34 s); tres 94 s; eqres 13
-runs, 57 s; noise 2 s; stability 2 s; blk_ngen 24 runs, 250 s; blk_xor4 12
-runs, 799 s (76 s); blk_dff 12 runs, 477 s (43 s). The two drawn blocks'
-configurations take about a minute each.
+Run G on 8 cores, one thread per ngspice run (R15): the whole `signoff run
+signoff/hual.toml` took 23.6 minutes, the `spec` check 884 s and the four faults
+530 s. Most of the faults' time is planted fault 2, whose six reruns of
+the model ran two at a time. Per bench, summed over its runs, with
+its longest run (`make bench-times`): model 6 runs, 1187 s (209 s); pattern
+13 runs, 1473 s (139 s); offset 153 runs, 2874 s (22 s); tres 63 s; eqres 13
+runs, 32 s; noise 1 s; stability 1 s; vn_bench 28 s; vn_reset 0.2 s; flow
+67 s; blk_ngen 24 runs, 157 s; blk_xor4 12 runs, 655 s (57 s); blk_dff 12
+runs, 464 s (41 s). The two drawn blocks' configurations take about a
+minute each.

@@ -184,19 +184,21 @@ note says otherwise; each names the bench or scratch run that gave it.
     sign of A-B, scratch run of the offset bench with the sign read). tres
     was then taken about 1.4 mV past the pair's flip point, and read
     7.49 ns. Fix: tres searches on the sign of A-B (flip_on_pair in the
-    shared search), and its crossings count only within the phase. At
-    0.2 mV past the pair's flip point the falling decision does not reach
-    90% of VDD before PH2 ends, so tres prints the phase's end, 9.18 ns
-    (run T1). The offset bench still reads Q, as the capture flip-flop
-    does.
+    shared search), and its crossings count only within the phase. Its
+    transient, which ended at 120 ns, now runs to the end of the fifth
+    cycle's evaluation (about 121 ns); the first run of the fix cut the
+    falling decision off 8.3 ns after PH2 and printed the phase's end. At
+    0.2 mV past the pair's flip point tres is 8.78 ns (run G). The offset
+    bench still reads Q, as the capture flip-flop does.
 
 23. **Slow decisions repeat at ss.** The model's group runs find Q's flip
-    points 1.0 to 1.4 mV apart after a 1 and after a 0 at ss (median half
-    difference, both samples), and well under 0.1 mV at tt and ff. A latch
+    points after a 1 and after a 0 about 1.0 mV either side of their mean
+    at ss (median of half the difference, 1.04 and 1.00 mV in the two
+    samples), and under 0.1 mV at tt and ff. A latch
     then leaves the state that its offset favours only on a large noise
     excursion, so its stationary bias grows with the offset far faster than
     the error-function law alone gives, and the median XOR bias at ss misses
-    0.3 (run M). Cause: the same slow regeneration as tres_slow (note 12).
+    0.3: 0.37 and 0.35 (run G). Cause: the same slow regeneration as tres_slow (note 12).
     A decision that takes most of the phase reaches Q after the capture
     edge, and RAW keeps that latch's previous decision. A floating node in
     the resolution detectors' PMOS stack was suspected first. With the
@@ -204,6 +206,22 @@ note says otherwise; each names the bench or scratch run that gave it.
     fell from 1.15 to 0.83 mV (nominal, scratch runs), so it is not the
     cause, and the cell keeps its stack. The fix is the faster regeneration
     that tres_slow needs. Both rows stay in `signoff/pending`.
+
+## Model (model/hual_model.py)
+
+24. **The model's runs did not fit the CI budget.** With five groups of
+    four latches (20 latches) and nine bisection steps, a model run took
+    8.5 minutes on a loaded machine, and the planted fault's reruns of
+    xor_bias_median, which signoff takes one corner at a time, took 26
+    minutes: 44 minutes for the whole run (run E). Cause: the deck cost and
+    the fault's reruns both scale with the groups. Fix: three groups
+    (12 latches), eight bisection steps (78 uV brackets), and the model's
+    bench ahead of the others. The median of three groups is a coarser
+    figure: at the design's offset-to-noise ratio of about 2.1, a Monte
+    Carlo of the model's own equations (4000 trials) puts one run's median
+    over 0.3 by draw alone in about 5% of runs, against 0.1% for twelve
+    groups. The fixed seeds make the two samples a corner the same in
+    every run.
 
 ## Phase generator (hual_ngen)
 
@@ -388,3 +406,8 @@ signoff/hual.toml, the extracted XOR, the flip-flop as schematic), every
 corner at both supply and temperature ends.
 Run Y: `signoff sim build/scratch/xor.toml pattern --corner tt -j 3`, the same
 configuration, with the pattern_2mv ends at tt.
+Run E: `signoff run signoff/hual.toml` on the working tree with the model at
+five groups of four latches and nine bisection steps (2026-12-23).
+Run F: the same, the model at three groups and eight steps.
+Run G: the same again with the tres transient lengthened, on the working
+tree of the commit that the README's results name.

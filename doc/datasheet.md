@@ -1,0 +1,217 @@
+# Hual true random number generator
+
+Hual is a latch-based true random number generator macro on SkyWater 130 nm
+(kit `sky130`, 1.8 V core devices). It seeds the key and nonce generator of a
+MACsec engine. Four entropy latches decide once per cycle of a 50 MHz clock,
+their decisions are XORed and captured as the raw bit RAW, and a 4-bit von
+Neumann post-processor with waiting removes the bias of the raw stream
+where its bits are independent.
+
+The latches need no trim, calibration loop or feedback. During equalization
+each latch's inverters are closed on themselves, so each gate node stores its
+own inverter's trip point. The latch therefore starts its decision near its
+own metastable point, and the gate capacitance on each node sets how closely
+that starting point follows the mismatch. This mismatch self-compensation is
+what brings each latch's residual offset near its input-referred noise.
+
+## Operation
+
+One cycle of CLK (20 ns) holds two non-overlapping phases from the phase
+generator `hual_ngen`.
+
+| Phase | Time in the cycle | What the latch does |
+|---|---|---|
+| PH1 | first half | SE closes each inverter on itself: A sits at the trip point of inverter A, B at that of inverter B |
+| gap | 0.35 to 0.89 ns | both switches open; the stored levels are held on the gate nodes |
+| PH2 | second half | SX cross-couples the inverters (A to DR, B to DL); the pair regenerates on its bias leg |
+| PH2D | 0.33 to 0.89 ns after PH2 | the footer turns on and the resolution detectors are enabled |
+
+A resolution detector on each gate node sets the latch's output SR latch once
+that node has fallen to about 0.4 of VDD, so an undecided pair is never
+kicked. The SR latch holds Q from one decision to the next. The XOR tree
+`hual_xor4` combines the four Q outputs, and the flip-flop `hual_dff` takes
+the XOR at the end of evaluation (PH2B rising). RAW therefore moves 0.42 to
+1.20 ns after the rising edge of CLK.
+
+The post-processor `hual_vn4w` takes RAW on the falling edge of its clock,
+gathers blocks of four bits and maps each block through the tables of the
+reference thesis ("Study on Low Energy True Random Number Generator with
+Latch-based Core and von Neumann-based Post-Processing for Hardware
+Security", section 3.3, Figure 3.8). Blocks of Hamming weight 1 or 3 give two
+bits, blocks of weight 0 or 4 give none, and blocks of weight 2 give one bit
+and a base-3 waiting flag. Two flags together give three bits, or none for
+the pair (2, 2). On an unbiased independent input the exact extraction
+efficiency is 15/32 = 0.46875 output bits per input bit.
+
+## Pins
+
+`hual_core` is the analog macro; `hual_vn4w` is the logic that follows it.
+
+| Block | Pin | Direction | Description |
+|---|---|---|---|
+| `hual_core` | VDD | supply | core supply, 1.5 to 1.95 V |
+| `hual_core` | VSS | supply | ground |
+| `hual_core` | CLK | input | 50 MHz sampling clock |
+| `hual_core` | RAW | output | raw bit, the XOR of the four latches; moves 0.42 to 1.20 ns after CLK rises |
+| `hual_core` | A0 to A3, B0 to B3 | analog | latch gate nodes, for bench access only; left open in the product |
+| `hual_vn4w` | clk | input | the same clock as CLK |
+| `hual_vn4w` | rst_n | input | asynchronous reset, active low |
+| `hual_vn4w` | raw | input | RAW from `hual_core` |
+| `hual_vn4w` | bits[3:0] | output | output word; the valid bits are bits[nbits-1:0], the first bit of the stream in bits[nbits-1], and unused bits are zero |
+| `hual_vn4w` | nbits[2:0] | output | number of valid bits, 1 to 4 while valid is high, 0 otherwise |
+| `hual_vn4w` | valid | output | high for one clock per block that gives bits |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 1.5 | 1.8 | 1.95 | V |
+| Temperature | -40 | 27 | 105 | C |
+| CLK frequency | | 50 | | MHz |
+| CLK duty cycle | 45 | 50 | 55 | % |
+
+The corners are tt (1.8 V, 27 C), ss (1.5 V, -40 C, high resistance and
+capacitance) and ff (1.95 V, 105 C, low resistance and capacitance); block
+rows also run at both supply and temperature ends of every corner.
+
+## Electrical characteristics
+
+Every figure names its source: extracted (the latch and the XOR tree as drawn,
+capacitance extracted by Magic, with the generator and the flip-flop as
+schematics), schematic, or model. All come from run G, the project's
+sign-off run `signoff run signoff/hual.toml` of 2026-12-23. Latch figures
+are at -40 C where the noise is concerned and at the corner's own
+temperature otherwise.
+
+| Parameter | Condition | tt | ss | ff | Limit | Source | Status |
+|---|---|---|---|---|---|---|---|
+| Sign pattern errors, 64 cycles | ±1 mV (tt), ±2 mV at both supply and temperature ends | 0 | 0 | 0 | 0 | extracted | met |
+| Analog power | 1.8 V, 27 C, 50 MHz | 248.5 uW | | | ≤ 250 uW | extracted | met |
+| Residual offset sigma, untrimmed | 50 mismatch samples | 1.27 mV | 1.23 mV | 1.44 mV | ≤ 1.2 mV | extracted | missed |
+| Flip point without mismatch | | 0.09 mV | -0.17 mV | 0.13 mV | ±0.66 mV | extracted | met |
+| Input-referred noise, rms (estimate from .noise) | -40 C | 0.605 mV | 0.619 mV | 0.603 mV | ≥ 0.6 mV | extracted | met |
+| Gate node capacitance C_A | -40 C | 23.0 fF | 20.2 fF | 23.0 fF | | extracted | |
+| Resolution time, 0.2 mV to 90% of VDD | | 3.42 ns | 8.78 ns | 3.09 ns | ≤ 4 ns at ss | extracted | missed at ss |
+| Equalize residual from the previous decision | | | 46.0 uV | | ≤ 60 uV at ss | extracted | met |
+| Equalization loop phase margin | | 74.9 deg | 60.9 deg | 76.8 deg | ≥ 45 deg | extracted | met |
+| A-B when the output latch is set | 0.2 mV imbalance | 854 mV | 1138 mV | 889 mV | ≥ 30 mV | extracted | met |
+| Non-overlap gap | 45 and 55% duty, supply and temperature ends | | | | 0.35 to 0.89 ns, within 0.3 to 1.0 ns | schematic | met |
+| PH2 to PH2D at the latches | ss, 1.5 V, -40 C | | 0.85 ns | | ≤ 1.0 ns | schematic | met |
+| XOR tree delay | supply and temperature ends | | 1.49 ns | | ≤ 1.5 ns | extracted | met |
+| Held-node excursion in the XOR tree | 2 mV pattern, supply and temperature ends | 10.6% (1 mV) | | 12.8% (1.95 V, -40 C) | ≤ 10% of VDD | extracted | missed |
+| Capture flip-flop setup, hold | supply and temperature ends | | 0.040 ns, 0.096 ns | | ≤ 0.5 ns, ≤ 0.2 ns | schematic | met |
+| CLK to RAW | every corner and end | | | | 0.42 to 1.20 ns | extracted | |
+| Median raw XOR bias \|P(1)-1/2\| | 3 groups of 4 latches, 2 samples a corner | 0.033, 0.067 | 0.372, 0.350 | 0.056, 0.042 | ≤ 0.3 | model | missed at ss |
+| Rms flip point over twice the noise | 12 latches, 2 samples a corner | 1.00, 1.03 | 1.04, 0.99 | 1.02, 1.03 | ≤ 1 | model | missed |
+| Noise at the corner's temperature (.noise) | | 0.69 mV | 0.62 mV | 0.77 mV | | model's run | |
+| Memory of Q's flip point after a 1 and a 0 | median over 12 latches | 0 (within one 78 uV step) | 1.04, 1.00 mV | 0 (within one 78 uV step) | | model's run | |
+| Post-processed min-entropy per bit | median group | 1.000, 1.000 | 0.559, 0.636 | 1.000, 1.000 | ≥ 0.997 (stretch) | model | missed at ss |
+| Resolution time, model against transistors | every latch that resolves within the phase | 1.8%, 2.3% | 12.2%, none resolved | 4.8%, 3.5% | ≤ 20% | model against extracted | missed at ss |
+| Post-processor failures against the model's table | every block and flag pair, Figure 3.7 sequence, 2^18 bits | 0 | | | 0 | cocotb on Icarus | met |
+| Extraction efficiency, unbiased independent input | 2^18 bits | 0.46817 (0.124% from 15/32) | | | within 1% of 15/32 | cocotb on Icarus | met |
+| Unknown outputs after reset | | 0 | | | 0 | Icarus | met |
+
+## Curves
+
+The curves below are made by `benches/plot_datasheet.py` (`make
+datasheet-plots`) from run G's `values.csv`, its offset runs and the
+waveform that the tres bench writes at ss. All three are of the extracted
+latch.
+
+![Residual offset against the raw trip-point difference d](offset_vs_d.png)
+
+The residual offset of each mismatch sample against its raw trip-point
+difference d, with the least-squares line of each corner. A slope of 0.19
+to 0.21 is the part of d that the compensation leaves; the rest of the
+spread does not follow d.
+
+![Residual offset histograms](offset_histogram.png)
+
+The residual offset of the 50 samples of each corner, with a normal curve of
+the corner's sigma and the 1.2 mV limit.
+
+![Regeneration at ss](regeneration_ss.png)
+
+|A-B| after a 0.2 mV imbalance at ss, 1.5 V, -40 C, from PH2 rising at the
+cell, for a decision against a previous 0 (cycle 3) and against a previous
+1 (cycle 5). The footer turns on with PH2D 0.91 ns after PH2, and both
+decisions reach 90% of VDD 8.76 to 8.78 ns after PH2, near the end of the
+9 ns phase.
+
+![Entropy latch layout](hual_es_layout.png)
+
+The entropy latch, 621.6 um2: mirror halves about the A/B axis, supplies
+and phases on the outside.
+
+![XOR tree layout](hual_xor4_layout.png)
+
+The XOR tree, 321.3 um2.
+
+## Post-processor interface and timing
+
+| Block (x3 first) | Output | Block | Output |
+|---|---|---|---|
+| 0000, 1111 | none | 0011 | 1, flag 0 |
+| 0001 | 00 | 0110 | 1, flag 1 |
+| 0010 | 01 | 0101 | 1, flag 2 |
+| 0100 | 10 | 1010 | 0, flag 0 |
+| 1000 | 11 | 1001 | 0, flag 1 |
+| 0111 | 00 | 1100 | 0, flag 2 |
+| 1011 | 01 | flag pair (w1, w2) other than (2, 2) | the three bits of 3·w1 + w2 |
+| 1110 | 10 | flag pair (2, 2) | none |
+| 1101 | 11 | | |
+
+The first bit taken after reset is x3 of the first block. RAW is sampled on
+the falling edge of clk, half a period away from its own transitions. A
+block's word is registered on the rising edge after its last bit was taken
+and is held for one clock with valid high. A block of weight 2 that completes
+a flag pair gives its direct bit followed by the pair's three bits, four in
+all. The reset is asynchronous and must be released by a register on clk,
+after a rising edge, so that the first block starts with the bit taken on
+the following falling edge.
+
+The post-processor goes through the kit's stock OpenROAD flow on sky130hd
+with a 20 ns clock (`flow/`, run by the `flow` bench). RAW is constrained
+to arrive 0.42 to 1.20 ns after the rising edge of clk, the least and
+greatest CLK to RAW of the pattern bench over every corner and end. The
+routed design is timed with the flow's extracted RC, one Liberty corner at
+a time, with a 5% derate early and late.
+
+| Figure (run G, flow bench) | Slow (ss, 1.44 V, -40 C) | Fast (ff, 1.95 V, -40 C) |
+|---|---|---|
+| Worst setup slack | 2.02 ns | 4.46 ns |
+| Worst hold slack | 1.30 ns | 0.26 ns |
+
+Detailed routing and the antenna check leave no violation. The slow
+Liberty is at 1.44 V, the nearest view under the macro's 1.5 V.
+
+## Not met
+
+Every row below is measured on every run and stands open in the project's
+list of open items, with its reason.
+
+- Residual offset sigma is 1.27 / 1.23 / 1.44 mV at tt / ss / ff against
+  1.2 mV, and the model's form of the main figure (rms flip point against
+  twice the noise) is 0.99 to 1.04 against 1. On the schematic the sigma
+  is 1.00 / 0.76 / 1.16 mV. The drawn drain nodes carry 4.3 to 4.4 fF of
+  wiring, which doubles the part of d that the compensation leaves, so the
+  next step is the latch's layout.
+- At ss, 1.5 V, -40 C a 0.2 mV decision reaches full level in 8.78 ns,
+  most of the evaluation phase, against 4 ns. The regeneration time constant there
+  is about 1 ns, and the inverter current that 4 ns needs would put the
+  analog power over 250 uW at tt.
+- Because of that, a decision that takes most of the phase at ss reaches the
+  capture flip-flop too late, and the latch repeats its last decision. The
+  model's median XOR bias at ss is 0.37 and 0.35 against 0.3, and the
+  post-processed min-entropy is 0.56 to 0.64 per bit. Where no latch
+  resolves within the phase, the model cannot be compared with the
+  transistors on resolution time.
+- The XOR tree's held nodes move 12.8% of the supply at worst (ff, 1.95 V,
+  -40 C) against 10%, because the second level's select and its local
+  inverse conduct together for one inverter delay.
+- Planted fault 2 gives a median bias of 0.5 at every corner, but is not
+  counted while the median bias fails without it at ss.
+
+The noise (0.603 mV at ff, -40 C, against 0.6 mV), the power (248.5 uW
+against 250 uW) and the capture setup margin at ss, 1.5 V, -40 C (0.04 ns)
+are met with little margin.
