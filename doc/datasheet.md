@@ -197,9 +197,9 @@ list of open items, with its reason.
   wiring, which doubles the part of d that the compensation leaves, so the
   next step is the latch's layout.
 - At ss, 1.5 V, -40 C a 0.2 mV decision reaches full level in 8.78 ns,
-  most of the evaluation phase, against 4 ns. The regeneration time constant there
-  is about 1 ns, and the inverter current that 4 ns needs would put the
-  analog power over 250 uW at tt.
+  most of the evaluation phase, against 4 ns. The regeneration time
+  constant there is about 1 ns, and the inverter current that 4 ns needs
+  would put the analog power over 250 uW at tt.
 - Because of that, a decision that takes most of the phase at ss reaches the
   capture flip-flop too late, and the latch repeats its last decision. The
   model's median XOR bias at ss is 0.37 and 0.35 against 0.3, and the
@@ -209,8 +209,6 @@ list of open items, with its reason.
 - The XOR tree's held nodes move 12.8% of the supply at worst (ff, 1.95 V,
   -40 C) against 10%, because the second level's select and its local
   inverse conduct together for one inverter delay.
-- Planted fault 2 gives a median bias of 0.5 at every corner, but is not
-  counted while the median bias fails without it at ss.
 
 The noise (0.603 mV at ff, -40 C, against 0.6 mV), the power (248.5 uW
 against 250 uW) and the capture setup margin at ss, 1.5 V, -40 C (0.04 ns)
