@@ -18,9 +18,11 @@ XSDL A PH1B A VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.122 as=0.122 pd
 * ^ SE dummy at half size. Without it the common-mode charge that SE leaves
 *   on A and B runs the free drains off in the gap at ss, and the SX threshold
 *   mismatch then sets the offset
-XSXNL A PH2 DR VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.122 as=0.061 pd=1.42 ps=0.71
-XSXPL A PH2B DR VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.061 pd=1.42 ps=0.71
-* ^ SX: minimum; the standard PMOS only restores the high level
+XSXNL A PH2 DR VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.13
+XSXPL A PH2B DR VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.13
+* ^ SX 0.84 um: at minimum width the loop's e-fold at ss was 1 ns and a
+*   decision too slow for its phase repeated the last one; the standard PMOS
+*   only restores the high level
 XCGL VSS A VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * ^ compensation gate capacitor near minimum: the inverters' own gates and the
 *   wiring give most of C_A, and more would take the extracted noise under 0.6 mV
@@ -32,8 +34,8 @@ XMLR SR VDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.6 ad=0.122 as=0.122 pd=1.
 XMFR SR PH2D VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSENR B PH1 DR VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.13
 XSDR B PH1B B VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSXNR B PH2 DL VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.122 as=0.061 pd=1.42 ps=0.71
-XSXPR B PH2B DL VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.061 pd=1.42 ps=0.71
+XSXNR B PH2 DL VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.13
+XSXPR B PH2B DL VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.13
 XCGR VSS B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * resolution detectors, ALOW = NOR(A, PH2DB)
@@ -43,12 +45,13 @@ XCGR VSS B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.2 ad=0.122 as=0.122 pd=1.4
 * off, and without current, in equalization.
 XDAP1 ALX A VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDAP2 ALOW PH2DB ALX VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XDAN1 ALOW A VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* ^ strong pull-down on A for the low trip point
+XDAN1 ALOW A VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* ^ lvt pull-down for the low trip point; minimum width, to take back the
+*   gate-node capacitance that the wider SX added
 XDAN2 ALOW PH2DB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XDBP1 BLX B VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDBP2 BLOW PH2DB BLX VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XDBN1 BLOW B VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XDBN1 BLOW B VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XDBN2 BLOW PH2DB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPBP PH2DB PH2D VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPBN PH2DB PH2D VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

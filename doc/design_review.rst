@@ -129,8 +129,9 @@ they follow the circuit. A row that is not met yet stands in
      - The inverters' own gates were missing from the noise capacitance, and
        a realistic CD gave a residual of 1.8 to 3.3 mV.
      - high
-     - As R1, with narrow long inverters and minimum switches with shared
-       diffusion.
+     - As R1, with narrow long inverters and switches with shared
+       diffusion; SX is at 0.84 um for the regeneration speed at ss
+       (design-log note 25), the others at minimum.
      - As R1.
    * - R12 The offset budget left out terms and spent its headroom twice
      - Switch injection, bias tracking and lower gain at ff were missing, and
@@ -163,8 +164,8 @@ they follow the circuit. A row that is not met yet stands in
      - Six runs of 64-latch bisections, each on one core, take about 35 to
        45 minutes.
      - medium
-     - Groups cut to what the median needs. The model's run holds five
-       groups of four latches (20), each on a phase generator of its own,
+     - Groups cut to what the median needs. The model's run holds three
+       groups of four latches (12), each on a phase generator of its own,
        and the measured time of each bench, the fault reruns included, is
        recorded against 8 cores and 30 minutes.
      - ``make bench-times`` and the bench times in the README.
@@ -255,7 +256,7 @@ they follow the circuit. A row that is not met yet stands in
      - medium
      - The output NANDs are replaced by resolution detectors, NOR(A, PH2DB)
        and NOR(B, PH2DB), which set the SR latch only once a gate node has
-       fallen to about a third of VDD, and the capture setup margin is
+       fallen to about 0.4 of VDD, and the capture setup margin is
        checked again.
      - ``tres.ph2e_dab_mv`` (A-B when a detector trips, at least 30 mV at
        every corner, project row ``ph2e_resolved``) and the pattern bench's

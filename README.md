@@ -38,12 +38,12 @@ estimated from the kit's per-micron capacitance.
 | `hual_es` | 621.6 um2 | clean | match | `doc/hual_es_layout.png` |
 | `hual_xor4` | 321.3 um2 | clean | match | `doc/hual_xor4_layout.png` |
 
-(`signoff run signoff/hual_es.toml` and `signoff/hual_xor4.toml`, run G:
+(`signoff run signoff/hual_es.toml` and `signoff/hual_xor4.toml`, run H:
 SIGNOFF PASS on both.)
 
 ## Results
 
-The figures are from run G, `signoff run signoff/hual.toml` on the circuits
+The figures are from run H, `signoff run signoff/hual.toml` on the circuits
 of this commit (2026-12-23, 8 cores), with the latch and the XOR extracted
 and the generator and flip-flop as schematics. Its verdict is SIGNOFF OPEN:
 everything that failed stands in `signoff/pending`. signoff prints "on the
@@ -51,20 +51,20 @@ schematic" for every row whose bench also holds an undrawn block. Model
 figures come from the model's equations on the block runs of the extracted
 latch that the model bench makes at each corner and sample.
 
-| Row (locked limit) | Limit | Figure (run G) | Where | Source | Status |
+| Row (locked limit) | Limit | Figure (run H) | Where | Source | Status |
 |---|---|---|---|---|---|
 | pattern_1mv_tt: errors at ±1 mV | 0 | 0 | tt | transistors | met |
 | pattern_2mv: errors at ±2 mV | 0 | 0 in all 12 runs | tt, ss, ff × 1.5/1.95 V × -40/105 C | transistors | met |
-| power_tt | ≤ 250 uW | 248.5 uW | tt, 1.8 V, 27 C | transistors | met, 0.6% margin |
-| offset_sigma (50 samples a corner) | ≤ 1.2 mV | 1.27 / 1.23 / 1.44 mV | tt / ss / ff | extracted | missed (pending) |
-| offset_sigma_stretch | ≤ 0.8 mV | 1.44 mV | ff | extracted | missed (stretch, gates nothing) |
-| noise_rms (.noise estimate) | ≥ 0.6 mV | 0.605 / 0.619 / 0.603 mV | tt / ss / ff at -40 C | extracted | met, 0.5% margin |
-| tres_slow | ≤ 4 ns | 8.78 ns | ss, 1.5 V, -40 C | extracted | missed (pending) |
-| eq_residual | ≤ 60 uV | 46.0 uV | ss, 1.5 V, -40 C | extracted | met |
-| eq_loop_stability | ≥ 45 deg | 60.9 / 74.9 / 76.8 deg | ss / tt / ff | extracted | met |
-| xor_bias_median (2 samples a corner) | ≤ 0.3 | 0.033 / 0.067, 0.372 / 0.350, 0.056 / 0.042 | tt, ss, ff | model | missed at ss (pending) |
-| model_tres_agreement | ≤ 20% | 1.8 / 2.3%, 12.2% / none resolved, 4.8 / 3.5% | tt, ss, ff | model against extracted | missed at ss (pending) |
-| hmin_post_stretch | ≥ 0.997 | 1.000 / 1.000, 0.559 / 0.636, 1.000 / 1.000 | tt, ss, ff | model | missed at ss (stretch, gates nothing) |
+| power_tt | ≤ 250 uW | 247.3 uW | tt, 1.8 V, 27 C | transistors | met, 1.1% margin |
+| offset_sigma (50 samples a corner) | ≤ 1.2 mV | 1.30 / 1.30 / 1.48 mV | tt / ss / ff | extracted | missed (pending) |
+| offset_sigma_stretch | ≤ 0.8 mV | 1.48 mV | ff | extracted | missed (stretch, gates nothing) |
+| noise_rms (.noise estimate) | ≥ 0.6 mV | 0.604 / 0.615 / 0.603 mV | tt / ss / ff at -40 C | extracted | met, 0.5% margin |
+| tres_slow | ≤ 4 ns | 6.70 ns | ss, 1.5 V, -40 C | extracted | missed (pending) |
+| eq_residual | ≤ 60 uV | 45.8 uV | ss, 1.5 V, -40 C | extracted | met |
+| eq_loop_stability | ≥ 45 deg | 60.3 / 74.7 / 76.7 deg | ss / tt / ff | extracted | met |
+| xor_bias_median (2 samples a corner) | ≤ 0.3 | 0.208 / 0.121, 0.056 / 0.202, 0.219 / 0.100 | tt, ss, ff | model | met |
+| model_tres_agreement | ≤ 20% | 1.4 / 3.0%, 22.9 / 16.6%, 5.7 / 3.4% | tt, ss, ff | model against extracted | missed at ss (pending) |
+| hmin_post_stretch | ≥ 0.997 | 0.994 / 1.000, 0.909 / 0.907, 0.998 / 1.000 | tt, ss, ff | model | missed at tt and ss (stretch, gates nothing) |
 | vn_bench: failures | 0 | 0 | every block and flag pair, Figure 3.7, 2^18 bits | cocotb on Icarus | met |
 | vn_exe: efficiency error | ≤ 1% | 0.124% (0.46817 against 15/32) | 2^18 unbiased bits | cocotb on Icarus | met |
 | vn_reset: unknown outputs | 0 | 0 | after reset | Icarus | met |
@@ -73,56 +73,60 @@ latch that the model bench makes at each corner and sample.
 | flow_setup_fast, flow_hold_fast | ≥ 0 | 4.46 ns, 0.26 ns | ff, 1.95 V, -40 C Liberty | routed, extracted RC | met |
 | flow_route_drc, flow_antenna | 0 | 0, 0 | after detailed routing | OpenROAD flow | met |
 
-Project rows (`signoff/hual.toml`), run G: offset_mean (flip point without
-mismatch, ±0.66 mV) 0.09 / -0.17 / 0.13 mV at tt / ss / ff; eq_residual_ends
-46.0 uV worst over every corner and supply and temperature end;
+Project rows (`signoff/hual.toml`), run H: offset_mean (flip point without
+mismatch, ±0.66 mV) 0.02 / 0.00 / 0.05 mV at tt / ss / ff; eq_residual_ends
+45.8 uV worst over every corner and supply and temperature end;
 ph2e_resolved (A-B when a detector sets the output latch, at least 30 mV)
-854 mV or more; the generator's gaps 0.35 to 0.89 ns, phases 8.11 ns or more
-at 45% and 55% duty, PH2D 0.85 ns after PH2 at ss, 1.5 V, -40 C, and falling
+790 mV or more; the generator's gaps 0.36 to 0.89 ns, phases 8.10 ns or more
+at 45% and 55% duty, PH2D 0.84 ns after PH2 at ss, 1.5 V, -40 C, and falling
 50 ps or more ahead of PH2; XOR tree without error, 1.495 ns at ss, 1.5 V,
 -40 C; flip-flop without error, setup 0.040 ns and hold 0.096 ns at worst.
 Two project rows are missed and stand in `signoff/pending`: xor4_disturbance
 (a held latch output or XOR node at most 10% of the supply off its rail),
-12.8% at worst (ff, 1.95 V, -40 C), and offset_within_noise, the
+12.7% at worst (ff, 1.95 V, -40 C), and offset_within_noise, the
 specification's main figure in the model's form (the rms flip point of the
-model's 12 latches against twice their noise, at most 1), 0.99 to 1.04.
+model's 12 latches against twice their noise, at most 1), 0.85 to 1.22.
 
-The compensation at work (run G, `make offset-summary`, extracted latch):
+The compensation at work (run H, `make offset-summary`, extracted latch):
 
 | Corner | sigma of d | sigma of the residual | slope on d | part not following d |
 |---|---|---|---|---|
-| tt | 5.62 mV | 1.27 mV | 0.19 | 0.68 mV |
-| ss | 5.72 mV | 1.23 mV | 0.19 | 0.56 mV |
-| ff | 5.53 mV | 1.44 mV | 0.21 | 0.82 mV |
+| tt | 5.30 mV | 1.30 mV | 0.21 | 0.65 mV |
+| ss | 5.80 mV | 1.30 mV | 0.21 | 0.50 mV |
+| ff | 4.96 mV | 1.48 mV | 0.25 | 0.79 mV |
 
-On the schematic (17 samples a corner, scratch runs of design-log note 9) the
+On the schematic with minimum SX (17 samples a corner, scratch runs of design-log note 9) the
 slopes are 0.12 / 0.09 / 0.14 and the residual 1.00 / 0.76 / 1.16 mV. The
 drawn drain nodes DL and DR carry 4.3 to 4.4 fF of wiring, which roughly
-doubles the slope (design-log note 18b), so the next step is in the latch's
+doubles the slope (design-log note 18b), and the wider SX adds a little
+(note 25), so the next step is in the latch's
 layout.
 
 Speed against power, and what it costs at ss. At tt and ff a 0.2 mV decision
-reaches full level in 3.42 and 3.09 ns (tres bench, extracted). At ss,
-1.5 V, -40 C it takes 8.78 ns, most of the 9 ns evaluation phase (PH2 to
-PH2D 0.91 ns, PH2D to 30 mV 4.32 ns, 30 mV to 90% of VDD 3.56 ns). The regeneration time constant there is about 1 ns with the footer
-on (model's growth run), set by the inverters' current against about 20 fF
-per gate node. The 4 ns row needs about 1.6 times that current, which at tt
-would take the analog power from 248.5 uW well past the 250 uW row
-(design-log notes 12 and 18c). A decision that takes most of the phase
-reaches Q after the capture edge, so at ss each latch tends to repeat its
-last decision. The model sees this as about 1 mV of memory in Q's flip
-points, and it is why the median XOR bias and the post-processed
-min-entropy miss at ss only (design-log notes 22 and 23).
+reaches full level in 3.15 and 2.89 ns (tres bench, extracted). At ss,
+1.5 V, -40 C it takes 6.70 ns of the 9 ns evaluation phase (PH2 to PH2D
+0.91 ns, PH2D to 30 mV 2.74 ns, 30 mV to 90% of VDD 3.05 ns). The
+regeneration time constant there is 0.64 to 0.66 ns with the footer on
+(model's growth run), set by the inverters' current and the SX switches in
+the loop against about 20 fF per gate node. The 4 ns row needs about
+0.35 ns, and more inverter current would take the analog power at tt past
+the 250 uW row (design-log notes 12 and 18c). With minimum SX the time
+constant at ss was about 1 ns, a decision that took most of the phase
+reached Q after the capture edge, and each latch repeated its last
+decision often enough to put the median XOR bias at ss at 0.37; SX at
+0.84 um takes that memory of Q's flip points from about 1 mV to 0.20 to
+0.23 mV (model's runs at ss), at 0.02 to 0.07 mV of offset sigma
+(design-log notes 23, 25 and 26).
 
-Figures that explain them (pattern bench, tt, 1 mV, run G): non-overlap gap
-0.50 ns, CLK to RAW 0.56 to 0.59 ns (0.42 to 1.20 ns over every corner and
-end), capture setup margin 6.04 ns and hold margin 13.51 ns, longest (1,1)
-overlap of a latch output 0.33 ns. The capture setup margin is 0.04 ns at
+Figures that explain them (pattern bench, tt, 1 mV, run H): non-overlap gap
+0.51 ns, CLK to RAW 0.57 to 0.60 ns (0.43 to 1.22 ns over every corner and
+end), capture setup margin 6.22 ns and hold margin 13.37 ns, longest (1,1)
+overlap of a latch output 0.34 ns. The capture setup margin is 1.48 ns at
 ss, 1.5 V, -40 C and 2 mV, the thinnest of the 13 pattern runs. Noise bench
-at -40 C, extracted: C_A 23.0 / 20.2 / 23.0 fF at tt / ss / ff. Model,
+at -40 C, extracted: C_A 23.1 / 20.4 / 23.2 fF at tt / ss / ff. Model,
 median over its runs: regeneration time constants before and after the
-footer 0.42 and 0.30 ns at tt, 1.2 to 1.3 and 0.9 to 1.0 ns at ss, 0.25 to
-0.27 and 0.26 ns at ff.
+footer 0.39 to 0.40 and 0.29 ns at tt, 0.78 to 0.80 and 0.64 to 0.66 ns at
+ss, 0.23 to 0.26 and 0.25 to 0.26 ns at ff.
 
 The model's prediction of the resolution time takes the growth before the
 footer at the small-signal time constant from PH2 to PH2D, then the footer's
@@ -135,11 +139,11 @@ to the 0.2 mV transient of the group deck, against which it is judged.
 Each is a patch that signoff applies to a copy of the project; its first lines
 say that it is a deliberate test bug.
 
-| Fault | Patch | Row that must fail | Run F |
+| Fault | Patch | Row that must fail | Run H |
 |---|---|---|---|
 | 1, SE and SX NMOS phases swapped in the latch | `tests/faults/se_sx_swap.patch` | eq_residual | caught (1e6, the cell never equalized) |
-| 2, the SE dummy drawn in one half of the latch only | `tests/faults/one_sided_slip.patch` | xor_bias_median | bias 0.5 at every corner, but not counted: the row also fails without it at ss (pending) |
-| 3, a PH1B line routed over node A only in the latch's layout | `tests/faults/phase_over_a.patch` | offset_mean (extracted) | caught (-6.2 to -8.1 mV) |
+| 2, the SE dummy drawn in one half of the latch only | `tests/faults/one_sided_slip.patch` | xor_bias_median | caught (0.5 at every corner) |
+| 3, a PH1B line routed over node A only in the latch's layout | `tests/faults/phase_over_a.patch` | offset_mean (extracted) | caught (-5.8 to -8.2 mV) |
 | 4, two waiting-table entries swapped in the post-processor | `tests/faults/vn_table_swap.patch` | vn_bench | caught (2682 failures) |
 
 Fault 2 is drawn rather than written in the schematic, because the layout
@@ -209,13 +213,13 @@ test as `SIGNOFF_DIR=build/vn python3 tb/vn_reset.py`.
 
 ## Bench times
 
-Run G on 8 cores, one thread per ngspice run (R15): the whole `signoff run
-signoff/hual.toml` took 23.6 minutes, the `spec` check 884 s and the four faults
-530 s. Most of the faults' time is planted fault 2, whose six reruns of
+Run H on 8 cores, one thread per ngspice run (R15): the whole `signoff run
+signoff/hual.toml` took 23.2 minutes, the `spec` check 831 s and the four faults
+558 s. Most of the faults' time is planted fault 2, whose six reruns of
 the model ran two at a time. Per bench, summed over its runs, with
-its longest run (`make bench-times`): model 6 runs, 1187 s (209 s); pattern
-13 runs, 1473 s (139 s); offset 153 runs, 2874 s (22 s); tres 63 s; eqres 13
-runs, 32 s; noise 1 s; stability 1 s; vn_bench 28 s; vn_reset 0.2 s; flow
-67 s; blk_ngen 24 runs, 157 s; blk_xor4 12 runs, 655 s (57 s); blk_dff 12
-runs, 464 s (41 s). The two drawn blocks' configurations take about a
+its longest run (`make bench-times`): model 6 runs, 1202 s (210 s); pattern
+13 runs, 1101 s (91 s); offset 153 runs, 2711 s (25 s); tres 61 s; eqres 13
+runs, 37 s; noise 1 s; stability 1 s; vn_bench 27 s; vn_reset 0.2 s; flow
+71 s; blk_ngen 24 runs, 158 s; blk_xor4 12 runs, 730 s (67 s); blk_dff 12
+runs, 466 s (43 s). The two drawn blocks' configurations take about a
 minute each.

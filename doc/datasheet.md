@@ -78,7 +78,7 @@ rows also run at both supply and temperature ends of every corner.
 
 Every figure names its source: extracted (the latch and the XOR tree as drawn,
 capacitance extracted by Magic, with the generator and the flip-flop as
-schematics), schematic, or model. All come from run G, the project's
+schematics), schematic, or model. All come from run H, the project's
 sign-off run `signoff run signoff/hual.toml` of 2026-12-23. Latch figures
 are at -40 C where the noise is concerned and at the corner's own
 temperature otherwise.
@@ -86,27 +86,27 @@ temperature otherwise.
 | Parameter | Condition | tt | ss | ff | Limit | Source | Status |
 |---|---|---|---|---|---|---|---|
 | Sign pattern errors, 64 cycles | ±1 mV (tt), ±2 mV at both supply and temperature ends | 0 | 0 | 0 | 0 | extracted | met |
-| Analog power | 1.8 V, 27 C, 50 MHz | 248.5 uW | | | ≤ 250 uW | extracted | met |
-| Residual offset sigma, untrimmed | 50 mismatch samples | 1.27 mV | 1.23 mV | 1.44 mV | ≤ 1.2 mV | extracted | missed |
-| Flip point without mismatch | | 0.09 mV | -0.17 mV | 0.13 mV | ±0.66 mV | extracted | met |
-| Input-referred noise, rms (estimate from .noise) | -40 C | 0.605 mV | 0.619 mV | 0.603 mV | ≥ 0.6 mV | extracted | met |
-| Gate node capacitance C_A | -40 C | 23.0 fF | 20.2 fF | 23.0 fF | | extracted | |
-| Resolution time, 0.2 mV to 90% of VDD | | 3.42 ns | 8.78 ns | 3.09 ns | ≤ 4 ns at ss | extracted | missed at ss |
-| Equalize residual from the previous decision | | | 46.0 uV | | ≤ 60 uV at ss | extracted | met |
-| Equalization loop phase margin | | 74.9 deg | 60.9 deg | 76.8 deg | ≥ 45 deg | extracted | met |
-| A-B when the output latch is set | 0.2 mV imbalance | 854 mV | 1138 mV | 889 mV | ≥ 30 mV | extracted | met |
-| Non-overlap gap | 45 and 55% duty, supply and temperature ends | | | | 0.35 to 0.89 ns, within 0.3 to 1.0 ns | schematic | met |
-| PH2 to PH2D at the latches | ss, 1.5 V, -40 C | | 0.85 ns | | ≤ 1.0 ns | schematic | met |
+| Analog power | 1.8 V, 27 C, 50 MHz | 247.3 uW | | | ≤ 250 uW | extracted | met |
+| Residual offset sigma, untrimmed | 50 mismatch samples | 1.30 mV | 1.30 mV | 1.48 mV | ≤ 1.2 mV | extracted | missed |
+| Flip point without mismatch | | 0.02 mV | 0.00 mV | 0.05 mV | ±0.66 mV | extracted | met |
+| Input-referred noise, rms (estimate from .noise) | -40 C | 0.604 mV | 0.615 mV | 0.603 mV | ≥ 0.6 mV | extracted | met |
+| Gate node capacitance C_A | -40 C | 23.1 fF | 20.4 fF | 23.2 fF | | extracted | |
+| Resolution time, 0.2 mV to 90% of VDD | | 3.15 ns | 6.70 ns | 2.89 ns | ≤ 4 ns at ss | extracted | missed at ss |
+| Equalize residual from the previous decision | | | 45.8 uV | | ≤ 60 uV at ss | extracted | met |
+| Equalization loop phase margin | | 74.7 deg | 60.3 deg | 76.7 deg | ≥ 45 deg | extracted | met |
+| A-B when the output latch is set | 0.2 mV imbalance | 815 mV | 1217 mV | 790 mV | ≥ 30 mV | extracted | met |
+| Non-overlap gap | 45 and 55% duty, supply and temperature ends | | | | 0.36 to 0.89 ns, within 0.3 to 1.0 ns | schematic | met |
+| PH2 to PH2D at the latches | ss, 1.5 V, -40 C | | 0.84 ns | | ≤ 1.0 ns | schematic | met |
 | XOR tree delay | supply and temperature ends | | 1.49 ns | | ≤ 1.5 ns | extracted | met |
-| Held-node excursion in the XOR tree | 2 mV pattern, supply and temperature ends | 10.6% (1 mV) | | 12.8% (1.95 V, -40 C) | ≤ 10% of VDD | extracted | missed |
+| Held-node excursion in the XOR tree | 2 mV pattern, supply and temperature ends | 12.0% (1.95 V, -40 C) | | 12.7% (1.95 V, -40 C) | ≤ 10% of VDD | extracted | missed |
 | Capture flip-flop setup, hold | supply and temperature ends | | 0.040 ns, 0.096 ns | | ≤ 0.5 ns, ≤ 0.2 ns | schematic | met |
-| CLK to RAW | every corner and end | | | | 0.42 to 1.20 ns | extracted | |
-| Median raw XOR bias \|P(1)-1/2\| | 3 groups of 4 latches, 2 samples a corner | 0.033, 0.067 | 0.372, 0.350 | 0.056, 0.042 | ≤ 0.3 | model | missed at ss |
-| Rms flip point over twice the noise | 12 latches, 2 samples a corner | 1.00, 1.03 | 1.04, 0.99 | 1.02, 1.03 | ≤ 1 | model | missed |
-| Noise at the corner's temperature (.noise) | | 0.69 mV | 0.62 mV | 0.77 mV | | model's run | |
-| Memory of Q's flip point after a 1 and a 0 | median over 12 latches | 0 (within one 78 uV step) | 1.04, 1.00 mV | 0 (within one 78 uV step) | | model's run | |
-| Post-processed min-entropy per bit | median group | 1.000, 1.000 | 0.559, 0.636 | 1.000, 1.000 | ≥ 0.997 (stretch) | model | missed at ss |
-| Resolution time, model against transistors | every latch that resolves within the phase | 1.8%, 2.3% | 12.2%, none resolved | 4.8%, 3.5% | ≤ 20% | model against extracted | missed at ss |
+| CLK to RAW | every corner and end | | | | 0.43 to 1.22 ns | extracted | |
+| Median raw XOR bias \|P(1)-1/2\| | 3 groups of 4 latches, 2 samples a corner | 0.208, 0.121 | 0.056, 0.202 | 0.219, 0.100 | ≤ 0.3 | model | met |
+| Rms flip point over twice the noise | 12 latches, 2 samples a corner | 1.09, 0.90 | 1.22, 1.09 | 1.11, 0.85 | ≤ 1 | model | missed |
+| Noise at the corner's temperature (.noise) | | 0.69 mV | 0.62 to 0.63 mV | 0.77 mV | | model's run | |
+| Memory of Q's flip point after a 1 and a 0 | median over 12 latches | 0 (within one 78 uV step) | 0.20, 0.23 mV | 0 (within one 78 uV step) | | model's run | |
+| Post-processed min-entropy per bit | median group | 0.994, 1.000 | 0.909, 0.907 | 0.998, 1.000 | ≥ 0.997 (stretch) | model | missed at tt and ss |
+| Resolution time, model against transistors | every latch that resolves within the phase | 1.4%, 3.0% | 22.9%, 16.6% | 5.7%, 3.4% | ≤ 20% | model against extracted | missed at ss |
 | Post-processor failures against the model's table | every block and flag pair, Figure 3.7 sequence, 2^18 bits | 0 | | | 0 | cocotb on Icarus | met |
 | Extraction efficiency, unbiased independent input | 2^18 bits | 0.46817 (0.124% from 15/32) | | | within 1% of 15/32 | cocotb on Icarus | met |
 | Unknown outputs after reset | | 0 | | | 0 | Icarus | met |
@@ -114,15 +114,15 @@ temperature otherwise.
 ## Curves
 
 The curves below are made by `benches/plot_datasheet.py` (`make
-datasheet-plots`) from run G's `values.csv`, its offset runs and the
+datasheet-plots`) from run H's `values.csv`, its offset runs and the
 waveform that the tres bench writes at ss. All three are of the extracted
 latch.
 
 ![Residual offset against the raw trip-point difference d](offset_vs_d.png)
 
 The residual offset of each mismatch sample against its raw trip-point
-difference d, with the least-squares line of each corner. A slope of 0.19
-to 0.21 is the part of d that the compensation leaves; the rest of the
+difference d, with the least-squares line of each corner. A slope of 0.21
+to 0.25 is the part of d that the compensation leaves; the rest of the
 spread does not follow d.
 
 ![Residual offset histograms](offset_histogram.png)
@@ -135,7 +135,7 @@ the corner's sigma and the 1.2 mV limit.
 |A-B| after a 0.2 mV imbalance at ss, 1.5 V, -40 C, from PH2 rising at the
 cell, for a decision against a previous 0 (cycle 3) and against a previous
 1 (cycle 5). The footer turns on with PH2D 0.91 ns after PH2, and both
-decisions reach 90% of VDD 8.76 to 8.78 ns after PH2, near the end of the
+decisions reach 90% of VDD within 6.70 ns of PH2 (tres bench), in the
 9 ns phase.
 
 ![Entropy latch layout](hual_es_layout.png)
@@ -177,7 +177,7 @@ greatest CLK to RAW of the pattern bench over every corner and end. The
 routed design is timed with the flow's extracted RC, one Liberty corner at
 a time, with a 5% derate early and late.
 
-| Figure (run G, flow bench) | Slow (ss, 1.44 V, -40 C) | Fast (ff, 1.95 V, -40 C) |
+| Figure (run H, flow bench) | Slow (ss, 1.44 V, -40 C) | Fast (ff, 1.95 V, -40 C) |
 |---|---|---|
 | Worst setup slack | 2.02 ns | 4.46 ns |
 | Worst hold slack | 1.30 ns | 0.26 ns |
@@ -190,26 +190,25 @@ Liberty is at 1.44 V, the nearest view under the macro's 1.5 V.
 Every row below is measured on every run and stands open in the project's
 list of open items, with its reason.
 
-- Residual offset sigma is 1.27 / 1.23 / 1.44 mV at tt / ss / ff against
+- Residual offset sigma is 1.30 / 1.30 / 1.48 mV at tt / ss / ff against
   1.2 mV, and the model's form of the main figure (rms flip point against
-  twice the noise) is 0.99 to 1.04 against 1. On the schematic the sigma
-  is 1.00 / 0.76 / 1.16 mV. The drawn drain nodes carry 4.3 to 4.4 fF of
-  wiring, which doubles the part of d that the compensation leaves, so the
-  next step is the latch's layout.
-- At ss, 1.5 V, -40 C a 0.2 mV decision reaches full level in 8.78 ns,
-  most of the evaluation phase, against 4 ns. The regeneration time
-  constant there is about 1 ns, and the inverter current that 4 ns needs
-  would put the analog power over 250 uW at tt.
-- Because of that, a decision that takes most of the phase at ss reaches the
-  capture flip-flop too late, and the latch repeats its last decision. The
-  model's median XOR bias at ss is 0.37 and 0.35 against 0.3, and the
-  post-processed min-entropy is 0.56 to 0.64 per bit. Where no latch
-  resolves within the phase, the model cannot be compared with the
-  transistors on resolution time.
-- The XOR tree's held nodes move 12.8% of the supply at worst (ff, 1.95 V,
+  twice the noise) is 0.85 to 1.22 against 1. On the schematic with
+  minimum SX the sigma is 1.00 / 0.76 / 1.16 mV. The drawn drain nodes
+  carry 4.3 to 4.4 fF of wiring, which doubles the part of d that the
+  compensation leaves, so the next step is the latch's layout.
+- At ss, 1.5 V, -40 C a 0.2 mV decision reaches full level in 6.70 ns
+  against 4 ns. The regeneration time constant there is 0.64 to 0.66 ns,
+  and the inverter current that 4 ns needs would put the analog power over
+  250 uW at tt.
+- At ss the model's resolution time misses the transistors' by 22.9% on
+  the worst latch of one sample (16.6% in the other) against 20%: that
+  latch's flip point is searched after an unforced previous decision, and
+  its 0.2 mV trial starts nearer its flip point than 0.2 mV. The
+  post-processed min-entropy (stretch) is 0.91 per bit at ss and 0.994 in
+  one sample at tt.
+- The XOR tree's held nodes move 12.7% of the supply at worst (ff, 1.95 V,
   -40 C) against 10%, because the second level's select and its local
   inverse conduct together for one inverter delay.
 
-The noise (0.603 mV at ff, -40 C, against 0.6 mV), the power (248.5 uW
-against 250 uW) and the capture setup margin at ss, 1.5 V, -40 C (0.04 ns)
-are met with little margin.
+The noise (0.603 mV at ff, -40 C, against 0.6 mV) and the power (247.3 uW
+against 250 uW) are met with little margin.

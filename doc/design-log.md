@@ -174,7 +174,8 @@ note says otherwise; each names the bench or scratch run that gave it.
     slope from 0.10 to 0.15 (0.91 and 0.97 mV at tt and ff, 9 samples), and
     1.6 times the inverter current would take the tt power (195 uW, pattern
     bench) past 250 uW. The chosen latch keeps minimum SX and no restoring
-    PMOS; the row stays in `signoff/pending` with 5.61 ns.
+    PMOS; the row stays in `signoff/pending` with 5.61 ns. (SX was widened
+    to 0.84 um later for the memory at ss, note 25.)
 
 22. **tres at ss was timed from Q's flip point, not the pair's.** The flip
     point search read Q 9 ns after the step. At ss a decision near the flip
@@ -205,7 +206,69 @@ note says otherwise; each names the bench or scratch run that gave it.
     stack turned round (PH2DB at the supply) the extracted memory at ss
     fell from 1.15 to 0.83 mV (nominal, scratch runs), so it is not the
     cause, and the cell keeps its stack. The fix is the faster regeneration
-    that tres_slow needs. Both rows stay in `signoff/pending`.
+    that tres_slow needs; the attempts and the fix are in note 25.
+
+25. **The memory at ss, the attempts.** Note 23 left the median XOR bias
+    at ss at 0.37 and 0.35 against 0.3, with Q's flip points about 1 mV
+    either side of their mean. Each attempt is a scratch run of the model's
+    bench at ss, `signoff sim signoff/hual.toml model --corner ss`, two
+    samples, on the extracted latch, in a clone of the commit before it,
+    and the offset bench at tt and ff (50 samples) where it is named:
+
+    | attempt | change | bias_median | memory (mV) | e-fold after the footer (ns) | offset_sigma tt / ff (mV) |
+    |---|---|---|---|---|---|
+    | before (run G) | | 0.372 / 0.350 | 1.04 / 1.00 | 1.02 / 0.90 | 1.27 / 1.44 |
+    | 1 | detector pull-downs DAN1 and DBN1 at 0.42 um, a higher trip point | 0.350 / 0.313 | 0.94 / 0.90 | 1.01 / 0.89 | not run |
+    | 2 | SX NMOS at 0.84 um, PMOS at 0.42 um | 0.355 / 0.068 | 0.21 / 0.27 | 0.64 / 0.65 | 1.32 / 1.51 |
+    | 3 | SX NMOS and PMOS at 0.63 um | 0.251 / 0.308 | 0.29 / 0.27 | 0.86 / 0.75 | not run |
+    | 4 | SX NMOS and PMOS at 0.84 um | 0.041 / 0.194 | 0.20 / 0.23 | 0.65 / 0.66 | 1.29 / 1.47 |
+    | 5 | 4 and 1 together | 0.056 / 0.202 | 0.20 / 0.23 | 0.64 / 0.66 | not run |
+
+    The detector's trip point buys little: Q is set a fraction of an e-fold
+    sooner. The SX switches are in the regeneration loop, and at minimum
+    width their resistance set most of the e-fold at ss. Chosen: attempt 4.
+    On the extracted latch it costs the offset 0.02 to 0.06 mV (1.29 mV at
+    ss, offset bench, 50 samples), far less than the schematic's slope in
+    note 12 suggested, and 0.1 uW of power at tt (248.6 uW, pattern bench);
+    tres at ss falls from 8.78 to 6.82 ns (tres bench), and the capture's
+    setup margin at ss grows from 0.04 to 0.83 ns (pattern bench). The
+    cell keeps its detectors.
+
+26. **The wider SX took the noise under 0.6 mV at ff.** The first whole run
+    with SX at 0.84 um read 0.595 mV at ff, -40 C (noise bench, extracted)
+    against 0.6 mV: the wider switch adds its junction and overlap to C_A.
+    Two cuts of C_A were tried (extracted, ff; noise bench at -40 C, offset
+    bench with 50 samples; scratch runs, and two whole runs stopped before
+    run H for the first and last rows):
+
+    | change | noise (mV) | offset_sigma (mV) |
+    |---|---|---|
+    | SX at 0.84 um alone | 0.595 | 1.47 |
+    | and the compensation gate capacitors at L 0.15 um | 0.597 | 1.63 |
+    | and the detector pull-downs DAN1 and DBN1 at 0.42 um | 0.603 | 1.48 |
+    | both cuts | 0.605 | 1.65 |
+
+    The shorter compensation gate capacitor raised the offset at ff by a
+    tenth. A likely cause, not checked on its own: the capacitor sits near
+    its threshold at the trip point, so its capacitance follows its
+    threshold, whose mismatch grows at minimum length.
+    Fix: the detector pull-downs at 0.42 um (attempt 1 of note 25), which
+    raise the detector's trip point at ss from 0.42 to 0.43 of VDD; the
+    compensation gate capacitors keep L 0.2 um. Noise bench, extracted,
+    -40 C: 0.604 / 0.615 / 0.603 mV at tt / ss / ff (scratch runs). Whole
+    run: run H.
+
+27. **The model's resolution time misses at ss in one sample.** With SX at
+    0.84 um the group deck's latches resolve within the phase at ss, and
+    the worst of sample 1 takes 8.24 ns against the model's 6.35 ns (22.9%,
+    run H; 16.6% in sample 2). The slow ones are falling decisions on
+    latches whose pair flip point, searched after an unforced previous
+    decision, sits 0.08 to 0.2 mV above the mean of Q's flip points: after a
+    forced 1 their true flip point is nearer the 0.2 mV trial. Fix, not
+    made: search the pair's flip point after a forced 0 and a forced 1,
+    two more cycles a run, about a fifth more model time, which the 30
+    minute CI budget does not hold with fault 2's reruns. Open in
+    signoff/pending.
 
 ## Model (model/hual_model.py)
 
@@ -410,4 +473,7 @@ Run E: `signoff run signoff/hual.toml` on the working tree with the model at
 five groups of four latches and nine bisection steps (2026-12-23).
 Run F: the same, the model at three groups and eight steps.
 Run G: the same again with the tres transient lengthened, on the working
-tree of the commit that the README's results name.
+tree of commit 62e99ac.
+Run H: the same with SX at 0.84 um and the detector pull-downs at 0.42 um
+(notes 25 and 26), on the working tree of the commit that the README's
+results name.
