@@ -95,11 +95,11 @@ The compensation at work (run H, `make offset-summary`, extracted latch):
 | ss | 5.80 mV | 1.30 mV | 0.21 | 0.50 mV |
 | ff | 4.96 mV | 1.48 mV | 0.25 | 0.79 mV |
 
-On the schematic with minimum SX (17 samples a corner, scratch runs of design-log note 9) the
-slopes are 0.12 / 0.09 / 0.14 and the residual 1.00 / 0.76 / 1.16 mV. The
-drawn drain nodes DL and DR carry 4.3 to 4.4 fF of wiring, which roughly
-doubles the slope (design-log note 18b), and the wider SX adds a little
-(note 25), so the next step is in the latch's
+On the schematic with minimum SX (17 samples a corner, scratch runs of
+design-log note 9) the slopes are 0.12 / 0.09 / 0.14 and the residual
+1.00 / 0.76 / 1.16 mV. The drawn drain nodes DL and DR carry 4.3 to 4.4 fF
+of wiring, which roughly doubles the slope (design-log note 18b), and the
+wider SX adds a little (note 25), so the next step is in the latch's
 layout.
 
 Speed against power, and what it costs at ss. At tt and ff a 0.2 mV decision
@@ -115,7 +115,7 @@ constant at ss was about 1 ns, a decision that took most of the phase
 reached Q after the capture edge, and each latch repeated its last
 decision often enough to put the median XOR bias at ss at 0.37; SX at
 0.84 um takes that memory of Q's flip points from about 1 mV to 0.20 to
-0.23 mV (model's runs at ss), at 0.02 to 0.07 mV of offset sigma
+0.23 mV (model's runs at ss, run H), at 0.03 to 0.07 mV of offset sigma
 (design-log notes 23, 25 and 26).
 
 Figures that explain them (pattern bench, tt, 1 mV, run H): non-overlap gap

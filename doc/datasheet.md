@@ -30,8 +30,9 @@ A resolution detector on each gate node sets the latch's output SR latch once
 that node has fallen to about 0.4 of VDD, so an undecided pair is never
 kicked. The SR latch holds Q from one decision to the next. The XOR tree
 `hual_xor4` combines the four Q outputs, and the flip-flop `hual_dff` takes
-the XOR at the end of evaluation (PH2B rising). RAW therefore moves 0.42 to
-1.20 ns after the rising edge of CLK.
+the XOR at the end of evaluation (PH2B rising). RAW therefore moves 0.43 to
+1.22 ns after the rising edge of CLK (pattern bench, every corner and end,
+run H, extracted latch and XOR).
 
 The post-processor `hual_vn4w` takes RAW on the falling edge of its clock,
 gathers blocks of four bits and maps each block through the tables of the
@@ -52,7 +53,7 @@ efficiency is 15/32 = 0.46875 output bits per input bit.
 | `hual_core` | VDD | supply | core supply, 1.5 to 1.95 V |
 | `hual_core` | VSS | supply | ground |
 | `hual_core` | CLK | input | 50 MHz sampling clock |
-| `hual_core` | RAW | output | raw bit, the XOR of the four latches; moves 0.42 to 1.20 ns after CLK rises |
+| `hual_core` | RAW | output | raw bit, the XOR of the four latches; moves 0.43 to 1.22 ns after CLK rises (run H, extracted) |
 | `hual_core` | A0 to A3, B0 to B3 | analog | latch gate nodes, for bench access only; left open in the product |
 | `hual_vn4w` | clk | input | the same clock as CLK |
 | `hual_vn4w` | rst_n | input | asynchronous reset, active low |
@@ -172,8 +173,9 @@ the following falling edge.
 
 The post-processor goes through the kit's stock OpenROAD flow on sky130hd
 with a 20 ns clock (`flow/`, run by the `flow` bench). RAW is constrained
-to arrive 0.42 to 1.20 ns after the rising edge of clk, the least and
-greatest CLK to RAW of the pattern bench over every corner and end. The
+to arrive 0.42 to 1.22 ns after the rising edge of clk, the least and
+greatest CLK to RAW of the pattern bench over every corner and end
+(0.427 and 1.216 ns, run H) rounded outward. The
 routed design is timed with the flow's extracted RC, one Liberty corner at
 a time, with a 5% derate early and late.
 
