@@ -240,7 +240,8 @@ def tres_predicted(tau_before, tau_after, footer_delay, start, tail, level=200e-
 GROUPS = 3
 PER_GROUP = 4
 ITERATIONS = 8
-TRAN_NS = 122
+# four cycles: to the end of the fourth cycle's evaluation, about 101 ns
+TRAN_NS = 102
 BOUND_MV = 10.0
 FORCE_MV = 20.0
 TRES_STEP_MV = 0.2
@@ -273,9 +274,8 @@ CIB{n} rb{n} nb{n} 1f
 
 def steps(n, g, sign):
     """Cycle c steps A-B by its amplitude (mV), landing at PH1 falling at the cell:
-    cycles 1 and 3 force a decision, 2 and 4 are trials after them, 5 a trial
-    after whatever 4 decided."""
-    amplitude = {1: "s1", 2: f"p{n}", 3: "s3", 4: f"m{n}", 5: f"u{n}"}
+    cycles 1 and 3 force a decision, 2 and 4 are trials after them."""
+    amplitude = {1: "s1", 2: f"p{n}", 3: "s3", 4: f"m{n}"}
     text = ""
     for c, name in amplitude.items():
         t = f"{c}*tper+t{g}"
@@ -290,7 +290,7 @@ def group_deck(header, cells, groups):
              f".include {header}", f".include {cells}",
              ".param tper=20n s1=0 s3=0",
              ".param " + " ".join(f"t{g}=10.5n" for g in range(groups)),
-             ".param " + " ".join(f"k{n}=0.08 p{n}=0 m{n}=0 u{n}=0" for n in range(latches)),
+             ".param " + " ".join(f"k{n}=0.08 p{n}=0 m{n}=0" for n in range(latches)),
              "VDDC vddc 0 pwl(0 0 5n {vdd})", "VDDB vddb 0 pwl(0 0 5n {vdd})",
              "VVDDP vddp 0 {vdd}", "RVDDP vddp 0 1meg",
              "VCK cks 0 pulse(0 {vdd} 0 100p 100p {tper/2-100p} {tper})"]
@@ -305,6 +305,117 @@ def group_deck(header, cells, groups):
     lines += control(groups).split("\n")
     lines.append(".end")
     return "\n".join(lines) + "\n"
+
+
+SEARCH_WIDTH_MV = 2 * BOUND_MV / 2 ** ITERATIONS
+# the pair's search starts within this of Q's flip points
+WINDOW_MV = 0.25
+# trial after a forced 1 (p) and after a forced 0 (m); read on Q (q), which
+# is what the capture flip-flop takes, and on the sign of A-B (y), the pair's
+# own decision
+DIRECTIONS = ("p", "m")
+READS = ("q", "y")
+
+
+def search(latches, run, read):
+    """Control lines of the flip-point bisections, on Q and on the pair.
+
+    Each run takes one trial of each latch after a forced 1 and one after a
+    forced 0, and both Q and the pair read it. The first ITERATIONS runs
+    bisect Q's brackets, from +-BOUND_MV to SEARCH_WIDTH_MV; every trial that
+    falls inside a pair bracket halves that too, so while Q's and the pair's
+    flip points share a bracket they cost no run of their own. The runs after
+    them bisect what is left of each pair bracket, at most ITERATIONS more,
+    stopping when every one is SEARCH_WIDTH_MV wide. Their trials keep to a
+    window, Q's two flip points widened by WINDOW_MV on each side, and a
+    window that the bracket has left grows by its width on each side; the
+    window only places the trials, every bracket end is a decision. They fall
+    on Q's grid, the multiples of SEARCH_WIDTH_MV, so that the pair's brackets
+    end as narrow as Q's.
+
+    run: lines that simulate the trials whose amplitudes (mV) alterparam set,
+    p<n> and m<n>, from the set variables tp<n> and tm<n>; read(n): lines that
+    leave latch n's decisions, 0 or 1, in oqp, oqm, oyp and oym (Q and the
+    pair, after a 1 and after a 0). It leaves xp<n>, xm<n> (Q) and yp<n>,
+    ym<n> (the pair), and in<n>: 0 when a flip point is beyond BOUND_MV or a
+    pair bracket is still wide, and then all four at 1e6 mV."""
+    brackets = [(r, d) for r in READS for d in DIRECTIONS]
+    narrow = f"{1.5 * SEARCH_WIDTH_MV:g}"
+    step = f"{SEARCH_WIDTH_MV:g}"
+    c = []
+    for n in latches:
+        for r, d in brackets:
+            c += [f"set l{r}{d}{n} = {-BOUND_MV:g}", f"set h{r}{d}{n} = {BOUND_MV:g}"]
+
+    def take(n, reads):
+        # a trial on a bracket's end, or outside it, tells that bracket nothing
+        lines = []
+        for r in reads:
+            for d in DIRECTIONS:
+                lines += [f"if ($t{d}{n} gt $l{r}{d}{n}) * ($t{d}{n} lt $h{r}{d}{n})",
+                          f"if o{r}{d}", f"set h{r}{d}{n} = $t{d}{n}", "else",
+                          f"set l{r}{d}{n} = $t{d}{n}", "end", "end"]
+        return lines
+
+    def count_wide():
+        lines = ["let wide = 0"]
+        for n in latches:
+            lines += [f"let wide = wide + (($hy{d}{n} - $ly{d}{n}) gt {narrow})" for d in DIRECTIONS]
+        return lines
+
+    # Q's bisection, the pair reading the same trials
+    c.append("foreach it " + " ".join(str(i + 1) for i in range(ITERATIONS)))
+    for n in latches:
+        for d in DIRECTIONS:
+            c += [f"let x = ($lq{d}{n} + $hq{d}{n})/2", f"set t{d}{n} = $&x", f"alterparam {d}{n} = $t{d}{n}"]
+    c += run
+    for n in latches:
+        c += read(n) + take(n, READS)
+    c += ["end", f"set search_runs = {ITERATIONS}"]
+
+    # what is left of the pair's brackets
+    for n in latches:
+        c += [f"let qp = ($lqp{n} + $hqp{n})/2", f"let qm = ($lqm{n} + $hqm{n})/2",
+              "let lo = qp", "let hi = qm", "if qm lt qp", "let lo = qm", "let hi = qp", "end",
+              f"let lo = lo - {WINDOW_MV:g}", f"let hi = hi + {WINDOW_MV:g}"]
+        for d in DIRECTIONS:
+            c += [f"set wl{d}{n} = $&lo", f"set wh{d}{n} = $&hi"]
+    c.append("foreach it " + " ".join(str(i + 1) for i in range(ITERATIONS)))
+    c += count_wide() + ["if wide eq 0", "break", "end"]
+    for n in latches:
+        for d in DIRECTIONS:
+            clip = [f"let lo = $ly{d}{n}", f"let hi = $hy{d}{n}",
+                    f"if $wl{d}{n} gt lo", f"let lo = $wl{d}{n}", "end",
+                    f"if $wh{d}{n} lt hi", f"let hi = $wh{d}{n}", "end"]
+            # a bracket still to close keeps its trial to the window
+            c += clip[:2] + [f"if (hi - lo) gt {narrow}"]
+            c += clip[2:] + [f"while (hi - lo) lt {step}",
+                         f"let span = $wh{d}{n} - ($wl{d}{n})",
+                         f"let w = $wl{d}{n} - span", f"set wl{d}{n} = $&w",
+                         f"let w = $wh{d}{n} + span", f"set wh{d}{n} = $&w"]
+            # on Q's grid, and a step inside the bracket at least
+            c += clip + ["end", "end", f"let x = floor((lo + hi)/(2*{step}) + 0.5)*{step}",
+                         f"let edge = $ly{d}{n} + {step}", "if x lt edge", "let x = edge", "end",
+                         f"let edge = $hy{d}{n} - {step}", "if x gt edge", "let x = edge", "end",
+                         f"set t{d}{n} = $&x", f"alterparam {d}{n} = $t{d}{n}"]
+    c += run
+    for n in latches:
+        c += read(n) + take(n, ("y",))
+    c += [f"let runs = {ITERATIONS} + $it", "set search_runs = $&runs", "end"]
+    c += count_wide() + ["echo \"search $search_runs $&wide\""]
+
+    # a flip point beyond the bound keeps one end of its bracket: 1e6 mV
+    for n in latches:
+        inside = " * ".join(f"($l{r}{d}{n} gt {-BOUND_MV:g}) * ($h{r}{d}{n} lt {BOUND_MV:g})"
+                            for r, d in brackets)
+        closed = " * ".join(f"(($hy{d}{n} - $ly{d}{n}) le {narrow})" for d in DIRECTIONS)
+        c += [f"let inside = {inside} * {closed}"]
+        for r, d in brackets:
+            name = ("x" if r == "q" else "y") + d
+            c += [f"let {name} = ($l{r}{d}{n} + $h{r}{d}{n})/2", "if inside eq 0", f"let {name} = 1e6",
+                  "end", f"set {name}{n} = $&{name}"]
+        c.append(f"set in{n} = $&inside")
+    return c
 
 
 def control(groups):
@@ -338,53 +449,31 @@ def control(groups):
               f"alterparam k{n} = $k{n}_s"]
 
     # Flip points by bisection, read 9 ns after the step as the offset bench
-    # reads them. On Q, which is what the capture flip-flop takes: after a
-    # forced 1 (cycle 2, xp) and a forced 0 (cycle 4, xm). A decision too slow
-    # for its phase leaves Q at the one before it, so these carry that memory.
-    # On the sign of A-B, the pair's own decision (cycle 5, y): its previous
-    # decision moves it only by the equalize residual, tens of uV.
+    # reads them: cycle 1 forces a 1 and cycle 2 is the trial after it (p),
+    # cycle 3 forces a 0 and cycle 4 is the trial after it (m).
     c += [f"alterparam s1 = {FORCE_MV:g}", f"alterparam s3 = {-FORCE_MV:g}"]
-    brackets = ("lop", "hip", "lom", "him", "loy", "hiy")
-    for n in latches:
-        for name in brackets:
-            c.append(f"set {name}{n} = {BOUND_MV if name.startswith('hi') else -BOUND_MV:g}")
-    c.append("foreach it " + " ".join(str(i + 1) for i in range(ITERATIONS)))
-    for n in latches:
-        c += [f"let x = ($lop{n} + $hip{n})/2", f"set xp{n} = $&x",
-              f"let x = ($lom{n} + $him{n})/2", f"set xm{n} = $&x",
-              f"let x = ($loy{n} + $hiy{n})/2", f"set y{n} = $&x",
-              f"alterparam p{n} = $xp{n}", f"alterparam m{n} = $xm{n}", f"alterparam u{n} = $y{n}"]
-    c += ["reset", save, f"tran 10p {TRAN_NS}n 0 100p", "let vh = v(vddp)[0]/2"]
+    run = ["reset", save, f"tran 10p {TRAN_NS}n 0 100p", "let vh = v(vddp)[0]/2"]
     for g in range(groups):
-        c += [f"let t2_{g} = 2*20e-9 + $t{g}_s + 9e-9", f"let t4_{g} = 4*20e-9 + $t{g}_s + 9e-9",
-              f"let t5_{g} = 5*20e-9 + $t{g}_s + 9e-9"]
-    for n in latches:
+        run += [f"let t2_{g} = 2*20e-9 + $t{g}_s + 9e-9", f"let t4_{g} = 4*20e-9 + $t{g}_s + 9e-9"]
+
+    def read(n):
         g = group_of[n]
-        c += [f"let sab = v(na{n}) - v(nb{n})",
-              f"meas tran mq2 find v(nq{n}) at=$&t2_{g}", f"meas tran mq4 find v(nq{n}) at=$&t4_{g}",
-              f"meas tran ms5 find sab at=$&t5_{g}",
-              "if mq2 gt vh", f"set hip{n} = $xp{n}", "else", f"set lop{n} = $xp{n}", "end",
-              "if mq4 gt vh", f"set him{n} = $xm{n}", "else", f"set lom{n} = $xm{n}", "end",
-              "if ms5 gt 0", f"set hiy{n} = $y{n}", "else", f"set loy{n} = $y{n}", "end"]
-    c.append("end")
+        return [f"let sab = v(na{n}) - v(nb{n})",
+                f"meas tran mq2 find v(nq{n}) at=$&t2_{g}", f"meas tran mq4 find v(nq{n}) at=$&t4_{g}",
+                f"meas tran ms2 find sab at=$&t2_{g}", f"meas tran ms4 find sab at=$&t4_{g}",
+                "let oqp = mq2 gt vh", "let oqm = mq4 gt vh", "let oyp = ms2 gt 0", "let oym = ms4 gt 0"]
 
-    # a flip point beyond the bound keeps one end of its bracket: 1e6 mV
-    for n in latches:
-        c += [f"let xp = ($lop{n} + $hip{n})/2", f"let xm = ($lom{n} + $him{n})/2",
-              f"let y = ($loy{n} + $hiy{n})/2",
-              f"let inside = ($lop{n} gt {-BOUND_MV:g}) * ($hip{n} lt {BOUND_MV:g})"
-              f" * ($lom{n} gt {-BOUND_MV:g}) * ($him{n} lt {BOUND_MV:g})"
-              f" * ($loy{n} gt {-BOUND_MV:g}) * ($hiy{n} lt {BOUND_MV:g})",
-              "if inside eq 0", "let xp = 1e6", "let xm = 1e6", "let y = 1e6", "end",
-              f"set xp{n} = $&xp", f"set xm{n} = $&xm", f"set y{n} = $&y", f"set in{n} = $&inside"]
+    c += search(latches, run, read)
 
-    # 0.2 mV past each pair's flip point, against the decision before it
+    # 0.2 mV past each pair's flip point, against the decision before it: a
+    # rising decision after a forced 0 (cycle 2), past the flip point after a 0,
+    # and a falling one after a forced 1 (cycle 4), past the flip point after a 1
     c += [f"alterparam s1 = {-FORCE_MV:g}", f"alterparam s3 = {FORCE_MV:g}"]
     for n in latches:
-        c += [f"let x2 = $y{n} + {TRES_STEP_MV:g}", f"let x4 = $y{n} - {TRES_STEP_MV:g}",
+        c += [f"let x2 = $ym{n} + {TRES_STEP_MV:g}", f"let x4 = $yp{n} - {TRES_STEP_MV:g}",
               f"if $in{n} eq 0", "let x2 = 0", "let x4 = 0", "end",
               "set x2_s = $&x2", "set x4_s = $&x4",
-              f"alterparam p{n} = $x2_s", f"alterparam m{n} = $x4_s", f"alterparam u{n} = 0"]
+              f"alterparam p{n} = $x2_s", f"alterparam m{n} = $x4_s"]
     c += ["reset", save, f"tran 10p {TRAN_NS}n 0 100p", "let vdd0 = v(vddp)[0]", "let vh = vdd0/2",
           "let v90 = 0.9*vdd0"]
     for g in range(groups):
@@ -411,7 +500,7 @@ def control(groups):
               "let residual = (e1 - e0)/2*1e3",
               f"let t_up = td2 - tp2_{g}", f"let t_down = td4 - tp4_{g}",
               "let right = (ms2 gt 0) * (ms4 lt 0)",
-              f"echo \"latch {n} {g} $xp{n} $xm{n} $y{n} $in{n} $d{n}_s $k{n}_s $ca{n}_s"
+              f"echo \"latch {n} {g} $xp{n} $xm{n} $yp{n} $ym{n} $in{n} $d{n}_s $k{n}_s $ca{n}_s"
               " $&residual $&t_up $&t_down $&right\""]
     c.append(".endc")
     return "\n".join(c)
@@ -516,12 +605,12 @@ def read_groups(text, groups):
                 raise ModelError(f"group {g} twice")
             found_groups[g] = {"footer": number(fields[3], f"group {g} footer delay")}
         else:
-            if len(fields) != 14:
+            if len(fields) != 15:
                 raise ModelError(f"garbled line: {line!r}")
             n = int(fields[1])
             if n in found_latches:
                 raise ModelError(f"latch {n} twice")
-            keys = ("xp", "xm", "y", "inside", "d_trip", "kc", "ca", "residual", "t_up", "t_down", "right")
+            keys = ("xp", "xm", "yp", "ym", "inside", "d_trip", "kc", "ca", "residual", "t_up", "t_down", "right")
             found_latches[n] = {"group": int(fields[2])}
             for key, value in zip(keys, fields[3:]):
                 found_latches[n][key] = number(value, f"latch {n} {key}")
@@ -531,6 +620,23 @@ def read_groups(text, groups):
     if sorted(found_latches) != list(range(latches)):
         raise ModelError(f"expected latches 0..{latches - 1}, found {sorted(found_latches)}")
     return found_groups, [found_latches[n] for n in range(latches)]
+
+
+def read_search(text):
+    """Runs the flip-point search took and the pair brackets it left wider than
+    its width (their latches are flagged), from its one 'search RUNS WIDE' line."""
+    found = re.findall(r"^search (.*)$", text, re.M)
+    if len(found) != 1:
+        raise ModelError(f"expected one 'search' line, found {len(found)}")
+    fields = found[0].split()
+    if len(fields) != 2:
+        raise ModelError(f"garbled line: 'search {found[0]}'")
+    runs, wide = (number(f, "search") for f in fields)
+    if runs != int(runs) or not ITERATIONS <= runs <= 2 * ITERATIONS:
+        raise ModelError(f"search: {fields[0]} runs, not {ITERATIONS} to {2 * ITERATIONS}")
+    if wide != int(wide) or wide < 0:
+        raise ModelError(f"search: {fields[1]} wide brackets")
+    return int(runs), int(wide)
 
 
 def read_value(text, name):
@@ -560,18 +666,21 @@ def run_ngspice(directory, name, deck, strict=True):
 def evaluate(groups, latches, sigma, tau_before, tau_after, tail):
     """Every figure of one run from the block runs' results."""
     figures = {}
-    cells, offsets = [], []
+    cells, offsets, pair_memories = [], [], []
     for latch in latches:
         if latch["inside"] != 1:
             # a flip point beyond the 10 mV bound: the latch always decides one way
-            d, r, y = 1e6, 0.0, 1e6
+            d, r, y, ry = 1e6, 0.0, 1e6, 0.0
         else:
             # the source as captured: flip points of Q after a 1 and after a 0
             d = (latch["xp"] + latch["xm"]) / 2
             r = (latch["xm"] - latch["xp"]) / 2
-            y = latch["y"]
+            # the pair's own flip point and memory, from its flip points after each
+            y = (latch["yp"] + latch["ym"]) / 2
+            ry = (latch["ym"] - latch["yp"]) / 2
         cells.append(Latch(d, r, sigma))
         offsets.append(y)
+        pair_memories.append(ry)
 
     biases = [xor_bias(cells[g * PER_GROUP:(g + 1) * PER_GROUP]) for g in range(len(groups))]
     figures["bias_median"] = median(biases)
@@ -590,6 +699,7 @@ def evaluate(groups, latches, sigma, tau_before, tau_after, tail):
     figures["offset_noise_ratio"] = figures["offset_rms_mv"] / (2 * sigma)
     figures["offset_noise_max"] = max(abs(d) for d in offsets) / (2 * sigma)
     figures["memory_median_mv"] = median([c.r for c in cells])
+    figures["pair_memory_median_mv"] = median(pair_memories)
     figures["residual_median_uv"] = median([l["residual"] * 1e3 for l in latches])
     figures["sigma_n_mv"] = sigma
 
@@ -651,7 +761,10 @@ def bench():
 
     text = run_ngspice(directory, "groups", group_deck(header, cells, GROUPS), strict=False)
     groups, latches = read_groups(text, GROUPS)
+    runs, wide = read_search(text)
     figures, biases = evaluate(groups, latches, sigma, taus[0], taus[1], tail)
+    figures["search_runs"] = runs
+    figures["search_wide"] = wide
 
     with open(os.path.join(directory, "table.txt"), "w") as out:
         write_table(out)

@@ -1,7 +1,10 @@
 import itertools
 import math
 import os
+import shutil
+import subprocess
 import sys
+import tempfile
 import unittest
 from fractions import Fraction
 
@@ -17,8 +20,9 @@ class Fixed:
         return self.p
 
 
-def latch_line(n, group, xp=-0.5, xm=0.5, y=0.0, inside=1, t_up=5e-9, t_down=4e-9, right=1):
-    return (f"latch {n} {group} {xp} {xm} {y} {inside} 1.0 0.045 21.0 0.01 "
+def latch_line(n, group, xp=-0.5, xm=0.5, yp=-0.1, ym=0.1, inside=1, t_up=5e-9, t_down=4e-9,
+               right=1):
+    return (f"latch {n} {group} {xp} {xm} {yp} {ym} {inside} 1.0 0.045 21.0 0.01 "
             f"{t_up} {t_down} {right}")
 
 
@@ -153,7 +157,9 @@ class Reading(unittest.TestCase):
         self.assertAlmostEqual(groups[1]["footer"], 8.2e-10)
         self.assertEqual(latches[5]["group"], 1)
         self.assertAlmostEqual(latches[5]["xp"], -0.5)
-        self.assertAlmostEqual(latches[5]["y"], 0.0)
+        self.assertAlmostEqual(latches[5]["yp"], -0.1)
+        self.assertAlmostEqual(latches[5]["ym"], 0.1)
+        self.assertAlmostEqual(latches[5]["t_down"], 4e-9)
 
     def test_missing_latch_fails(self):
         text = groups_text(2).replace(latch_line(3, 0) + "\n", "")
@@ -167,6 +173,19 @@ class Reading(unittest.TestCase):
             model.read_groups(groups_text(1).replace("0.045 ", ""), 1)
         with self.assertRaises(model.ModelError):
             model.read_groups(groups_text(1).replace("1.09e-08 8.2e-10", "1.09e-08 nan"), 1)
+        # the old line, with one pair flip point, is one field short
+        old = groups_text(1).replace(" -0.1 0.1 ", " 0.0 ")
+        with self.assertRaises(model.ModelError):
+            model.read_groups(old, 1)
+
+    def test_read_search(self):
+        self.assertEqual(model.read_search("x\nsearch 11 0\n"), (11, 0))
+        self.assertEqual(model.read_search("search 16 2\n"), (16, 2))
+        for bad in ("", "search 11 0\nsearch 11 0\n", "search 11\n", "search 11 0 0\n",
+                    "search 7 0\n", "search 17 0\n", "search 9.5 0\n", "search x 0\n",
+                    "search 16 -1\n", "search 16 0.5\n"):
+            with self.assertRaises(model.ModelError, msg=bad):
+                model.read_search(bad)
 
     def test_read_value(self):
         self.assertEqual(model.read_value("x\nvn_mv = 0.61\n", "vn_mv"), 0.61)
@@ -189,12 +208,16 @@ class Evaluation(unittest.TestCase):
         self.assertAlmostEqual(figures["tres_error_pct"], abs(predicted - 5e-9) / 5e-9 * 100)
 
     def test_offset_sets_the_bias(self):
-        groups, latches = model.read_groups(groups_text(1, xp=0.6, xm=0.6, y=-0.3), 1)
+        groups, latches = model.read_groups(groups_text(1, xp=0.6, xm=0.6, yp=-0.5, ym=-0.1), 1)
         figures, _ = model.evaluate(groups, latches, 0.6, 1e-9, 0.5e-9, 1e-9)
         e = model.phi(-1) - 0.5
         self.assertAlmostEqual(figures["bias_median"], 8 * e ** 4, places=12)
-        # the main figure takes the pair's own flip point, not Q's
+        # the main figure takes the pair's own flip point, the mean of its flip
+        # points after a 1 and after a 0 (-0.3 mV), not Q's: 0.3/(2*0.6)
         self.assertAlmostEqual(figures["offset_noise_ratio"], 0.25)
+        # the pair's memory: its flip point after a 0 less that after a 1, halved
+        self.assertAlmostEqual(figures["pair_memory_median_mv"], 0.2)
+        self.assertAlmostEqual(figures["memory_median_mv"], 0.0)
 
     def test_wrong_decisions_leave_no_resolution_figure(self):
         groups, latches = model.read_groups(groups_text(1, right=0), 1)
@@ -206,6 +229,126 @@ class Evaluation(unittest.TestCase):
         groups, latches = model.read_groups(groups_text(1, inside=0), 1)
         figures, _ = model.evaluate(groups, latches, 0.6, 1e-9, 0.5e-9, 1e-9)
         self.assertAlmostEqual(figures["bias_median"], 0.5)
+
+
+# known flip points (mV) of Q after a 1 and after a 0, and of the pair after a
+# 1 and after a 0
+FLIPS = {
+    0: (-0.83, 0.77, -0.41, 0.52),    # Q's memory larger than the pair's
+    1: (0.3, 0.3, 0.3, 0.3),          # Q and the pair alike
+    2: (12.0, 12.0, 12.0, 12.0),      # beyond the bound
+    3: (-3.0, 2.9, 1.3, -1.2),        # apart from the first trial, pair memory negative
+    4: (0.5, 0.6, 1.6, 1.7),          # the pair beyond the window around Q's flip points
+}
+
+
+def run_search(flips):
+    """The search's control lines on a stand-in for the group deck: each latch
+    decides 1 when its trial is above the flip point that belongs to it."""
+    def read(n):
+        qp, qm, yp, ym = flips[n]
+        return [f"let oqp = $tp{n} gt {qp}", f"let oqm = $tm{n} gt {qm}",
+                f"let oyp = $tp{n} gt {yp}", f"let oym = $tm{n} gt {ym}"]
+    lines = ["* search", "V1 a 0 1", "R1 a 0 1k", ".param " + " ".join(f"p{n}=0 m{n}=0" for n in flips),
+             ".control"]
+    lines += model.search(list(flips), ["op"], read)
+    lines += [f'echo "found {n} $xp{n} $xm{n} $yp{n} $ym{n} $in{n}"' for n in flips]
+    lines += [".endc", ".end"]
+    with tempfile.TemporaryDirectory() as directory:
+        path = os.path.join(directory, "search.sp")
+        with open(path, "w") as out:
+            out.write("\n".join(lines) + "\n")
+        text = subprocess.run(["ngspice", "-b", path], cwd=directory, capture_output=True,
+                              text=True, timeout=60).stdout
+    found = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0] == "found":
+            found[int(fields[1])] = [float(f) for f in fields[2:]]
+    return model.read_search(text), found
+
+
+def bisect(flip, iterations=model.ITERATIONS):
+    """The plain bisection's answer, the middle of its last bracket."""
+    lo, hi = -model.BOUND_MV, model.BOUND_MV
+    for _ in range(iterations):
+        mid = (lo + hi) / 2
+        lo, hi = (lo, mid) if mid > flip else (mid, hi)
+    return (lo + hi) / 2
+
+
+@unittest.skipUnless(shutil.which("ngspice"), "needs ngspice")
+class Search(unittest.TestCase):
+    def test_each_flip_point_found(self):
+        (runs, wide), found = run_search(FLIPS)
+        half = model.SEARCH_WIDTH_MV / 2
+        for n in (0, 1, 3, 4):
+            *values, inside = found[n]
+            self.assertEqual(inside, 1)
+            for value, flip in zip(values, FLIPS[n]):
+                self.assertLessEqual(abs(value - flip), half + 1e-4, msg=(n, values))
+            # Q's flip points are the plain bisection's, run for run
+            for value, flip in zip(values[:2], FLIPS[n][:2]):
+                self.assertAlmostEqual(value, bisect(flip), delta=1e-4)
+        self.assertEqual(found[2][-1], 0)
+        self.assertEqual(found[2][:4], [1e6] * 4)
+        self.assertEqual(wide, 0)
+        self.assertLessEqual(runs, 2 * model.ITERATIONS)
+
+    def test_no_extra_runs_when_q_and_the_pair_agree(self):
+        (runs, wide), found = run_search({0: (0.3,) * 4, 1: (-0.77,) * 4})
+        self.assertEqual((runs, wide), (model.ITERATIONS, 0))
+        self.assertAlmostEqual(found[1][2], -0.77, delta=model.SEARCH_WIDTH_MV / 2)
+
+    def test_pair_near_q_costs_few_runs(self):
+        # 0.2 mV apart at most, as at ss: the window holds them
+        (runs, wide), found = run_search({0: (0.21, 0.77, 0.50, 0.70), 1: (-0.12, 0.37, 0.04, 0.31)})
+        self.assertLessEqual(runs, model.ITERATIONS + 3)
+        self.assertAlmostEqual(found[1][2], 0.04, delta=model.SEARCH_WIDTH_MV / 2)
+
+    def test_a_pair_bracket_left_wide_flags_its_latch(self):
+        # 9.4 mV from Q: past the runs that the search has
+        (runs, wide), found = run_search({0: (0.5, 0.6, 9.9, 9.9), 1: (0.3,) * 4})
+        self.assertEqual((runs, wide), (2 * model.ITERATIONS, 2))
+        self.assertEqual(found[0], [1e6] * 4 + [0])
+        self.assertEqual(found[1][-1], 1)
+
+
+class Deck(unittest.TestCase):
+    def test_four_cycles_trials_after_forced_decisions(self):
+        text = model.steps(5, 1, "")
+        self.assertEqual(text.count("\n+ "), 4)
+        self.assertIn("{2*tper+t1} 0 {2*tper+t1+20p} {p5*0.5m/k5}", text)
+        self.assertIn("{4*tper+t1} 0 {4*tper+t1+20p} {m5*0.5m/k5}", text)
+        self.assertIn("{-s3*0.5m/k5}", model.steps(5, 1, "-"))
+
+    def test_forcing_signs(self):
+        lines = model.control(1).split("\n")
+        force = model.FORCE_MV
+        search = lines.index("foreach it " + " ".join(str(i + 1) for i in range(model.ITERATIONS)))
+        # the search: a 1 forced in cycle 1 before trial p, read in cycle 2 as
+        # the decision after a 1, and a 0 in cycle 3 before trial m, read in cycle 4
+        setup = lines[lines.index("alterparam s1 = 8"):search]
+        self.assertIn(f"alterparam s1 = {force:g}", setup)
+        self.assertIn(f"alterparam s3 = {-force:g}", setup)
+        self.assertNotIn(f"alterparam s1 = {-force:g}", setup)
+        body = lines[search:]
+        self.assertIn("alterparam p0 = $tp0", body)
+        self.assertIn("alterparam m0 = $tm0", body)
+        for line in ("let t2_0 = 2*20e-9 + $t0_s + 9e-9", "meas tran mq2 find v(nq0) at=$&t2_0",
+                     "meas tran ms2 find sab at=$&t2_0", "let oqp = mq2 gt vh", "let oyp = ms2 gt 0",
+                     "meas tran ms4 find sab at=$&t4_0", "let oym = ms4 gt 0"):
+            self.assertIn(line, body)
+        # the resolution run: a 0 forced before the rising trial 0.2 mV above
+        # the pair's flip point after a 0, a 1 before the falling trial below
+        # the one after a 1
+        after = lines[search:]
+        first = after.index(f"alterparam s1 = {-force:g}")
+        self.assertEqual(after[first + 1], f"alterparam s3 = {force:g}")
+        self.assertIn(f"let x2 = $ym0 + {model.TRES_STEP_MV:g}", after[first:])
+        self.assertIn(f"let x4 = $yp0 - {model.TRES_STEP_MV:g}", after[first:])
+        self.assertIn("alterparam p0 = $x2_s", after[first:])
+        self.assertIn("alterparam m0 = $x4_s", after[first:])
 
 
 if __name__ == "__main__":

@@ -264,11 +264,10 @@ note says otherwise; each names the bench or scratch run that gave it.
     run H; 16.6% in sample 2). The slow ones are falling decisions on
     latches whose pair flip point, searched after an unforced previous
     decision, sits 0.08 to 0.2 mV above the mean of Q's flip points: after a
-    forced 1 their true flip point is nearer the 0.2 mV trial. Fix, not
-    made: search the pair's flip point after a forced 0 and a forced 1,
-    two more cycles a run, about a fifth more model time, which the 30
-    minute CI budget does not hold with fault 2's reruns. Open in
-    signoff/pending.
+    forced 1 their true flip point is nearer the 0.2 mV trial. Fix: the
+    pair's flip points searched after a forced 1 and after a forced 0
+    (note 28), which first seemed to need two more cycles a run, about a
+    fifth more model time.
 
 ## Model (model/hual_model.py)
 
@@ -285,6 +284,39 @@ note says otherwise; each names the bench or scratch run that gave it.
     over 0.3 by draw alone in about 5% of runs, against 0.1% for twelve
     groups. The fixed seeds make the two samples a corner the same in
     every run.
+
+28. **The pair's flip point was searched after an unforced decision (R30,
+    note 27).** Cycle 5 of the group deck bisected the sign of A-B after
+    whatever cycle 4 had decided, so the 0.2 mV trial of each direction
+    started from a flip point that was not that direction's, off by up to
+    the pair's own memory. Fix: the pair is read on the trials that
+    already follow a forced 1 (cycle 2) and a forced 0 (cycle 4), as in
+    `latch_flip.inc`, and searched there: yp after a 1, ym after a 0.
+    The rising tres trial (after a forced 0) goes to ym + 0.2 mV and the
+    falling one (after a forced 1) to yp - 0.2 mV; the main figure's
+    offset is the mean of yp and ym. The prediction is untouched. Cycle 5
+    is gone, so a run simulates 102 ns, not 122. The first eight runs
+    bisect Q's brackets exactly as before (bias_median, hmin_post and the
+    memory are unchanged to the last digit), and every trial that falls
+    inside a pair bracket halves that too. Where Q's and the pair's flip
+    points part, more runs bisect what is left of the pair's brackets,
+    three at ss. These runs keep their trials within Q's two flip points
+    plus or minus 0.25 mV, widening that window where a bracket has left
+    it, and stay on Q's 78 uV grid. A first cut bisected whichever
+    bracket was wider, and needed 15 and 12 runs at ss: two flip points
+    0.1 mV apart on either side of 0 part on the first trial. The search
+    stops at 16 runs, and a pair bracket still wider than 78 uV then flags
+    its latch (1e6 mV). Scratch runs, `signoff sim signoff/hual.toml model`,
+    two samples a corner: 8 runs at tt and ff, 11 at ss. tres_error_pct
+    reads 1.4 / 3.0%, 10.8 / 14.0%, 5.7 / 3.4% at tt, ss, ff, against
+    22.9 / 16.6% at ss before, and every latch of both ss samples now
+    makes both of its decisions the way of the imbalance (9 and 6 of 12
+    before). The pair's median memory at ss is 0.078 mV, against 0.20 and
+    0.23 mV for Q's. The group deck simulates 988 ns at tt and ff and
+    1294 ns at ss, against 1168 ns before; run side by side with the old
+    deck on the same sample, it takes -9% at tt, -13% at ff and +12% at
+    ss (305 s against 334 s, 291 s against 333 s, 462 s against 413 s,
+    loaded machine), -2% over the three.
 
 ## Phase generator (hual_ngen)
 
