@@ -13,6 +13,8 @@ RPH2D p2ds ph2d 1k
 XD vdd 0 ph1 ph1b ph2 ph2b ph2d a b q qb hual_es
 CLQ q 0 3f
 CLQB qb 0 3f
+* the output latch decided, as it always is in equalization
+.ic v(q)={vdd} v(qb)=0
 * bench coupling on A and B; VIA is the .noise input and the .ac probe of C_A
 VIA ia 0 dc 0 ac 1
 RIA ia ra 1k
@@ -24,11 +26,21 @@ CIB rb b 1f
 IPA 0 a dc 0 ac 0
 .control
 * each analysis makes a plot of its own: figures are echoed as they come
+* supply current of the latch in equalization, from a transient that starts
+* with the output latch decided: an operating point may settle on its
+* metastable state, which never occurs in use
+tran 10p 30n uic
+meas tran iavg avg i(vdd) from=25n to=30n
+let i_latch_ua = -iavg*1e6
+if abs(v(q)[length(v(q))-1] - v(qb)[length(v(qb))-1]) lt v(vdd)[0]/2
+  let i_latch_ua = 1e6
+end
+let i_inv_ua = i_latch_ua/2
+echo "i_latch_ua = $&i_latch_ua"
+echo "i_inv_ua = $&i_inv_ua"
 op
 let vm_v = v(a)
-let i_inv_ua = -i(vdd)/2*1e6
 echo "vm_v = $&vm_v"
-echo "i_inv_ua = $&i_inv_ua"
 noise v(a,b) via dec 20 25e6 100e9
 setplot noise2
 let vn_mv = onoise_total*1e3

@@ -17,7 +17,9 @@
 * the supply) and disturb_max_mv, disturb_max_pct (largest excursion from its
 * rail of a latch output or XOR node that none of its latches moved in that
 * cycle, in mV and in % of the supply). A margin
-* that saw no RAW transition prints -1.
+* that saw no RAW transition prints -1. The power split gives each block's
+* mean supply current over each phase (i_BLOCK_PHASE_ua), its power
+* (p_BLOCK_uw) and one latch's mean current in equalization (i_eq_latch_ua).
 
 .param imb_mv=1
 .param tper=20n
@@ -44,7 +46,12 @@ XDN1 ck1 ck0 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 
 XDP2 clk ck1 vddb vddb sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDN2 clk ck1 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-XC vddc 0 clk raw a0 b0 a1 b1 a2 b2 a3 b3 hual_core
+* one ammeter on each block's supply pin
+VMES vddc vddes 0
+VMNG vddc vddng 0
+VMXOR vddc vddxor 0
+VMFF vddc vddff 0
+XC vddes vddng vddxor vddff 0 clk raw a0 b0 a1 b1 a2 b2 a3 b3 hual_core
 CRAW raw 0 5f
 * imb_mv reaches the control section through this probe source
 VIMBP imbp 0 {imb_mv*1e-3}
@@ -82,6 +89,7 @@ CB3 rb3 b3 1f
 
 .control
 save v(vddp) v(imbp) v(clk) v(raw) v(a0) v(b0) v(a1) v(b1) v(a2) v(b2) v(a3) v(b3) v(xc.ph1) v(xc.ph2) v(xc.ph2b) v(xc.ph2d) v(xc.x) i(vddc)
++ i(vmes) i(vmng) i(vmxor) i(vmff)
 + v(xc.q0) v(xc.qb0) v(xc.q1) v(xc.qb1) v(xc.q2) v(xc.qb2) v(xc.q3) v(xc.qb3)
 + v(xc.xxor.sel0b) v(xc.xxor.sel0) v(xc.xxor.n1) v(xc.xxor.p1) v(xc.xxor.d1) v(xc.xxor.d1b)
 + v(xc.xxor.m01) v(xc.xxor.a) v(xc.xxor.ab) v(xc.xxor.sel2b) v(xc.xxor.sel2) v(xc.xxor.n3)
@@ -348,6 +356,43 @@ let tpe = tpat0 + 64*tper0
 meas tran iavg avg i(vddc) from=$&tpat0 to=$&tpe
 
 let power_uw = -iavg*vdd0*1e6
+
+* ---- each block's mean supply current over each phase: PH1 (equalization),
+* PH2 before PH2D (the decision on the bias legs), PH2D (the footer on) and
+* the gaps, and each block's power
+let in1 = v(xc.ph1) gt vh
+let in2d = v(xc.ph2d) gt vh
+let in2 = (v(xc.ph2) gt vh)*(1 - in2d)
+let ingap = (1 - in1)*(1 - in2)*(1 - in2d)
+meas tran w1 integ in1 from=$&tpat0 to=$&tpe
+meas tran w2 integ in2 from=$&tpat0 to=$&tpe
+meas tran w2d integ in2d from=$&tpat0 to=$&tpe
+meas tran wgap integ ingap from=$&tpat0 to=$&tpe
+foreach b es ng xor ff
+  let ib = i(vm$b)
+  let ib1 = ib*in1
+  let ib2 = ib*in2
+  let ib2d = ib*in2d
+  let ibgap = ib*ingap
+  meas tran q1 integ ib1 from=$&tpat0 to=$&tpe
+  meas tran q2 integ ib2 from=$&tpat0 to=$&tpe
+  meas tran q2d integ ib2d from=$&tpat0 to=$&tpe
+  meas tran qgap integ ibgap from=$&tpat0 to=$&tpe
+  meas tran qall integ ib from=$&tpat0 to=$&tpe
+  let i1 = 1e6*q1/w1
+  let i2 = 1e6*q2/w2
+  let i2d = 1e6*q2d/w2d
+  let igap = 1e6*qgap/wgap
+  let pb = 1e6*vdd0*qall/(tpe - tpat0)
+  echo "i_{$b}_ph1_ua = $&i1"
+  echo "i_{$b}_ph2_ua = $&i2"
+  echo "i_{$b}_ph2d_ua = $&i2d"
+  echo "i_{$b}_gap_ua = $&igap"
+  echo "p_{$b}_uw = $&pb"
+  let i1$b = i1
+end
+let ieq = i1es/4
+echo "i_eq_latch_ua = $&ieq"
 let step_min_mv = step_min*1e3
 let gap_ns = gap*1e9
 let ph2d_ns = (tp2dr - tp2r)*1e9

@@ -4,14 +4,17 @@
 * of evaluation); the four complementary latch outputs -> hual_xor4 -> X.
 * A0..B3 are the latch nodes, brought out for bench access only; they stay open
 * in the product. Not a listed cell: the levels below are (their layouts show).
-.subckt hual_core VDD VSS CLK RAW A0 B0 A1 B1 A2 B2 A3 B3
-XNGEN VDD VSS CLK PH1 PH1B PH2 PH2B PH2D hual_ngen
-XES0 VDD VSS PH1 PH1B PH2 PH2B PH2D A0 B0 Q0 QB0 hual_es
-XES1 VDD VSS PH1 PH1B PH2 PH2B PH2D A1 B1 Q1 QB1 hual_es
-XES2 VDD VSS PH1 PH1B PH2 PH2B PH2D A2 B2 Q2 QB2 hual_es
-XES3 VDD VSS PH1 PH1B PH2 PH2B PH2D A3 B3 Q3 QB3 hual_es
-XXOR VDD VSS Q0 QB0 Q1 QB1 Q2 QB2 Q3 QB3 X hual_xor4
-XDFF VDD VSS X PH2B RAW hual_dff
+* Each block has a supply pin of its own (VDDES the four latches, VDDNG the
+* generator, VDDXOR the XOR tree, VDDFF the flip-flop), so that its current
+* can be measured; they are joined at the macro's boundary.
+.subckt hual_core VDDES VDDNG VDDXOR VDDFF VSS CLK RAW A0 B0 A1 B1 A2 B2 A3 B3
+XNGEN VDDNG VSS CLK PH1 PH1B PH2 PH2B PH2D hual_ngen
+XES0 VDDES VSS PH1 PH1B PH2 PH2B PH2D A0 B0 Q0 QB0 hual_es
+XES1 VDDES VSS PH1 PH1B PH2 PH2B PH2D A1 B1 Q1 QB1 hual_es
+XES2 VDDES VSS PH1 PH1B PH2 PH2B PH2D A2 B2 Q2 QB2 hual_es
+XES3 VDDES VSS PH1 PH1B PH2 PH2B PH2D A3 B3 Q3 QB3 hual_es
+XXOR VDDXOR VSS Q0 QB0 Q1 QB1 Q2 QB2 Q3 QB3 X hual_xor4
+XDFF VDDFF VSS X PH2B RAW hual_dff
 
 * wire loads
 * Metal 2 is taken at 0.25 fF/um from the kit's extraction rules, 0.17 fF/um of

@@ -269,6 +269,88 @@ note says otherwise; each names the bench or scratch run that gave it.
     (note 28), which first seemed to need two more cycles a run, about a
     fifth more model time.
 
+29. **Where the tt power goes (R26).** The pattern bench now gives each
+    block a supply pin of its own (hual_core's VDDES, VDDNG, VDDXOR and
+    VDDFF, joined at the macro's boundary) and prints each block's mean
+    supply current over each phase. On the latch of run H (run P0 below,
+    tt, 1.8 V, 27 C, 1 mV) the 247.3 uW split into 185.2 uW for the four
+    latches, 52.6 uW for the generator, 7.4 uW for the XOR tree and
+    2.1 uW for the flip-flop. The latches draw 122 uA in all through PH1
+    (30.5 uA each, 104 uW), 72 uA through PH2D (57 uW, the regeneration
+    with the footer on), 145 uA in PH2 before PH2D (8 uW) and 171 uA in
+    the gaps (15 uW, mostly the swing from the rails back to the trip
+    point when SE closes). A scratch transient of one extracted latch at
+    tt (eqres fixture, 20 mV decisions) shows the regeneration as 58 to
+    109 uA for about 1.5 ns after PH2D and nothing once decided, so the
+    crowbar lasts as long as the swing does.
+
+30. **The latch's current at ss cannot be doubled within the noise,
+    offset and power rows (R26, R28, R32, R33).** A scratch sweep of DC
+    operating points of one latch in equalization, output latch decided,
+    over 270 sizings at the present gate area (inverter L from 0.45 to
+    0.9 um, an NMOS bias leg from 0.6 to 2.5 um long, with and without a
+    PMOS leg and header) put the least tt-to-ss current spread at 3.3, and
+    those sizings lift VM at ss to 0.79 to 0.81 V with SE at 0.7 to
+    1.3 Mohm (R33). Sizings that keep VM near 0.7 V spread 3.7 to 4.8, so
+    10 uA at ss costs 40 to 58 uA a latch at tt. Six candidates were then
+    drawn by layout/hual_es.py from their schematics and run extracted
+    (run S below), against the present latch A:
+
+    | candidate | change | I_eq ss / tt (uA) | VM ss (V) | R_SE ss (kohm) | tres ss (ns) | noise tt / ss / ff (mV) | offset ff (mV) | slope ff | power tt (uW) |
+    |---|---|---|---|---|---|---|---|---|---|
+    | A | present: N 1.2/0.9, P 2.4/0.9, ML 0.42/0.6 | 5.93 / 30.5 | 0.697 | 45.5 | 6.70 | 0.604 / 0.615 / 0.603 | 1.62 | 0.25 | 247.3 |
+    | B | N 2.16/0.5, P 2.88/0.75, ML 0.42/1.3 | 7.93 / 34.1 | 0.709 | 62.2 | 4.55 | 0.569 / 0.559 / 0.571 | 2.30 | 0.31 | 261.3 |
+    | C | N 1.8/0.5, P 2.4/0.75, ML 0.42/1.3 | 7.06 / 31.2 | 0.708 | 59.6 | 4.71 | 0.597 / 0.589 / 0.597 | 3.00 | 0.31 | 245.7 |
+    | D | C with PH2D's two delay stages at L 1.6 um | not run | not run | not run | not run | not run | 2.90 | 0.39 | not run |
+    | E | N 1.62/0.5, P 2.4/0.7, ML 0.42/1.3 | 7.19 / 31.6 | 0.717 | 77.0 | 4.64 | 0.607 / 0.589 / 0.608 | 1.81 | 0.28 | 245.8 |
+    | F | N 1.8/0.6, P 3.6/0.6, ML 0.42/0.6 | 11.8 / 53.6 | 0.727 | 99.9 | 4.43 | 0.582 / 0.533 / 0.580 | 1.67 | 0.21 | 333.6 |
+    | G | A with the footer at 0.5 um | 5.93 / 30.5 | 0.697 | 45.5 | not run | not run | 1.94 | 0.28 | 247.6 |
+
+    The currents are the noise bench's at ss (-40 C, output latch
+    decided) and the pattern bench's mean over PH1 at tt. Offset is the
+    sigma of 17 samples at ff. Each candidate's extracted netlist draws
+    its mismatch in its own order (sigma of d 4.6 to 6.7 mV over the same
+    17 seeds), so the slope and the part that does not follow d compare
+    better than the sigma (A 0.25 and 1.02 mV, B 0.31 and 1.55 mV, C 0.31
+    and 2.26 mV, D 0.39 and 1.32 mV, E 0.28 and 1.32 mV, F 0.21 and
+    0.93 mV). doc/latch_design_space.png plots the table
+    (benches/plot_study.py reads it).
+
+    Three attempts on the current at ss, each faster than A at ss and each
+    failing another row. B and C shorten the inverters and let a longer
+    bias leg hold tt, so that the footer releases the full NMOS after the
+    decision: tres at ss falls to 4.55 and 4.71 ns, but the shorter
+    channels lose gain (slope 0.31) and the footer's step moves the latch
+    to a transfer curve it did not store (R2), which doubles the part that
+    does not follow d at ff, where PH2D comes 0.33 ns after PH2. D delays
+    PH2D and halves that part again, but the slope rises to 0.39. F adds
+    current without a leg and meets 10 uA at ss, yet still reads 4.43 ns,
+    because gm per uA falls as the inverters leave weak inversion, and it
+    costs 86 uW at tt. Every faster candidate also reads less noise at
+    the same C_A (stronger inverters settle the node with less of their
+    own noise, schematic noise bench at tt: 0.686 mV for A, 0.669 mV with
+    A's NMOS and B's PMOS, 0.644 mV for B), and A stands only 0.003 mV
+    over the noise row at ff. E, C with 8% less gate area, wins back the
+    noise at tt and ff but not at ss (0.589 mV). Fix, for now: the latch
+    keeps its sizes. tres_slow stays in signoff/pending with 6.70 ns, and
+    the table shows that no candidate meets it together with the noise
+    and power rows. The drawn wiring costs 2.3 ns at ss (4.36 ns on A's
+    schematic), which the compact core is to win back.
+
+31. **A weaker footer does not shorten the regeneration crowbar.** G
+    halves the footer: the tt power reads 247.6 uW against 247.3 uW, and
+    the latches' current through PH2D 72.7 uA against 71.8 uA (run S).
+    Cause: the footer is not what limits the current at the trip point,
+    so the crowbar ends when the swing does. The footer stays at 1 um.
+
+32. **An operating point can leave the output latch metastable.** The
+    noise bench's `op` printed 93 to 107 uA for one latch at ff, -40 C on
+    two of the candidates of note 30 and 55 uA on others, with Q and QB
+    together near mid-rail (R32). A nodeset did not hold it. Fix: the
+    latch's current in equalization is the mean supply current of the
+    last 5 ns of a 30 ns transient that starts with Q high and QB low,
+    and it reads 1e6 when Q and QB end less than half the supply apart.
+
 ## Model (model/hual_model.py)
 
 24. **The model's runs did not fit the CI budget.** With five groups of
@@ -506,6 +588,13 @@ five groups of four latches and nine bisection steps (2026-12-23).
 Run F: the same, the model at three groups and eight steps.
 Run G: the same again with the tres transient lengthened, on the working
 tree of commit 62e99ac.
+Run P0: `signoff sim signoff/hual.toml pattern --corner tt` on the circuits
+of run H with the power split added to the pattern bench.
+Run S: `signoff sim build/study/study.toml BENCH -D cand=NAME`, scratch
+runs that the repository does not keep: signoff/hual.toml's benches with the
+candidate's latch schematic and its layout from layout/hual_es.py, extracted,
+the generator and flip-flop as schematics; tres and eqres at ss, noise at
+-40 C, offset with 17 samples at ff, pattern at tt and 1 mV.
 Run H: the same with SX at 0.84 um and the detector pull-downs at 0.42 um
 (notes 25 and 26), on the working tree of the commit that the README's
 results name.
