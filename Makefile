@@ -56,9 +56,11 @@ plots: $(PNG)
 doc/%_layout.png: build/gds/%.gds layout/plot_layout.py
 	$(KLAYOUT_PYTHON) layout/plot_layout.py $< $@
 
-# Datasheet curves from the last signoff run (offset samples, regeneration at ss)
+# Datasheet curves from the last signoff run (offset samples, regeneration at ss),
+# and the latch's design-space plot from the table in doc/design-log.md
 datasheet-plots: venv
 	$(VENV)/bin/python benches/plot_datasheet.py build/signoff/hual/spec
+	$(VENV)/bin/python benches/plot_study.py
 
 # The post-processor through the stock flow by hand (signoff runs flow/flow.py itself)
 flow:

@@ -10,7 +10,9 @@ von Neumann post-processor with waiting follows in logic.
 The plan was reviewed before any circuit existed (R1 to R15), the first
 transistor circuit was reviewed next (R16 to R21), and the plan as revised
 by those findings was reviewed again (R22 to R25). A second review of the
-plan found two further cases that held for the plan. Every finding was shown
+plan found two further cases that held for the plan. The landing that built
+every part was reviewed (R26 to R31), and the plan revised for it was
+reviewed again (R32 to R36). Every finding was shown
 by a failing case, and no requirement was eased for any of them. The table
 gives each finding with its severity, the fix or the reason for none, and the
 test or run that covers it. The numbers in the failing cases are the review's
@@ -297,3 +299,102 @@ they follow the circuit. A row that is not met yet stands in
        of its own that takes ``bits[nbits-1:0]`` and counts a set unused
        bit, a valid with ``nbits`` at 0 and a valid of more than one clock
        as failures. Planted fault 4 must fail it.
+   * - R26 At ss the latch starves on its own thresholds
+     - One latch in equalization draws 30.7 uA at tt and 5.2 uA at ss
+       (1.5 V, -40 C), so each inverter carries 2.6 uA at ss and the e-fold
+       is 0.65 ns against the 0.35 ns that a 4 ns decision needs. Of 261 uW
+       at tt the latches take 196 uW and the generator 53 uW against about
+       26 uW of C V^2 f on its phase lines.
+     - high
+     - The split is a figure of the pattern bench: each block has a supply
+       pin of its own in ``hual_core`` and the bench prints each block's
+       mean current over PH1, PH2 before PH2D, PH2D and the gaps. The
+       generator's drivers are resized toward the C V^2 f of their lines
+       (design-log note 33). Seven latch candidates were run extracted
+       (design-log notes 30 and 31, ``doc/latch_design_space.png``): every
+       one that is faster at ss loses the noise row, the offset or the
+       power, so the latch keeps its sizes and ``tres_slow`` stays in
+       ``signoff/pending`` with its best figure.
+     - ``pattern.p_es_uw``, ``p_ng_uw``, ``p_xor_uw``, ``p_ff_uw``,
+       ``i_eq_latch_ua`` and the ``i_BLOCK_PHASE_ua`` figures at every
+       pattern run; rows ``power_tt`` and ``tres_slow``.
+   * - R27 The drawn wiring on DL and DR doubles the compensation's slope
+     - 4.3 to 4.4 fF of channel-track wiring on DL and DR takes the slope on
+       d from about 0.1 on the schematic to 0.21 to 0.25, and offset_sigma
+       to 1.30 to 1.48 mV.
+     - high
+     - Pending: the compact core (inverters, SE, SX and CG side by side at
+       the axis) is later work. ``offset_sigma`` stays in
+       ``signoff/pending``.
+     - ``offset_sigma`` and ``make offset-summary`` (slope and the part not
+       following d per corner).
+   * - R28 Large-signal growth is as slow as the small-signal part
+     - At ss a forced 16 mV imbalance takes 3.4 ns to reach 90% of VDD,
+       and the decisive run spends 3.05 ns from 30 mV to 90%.
+     - medium
+     - Answered with R26. Candidate F of design-log note 30 carries twice
+       the current at ss and still reads 4.43 ns (1.74 ns from 30 mV to
+       90%). Pending with ``tres_slow``.
+     - ``tres.grow_ns`` and ``tres.full_ns``, row ``tres_slow``.
+   * - R29 Rows of the extracted latch are reported as schematic
+     - Each latch bench also holds the undrawn phase generator, so signoff
+       prints "on the schematic" for offset, noise, tres and eqres.
+     - medium
+     - Pending: the generator and the flip-flop are drawn in later work.
+     - The status column of ``build/signoff/hual/spec/table.md``.
+   * - R30 The model's tres agreement misses for a bench reason
+     - 22.9% at ss in one sample, because the group deck searched each
+       pair's flip point after an unforced decision.
+     - medium
+     - The pair's flip points are searched after a forced 1 and a forced
+       0, and each 0.2 mV trial is taken past its own direction's flip
+       point (design-log note 28).
+     - Row ``model_tres_agreement``.
+   * - R31 The second XOR level still overlaps
+     - 12.7% of the supply at ff, 1.95 V, -40 C against the 10% project
+       row.
+     - medium
+     - SECOND_LEVEL_FIX
+     - Project row ``xor4_disturbance`` (``pattern.disturb_max_pct`` at
+       every corner and end).
+   * - R32 R26's first currents came from a metastable output latch
+     - A DC point of the latch in equalization had Q and QB at mid-rail,
+       which never happens in use, and 31.8 of its 62.5 uA at tt flowed
+       there.
+     - medium
+     - Currents are taken with the output latch decided: the noise bench
+       reads the mean supply current of a transient that starts with Q
+       high and prints a failing value if Q and QB end less than half the
+       supply apart (design-log note 32), and the pattern bench averages
+       each phase of its 64 cycles.
+     - ``noise.i_latch_ua`` at every corner, ``pattern.i_eq_latch_ua`` at
+       every corner and end.
+   * - R33 A leg that limits tt lifts the trip point out of SE's reach
+     - Sizings that meet the current targets raise VM at ss to 0.80 or
+       0.88 V, and SE's resistance rises by one to three orders of
+       magnitude.
+     - medium
+     - No leg is added: the latch keeps VM at 0.70 V and SE near 46 kohm
+       at ss. The study of design-log note 30 found the same rise (0.79 to
+       0.81 V, 0.7 to 1.3 Mohm) on the sizings with the least spread.
+     - ``noise.vm_v`` and ``noise.rse_kohm`` at every corner, -40 C.
+   * - R34 The health tests' alarm would stick on every part within a
+       second
+     - SP 800-90B's alpha is per sample and RAW runs at 50 Msample/s, so at
+       H = 1 about 24 repetition-count alarms a second are expected.
+     - high
+     - Pending: the health tests are later work.
+     - None yet.
+   * - R35 Cutoffs from the median H are wrong for a quarter of the parts
+     - Cutoffs from the median group give a 75th-percentile part 763
+       repetition and 3.4e4 proportion alarms a second.
+     - high
+     - Pending: the health tests are later work.
+     - None yet.
+   * - R36 The compact-core budget leaves ff at the offset limit
+     - With 1 fF of wiring on DL and DR the slope at ff is about 0.16 and
+       the offset 1.13 to 1.23 mV.
+     - medium
+     - Pending: the compact core is later work, with all of CD budgeted at
+       the schematic's point and the injection part at 0.5 mV or less.
+     - ``offset_sigma``, ``make offset-summary``.
