@@ -98,7 +98,7 @@ CRAW raw 0 5f
 .control
 save v(vdd) v(x) v(q0) v(qb0) v(q1) v(qb1) v(q2) v(qb2) v(q3) v(qb3) i(vxor)
 + v(xdut.sel0b) v(xdut.sel0) v(xdut.n1) v(xdut.p1) v(xdut.d1) v(xdut.d1b) v(xdut.m01) v(xdut.a) v(xdut.ab)
-+ v(xdut.sel2b) v(xdut.sel2) v(xdut.n3) v(xdut.p3) v(xdut.d3) v(xdut.d3b) v(xdut.m23) v(xdut.n23) v(xdut.b) v(xdut.bb)
++ v(xdut.sel2b) v(xdut.sel2) v(xdut.n3) v(xdut.p3) v(xdut.d3) v(xdut.d3b) v(xdut.m23) v(xdut.n23) v(xdut.b)
 tran 10p 662n
 let vd = v(vdd)[0]
 let vh = vd/2
@@ -225,7 +225,6 @@ let lv_d3b = 1 - c3
 let lv_m23 = x23
 let lv_n23 = 1 - x23
 let lv_b = x23
-let lv_bb = 1 - x23
 compose dep_q0 values 1 0 0 0
 compose dep_qb0 values 1 0 0 0
 compose dep_q1 values 0 1 0 0
@@ -252,7 +251,6 @@ compose dep_d3b values 0 0 0 1
 compose dep_m23 values 0 0 1 1
 compose dep_n23 values 0 0 1 1
 compose dep_b values 0 0 1 1
-compose dep_bb values 0 0 1 1
 let dmax = 0
 let dcode = 0
 set dnode = none
@@ -277,7 +275,7 @@ while k < ncode
       end
     end
   end
-  foreach nd sel0b sel0 n1 p1 d1 d1b m01 a ab sel2b sel2 n3 p3 d3 d3b m23 n23 b bb
+  foreach nd sel0b sel0 n1 p1 d1 d1b m01 a ab sel2b sel2 n3 p3 d3 d3b m23 n23 b
     let lv = lv_$nd
     let dep = dep_$nd
     if (f0*dep[0] + f1*dep[1] + f2*dep[2] + f3*dep[3]) eq 0

@@ -94,7 +94,6 @@ save v(vddp) v(imbp) v(clk) v(raw) v(a0) v(b0) v(a1) v(b1) v(a2) v(b2) v(a3) v(b
 + v(xc.xxor.sel0b) v(xc.xxor.sel0) v(xc.xxor.n1) v(xc.xxor.p1) v(xc.xxor.d1) v(xc.xxor.d1b)
 + v(xc.xxor.m01) v(xc.xxor.a) v(xc.xxor.ab) v(xc.xxor.sel2b) v(xc.xxor.sel2) v(xc.xxor.n3)
 + v(xc.xxor.p3) v(xc.xxor.d3) v(xc.xxor.d3b) v(xc.xxor.m23) v(xc.xxor.n23) v(xc.xxor.b)
-+ v(xc.xxor.bb)
 * ---- run 1: PH1 falling at the cells in cycle 4
 * (values cross from one run's plot to the next as variables: set ... = $&x)
 tran 10p 100n 0 100p
@@ -262,7 +261,6 @@ let lv_d3b = 1 - pos3
 let lv_m23 = x23
 let lv_n23 = 1 - x23
 let lv_b = x23
-let lv_bb = 1 - x23
 compose dep_q0 values 1 0 0 0
 compose dep_qb0 values 1 0 0 0
 compose dep_q1 values 0 1 0 0
@@ -289,7 +287,6 @@ compose dep_d3b values 0 0 0 1
 compose dep_m23 values 0 0 1 1
 compose dep_n23 values 0 0 1 1
 compose dep_b values 0 0 1 1
-compose dep_bb values 0 0 1 1
 let dmax = 0
 let dcycle = 0
 set dnode = none
@@ -323,7 +320,7 @@ while k lt 64
         end
       end
     end
-    foreach nd sel0b sel0 n1 p1 d1 d1b m01 a ab sel2b sel2 n3 p3 d3 d3b m23 n23 b bb
+    foreach nd sel0b sel0 n1 p1 d1 d1b m01 a ab sel2b sel2 n3 p3 d3 d3b m23 n23 b
       let lv = lv_$nd
       let dep = dep_$nd
       if (f0*dep[0] + f1*dep[1] + f2*dep[2] + f3*dep[3]) eq 0

@@ -18,41 +18,61 @@ TOP = 6.46          # highest pmos diffusion edge
 VSS_Y, VDD_Y = 0.30, 6.96
 TRACK_LOW, TRACK_STEP, TRACK_HIGH = 0.95, 0.5, 6.30
 
-# columns, left to right: inverters (name, input, output, nmos W, pmos W)
-# and single transmission-gate devices (name, kind, gate, source, drain, W)
+# columns, left to right: (name, gate net, nmos, pmos), each device given as
+# (net left of its gate, net right of it, W) or None. A VSS or VDD side runs
+# to its rail; nets that meet at both devices' same side share one strip.
+def inv(name, net_in, net_out, wn, wp):
+    return (name, net_in, ("VSS", net_out, wn), ("VDD", net_out, wp))
+
+
 COLUMNS = [
-    ("inv", "SB0", "Q0", "SEL0B", 0.42, 0.84),
-    ("inv", "S0", "QB0", "SEL0", 0.42, 0.84),
-    ("inv", "N1", "Q1", "N1", 0.42, 0.84),
-    ("inv", "P1", "QB1", "P1", 0.42, 0.84),
-    ("inv", "D1", "N1", "D1", 1.68, 3.36),
-    ("inv", "DB1", "P1", "D1B", 1.68, 3.36),
-    ("n", "T0AN", "SEL0B", "D1", "M01", 0.42),
-    ("p", "T0AP", "Q0", "D1", "M01", 0.42),
-    ("n", "T0BN", "SEL0", "D1B", "M01", 0.42),
-    ("p", "T0BP", "QB0", "D1B", "M01", 0.42),
-    ("inv", "A", "M01", "A", 0.84, 1.68),
-    ("inv", "AB", "A", "AB", 0.84, 1.68),
-    ("n", "TXAN", "A", "BB", "M", 0.84),
-    ("p", "TXAP", "AB", "BB", "M", 0.84),
-    ("n", "TXBN", "AB", "B", "M", 0.84),
-    ("p", "TXBP", "A", "B", "M", 0.84),
-    ("inv", "X", "M", "X", 0.84, 1.68),
-    ("inv", "BB", "B", "BB", 1.68, 3.36),
-    ("inv", "B", "N23", "B", 1.68, 3.36),
-    ("inv", "N23", "M23", "N23", 0.84, 1.68),
-    ("p", "T2BP", "QB2", "D3B", "M23", 0.42),
-    ("n", "T2BN", "SEL2", "D3B", "M23", 0.42),
-    ("p", "T2AP", "Q2", "D3", "M23", 0.42),
-    ("n", "T2AN", "SEL2B", "D3", "M23", 0.42),
-    ("inv", "DB3", "P3", "D3B", 1.68, 3.36),
-    ("inv", "D3", "N3", "D3", 1.68, 3.36),
-    ("inv", "P3", "QB3", "P3", 0.42, 0.84),
-    ("inv", "N3", "Q3", "N3", 0.42, 0.84),
-    ("inv", "S2", "QB2", "SEL2", 0.42, 0.84),
-    ("inv", "SB2", "Q2", "SEL2B", 0.42, 0.84),
+    inv("SB0", "Q0", "SEL0B", 0.42, 0.84),
+    inv("S0", "QB0", "SEL0", 0.42, 0.84),
+    inv("N1", "Q1", "N1", 0.42, 0.84),
+    inv("P1", "QB1", "P1", 0.42, 0.84),
+    inv("D1", "N1", "D1", 1.68, 3.36),
+    inv("DB1", "P1", "D1B", 1.68, 3.36),
+    ("T0AN", "SEL0B", ("D1", "M01", 0.42), None),
+    ("T0AP", "Q0", None, ("D1", "M01", 0.42)),
+    ("T0BN", "SEL0", ("D1B", "M01", 0.42), None),
+    ("T0BP", "QB0", None, ("D1B", "M01", 0.42)),
+    inv("A", "M01", "A", 1.26, 1.26),
+    inv("AB", "A", "AB", 0.84, 1.68),
+    ("XA", "A", ("XN2", "X", 0.84), ("XP", "X", 2.52)),
+    ("XAB", "AB", ("X", "XN1", 1.26), ("VDD", "XP", 2.52)),
+    ("XB", "B", ("XN1", "VSS", 1.26), ("XP", "VDD", 2.52)),
+    ("XN23", "N23", ("XN2", "VSS", 0.84), ("XP", "X", 2.52)),
+    inv("B", "N23", "B", 0.84, 1.68),
+    inv("N23", "M23", "N23", 1.26, 1.26),
+    ("T2BP", "QB2", None, ("D3B", "M23", 0.42)),
+    ("T2BN", "SEL2", ("D3B", "M23", 0.42), None),
+    ("T2AP", "Q2", None, ("D3", "M23", 0.42)),
+    ("T2AN", "SEL2B", ("D3", "M23", 0.42), None),
+    inv("DB3", "P3", "D3B", 1.68, 3.36),
+    inv("D3", "N3", "D3", 1.68, 3.36),
+    inv("P3", "QB3", "P3", 0.42, 0.84),
+    inv("N3", "Q3", "N3", 0.42, 0.84),
+    inv("S2", "QB2", "SEL2", 0.42, 0.84),
+    inv("SB2", "Q2", "SEL2B", 0.42, 0.84),
 ]
+# the first level's tracks stay where the first drawing put them, so that the
+# latch outputs keep their loads and their coupling to each other
+FIRST_LEVEL_ROWS = {
+    "Q0": 0.95, "SEL0B": 1.45, "QB0": 1.95, "SEL0": 2.45, "D1": 2.95, "Q1": 2.95,
+    "QB1": 2.95, "N1": 3.45, "D1B": 3.45, "P1": 3.95,
+    "QB2": 0.95, "P3": 1.45, "Q3": 1.45, "D3B": 1.95, "N3": 1.95, "SEL2": 2.45,
+    "D3": 2.95, "QB3": 2.95, "Q2": 3.45, "SEL2B": 3.95,
+}
 PORTS = ["Q0", "QB0", "Q1", "QB1", "Q2", "QB2", "Q3", "QB3", "X"]
+
+
+def reach(terminals, y):
+    # wiring that a track at y adds: each strip drawn on to it, each gate's
+    # metal 1 from its contact
+    total = 0
+    for kind, x, y1, y2, *_ in terminals:
+        total += max(0, y1 - y, y - y2)
+    return total
 
 
 class Drawing:
@@ -88,54 +108,75 @@ class Drawing:
         self.square(LICON, gate_x, GATE_Y, 0.17)
         self.square(NPC, gate_x, GATE_Y, 0.37)
         self.box(LI, gate_x - 0.085, GATE_Y - 0.175, gate_x + 0.085, GATE_Y + 0.175)
-        self.terminals.setdefault(net, []).append(("gate", gate_x, GATE_Y, GATE_Y))
+        self.terminals.setdefault(net, []).append(("gate", gate_x, GATE_Y, GATE_Y, None, None))
 
-    def strip(self, x, y1, y2, net=None):
-        # a routed strip is drawn with its track, only as far as it reaches
+    def strip(self, x, y1, y2, net=None, low=None, high=None):
+        # a routed strip is drawn with its track, only as far as it reaches,
+        # and its track lies between low and high, clear of the other strip
+        # in its column
         if net:
-            self.terminals.setdefault(net, []).append(("strip", x, y1, y2))
+            self.terminals.setdefault(net, []).append(("strip", x, y1, y2, low, high))
         else:
             self.box(LI, x - 0.085, y1, x + 0.085, y2)
 
-    def inverter(self, gate_x, net_in, net_out, wn, wp):
-        self.device(gate_x, N_BOTTOM, wn)
-        self.device(gate_x, P_BOTTOM, wp)
-        self.box(POLY, gate_x - 0.075, N_BOTTOM - 0.13, gate_x + 0.075, P_BOTTOM + wp + 0.13)
-        self.gate_contact(gate_x, net_in)
-        self.strip(gate_x - CONTACT, VSS_Y - 0.085, N_BOTTOM + wn + OVER)
-        self.strip(gate_x - CONTACT, P_BOTTOM - OVER, VDD_Y + 0.085)
-        self.strip(gate_x + CONTACT, N_BOTTOM - OVER, P_BOTTOM + wp + OVER, net_out)
-
-    def pass_device(self, gate_x, kind, net_gate, net_source, net_drain, width):
-        bottom = N_BOTTOM if kind == "n" else P_BOTTOM
-        self.device(gate_x, bottom, width)
-        if kind == "n":
-            self.box(POLY, gate_x - 0.075, N_BOTTOM - 0.13, gate_x + 0.075, GATE_Y)
-        else:
-            self.box(POLY, gate_x - 0.075, GATE_Y, gate_x + 0.075, P_BOTTOM + width + 0.13)
+    def column(self, gate_x, net_gate, nmos, pmos):
+        n_top = N_BOTTOM + nmos[2] if nmos else None
+        p_top = P_BOTTOM + pmos[2] if pmos else None
+        if nmos:
+            self.device(gate_x, N_BOTTOM, nmos[2])
+        if pmos:
+            self.device(gate_x, P_BOTTOM, pmos[2])
+        self.box(POLY, gate_x - 0.075, N_BOTTOM - 0.13 if nmos else GATE_Y,
+                 gate_x + 0.075, p_top + 0.13 if pmos else GATE_Y)
         self.gate_contact(gate_x, net_gate)
-        self.strip(gate_x - CONTACT, bottom - OVER, bottom + width + OVER, net_source)
-        self.strip(gate_x + CONTACT, bottom - OVER, bottom + width + OVER, net_drain)
+        for side in (0, 1):
+            x = gate_x + (2 * side - 1) * CONTACT
+            n_net = nmos[side] if nmos else None
+            p_net = pmos[side] if pmos else None
+            if n_net and n_net == p_net:
+                self.strip(x, N_BOTTOM - OVER, p_top + OVER, n_net)
+                continue
+            # a track's strip reaches 0.17 um past its via, 0.17 um from the other
+            if n_net == "VSS":
+                self.strip(x, VSS_Y - 0.085, n_top + OVER)
+            elif n_net:
+                high = P_BOTTOM - OVER - 0.34 if p_net else None
+                self.strip(x, N_BOTTOM - OVER, n_top + OVER, n_net, high=high)
+            if p_net == "VDD":
+                self.strip(x, P_BOTTOM - OVER, VDD_Y + 0.085)
+            elif p_net:
+                low = n_top + OVER + 0.34 if n_net else None
+                self.strip(x, P_BOTTOM - OVER, p_top + OVER, p_net, low=low)
 
     def tracks(self):
-        # left-edge packing of one metal 2 track per net
-        spans = []
+        # one metal 2 track per net: the most constrained nets first (those of
+        # the first level have one track each), each on the free track that
+        # its strips and gates reach with the least wiring
+        rows = []
+        y = TRACK_LOW
+        while y <= TRACK_HIGH:
+            rows.append([y, []])
+            y += TRACK_STEP
+        nets = []
         for net, terminals in self.terminals.items():
-            xs = [x for _, x, _, _ in terminals]
+            xs = [t[1] for t in terminals]
             if len(xs) > 1 or net in PORTS:
-                spans.append((min(xs) - 0.3, max(xs) + 0.3, net))
-        ends = []
-        for x1, x2, net in sorted(spans):
-            row = next((i for i, end in enumerate(ends) if end + 0.3 < x1), None)
-            if row is None:
-                row = len(ends)
-                ends.append(x2)
-            ends[row] = x2
-            y = TRACK_LOW + row * TRACK_STEP
-            if y > TRACK_HIGH:
+                low = max([t[4] for t in terminals if t[4] is not None], default=-1e9)
+                high = min([t[5] for t in terminals if t[5] is not None], default=1e9)
+                allowed = [r for r in rows if low <= r[0] <= high]
+                if net in FIRST_LEVEL_ROWS:
+                    allowed = [r for r in allowed if abs(r[0] - FIRST_LEVEL_ROWS[net]) < 0.01]
+                nets.append((len(allowed), min(xs) - 0.3, max(xs) + 0.3, net, allowed))
+        for _, x1, x2, net, allowed in sorted(nets, key=lambda n: n[:4]):
+            terminals = self.terminals[net]
+            free = [r for r in allowed if all(x2 + 0.3 < u or v + 0.3 < x1 for u, v in r[1])]
+            if not free:
                 raise SystemExit(f"hual_xor4: no metal 2 track left for {net}")
+            row = min(free, key=lambda r: (reach(terminals, r[0]), r[0]))
+            row[1].append((x1, x2))
+            y = row[0]
             self.box(MET2, x1, y - 0.13, x2, y + 0.13)
-            for kind, x, y1, y2 in self.terminals[net]:
+            for kind, x, y1, y2, *_ in terminals:
                 self.via_down(kind, x, y)
                 if kind == "strip":
                     self.box(LI, x - 0.085, min(y1, y - 0.17), x + 0.085, max(y2, y + 0.17))
@@ -161,10 +202,7 @@ def draw(path):
 
     for i, column in enumerate(COLUMNS):
         gate_x = 0.9 + i * PITCH
-        if column[0] == "inv":
-            drawing.inverter(gate_x, *column[2:])
-        else:
-            drawing.pass_device(gate_x, *column[:1], *column[2:])
+        drawing.column(gate_x, *column[1:])
     width = 0.9 + (len(COLUMNS) - 1) * PITCH + 0.9
 
     # wells, implants and taps under the rails
