@@ -25,8 +25,8 @@ XMN_A2 x2 ckb VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 
 
 * PH1 and PH1B drivers
 * the always-on gate on the true path matches the extra inverter of the
-* complement, so PH1 and PH1B cross together; gate and predriver at the
-* smallest sizes that keep the crossing
+* complement, so PH1 and PH1B cross together; gate and predriver are scaled
+* down together, which keeps the crossing
 XMN_T1 t1 VDD n1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP_T1 t1 VSS n1 VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMP_D1 PH1 t1 VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
@@ -69,8 +69,9 @@ XMN_K2 f2 g2b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 
 
 * PH2D = AND(ckb, g2b), a small NAND and one inverter in place of a NOR
 * with a stacked PMOS: it rises once the feedback has seen PH2 high (g2b),
-* so always after PH2, and falls straight from ckb, one stage as PH2 through
-* n2, so ahead of PH2; g2b's PMOS here is on no timed edge
+* so always after PH2, and falls two stages after ckb, as PH2 does through
+* n2 and the always-on gate, so no later than PH2; g2b's PMOS here is on no
+* timed edge
 XMP_Y1 y ckb VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMP_Y2 y g2b VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN_Y2 y g2b yx VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78

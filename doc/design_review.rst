@@ -309,8 +309,9 @@ they follow the circuit. A row that is not met yet stands in
      - The split is a figure of the pattern bench: each block has a supply
        pin of its own in ``hual_core`` and the bench prints each block's
        mean current over PH1, PH2 before PH2D, PH2D and the gaps. The
-       generator's drivers are resized toward the C V^2 f of their lines
-       (design-log note 33). Seven latch candidates were run extracted
+       generator keeps only the device of each timed edge at size and makes
+       PH2D from a small AND gate, 45.0 uW from 52.6 uW (design-log note
+       34). Seven latch candidates were run extracted
        (design-log notes 30 and 31, ``doc/latch_design_space.png``): every
        one that is faster at ss loses the noise row, the offset or the
        power, so the latch keeps its sizes and ``tres_slow`` stays in
@@ -354,7 +355,12 @@ they follow the circuit. A row that is not met yet stands in
      - 12.7% of the supply at ff, 1.95 V, -40 C against the 10% project
        row.
      - medium
-     - SECOND_LEVEL_FIX
+     - The second level is a static AOI22 on buffered copies of M01 and M23
+       and their inverses, so no held node is a pass terminal there. A
+       break-before-make transmission-gate level needs a non-overlap pair
+       on its select, about 1.5 gate delays that the 1.5 ns delay row does
+       not hold (design-log note 33). The first level keeps its
+       transmission gates.
      - Project row ``xor4_disturbance`` (``pattern.disturb_max_pct`` at
        every corner and end).
    * - R32 R26's first currents came from a metastable output latch

@@ -167,11 +167,44 @@ def block_chain(latches):
     return chain
 
 
+SQUARINGS = 64
+
+
+def stationary(states, moves):
+    """Long-run share of each state, starting from a uniform one.
+
+    The lazy chain (stay with probability 1/2) has the same stationary law
+    and no period, so its matrix, squared until it stops changing, holds the
+    limit. A plain iteration never settles on a near-deterministic chain,
+    such as latches whose flip points lie many sigma off.
+    """
+    index = {state: i for i, state in enumerate(states)}
+    size = len(states)
+    matrix = [[0.5 if i == j else 0.0 for j in range(size)] for i in range(size)]
+    for state in states:
+        row = matrix[index[state]]
+        for target, prob, _ in moves[state]:
+            row[index[target]] += 0.5 * prob
+    for _ in range(SQUARINGS):
+        columns = list(zip(*matrix))
+        square = [[sum(a * b for a, b in zip(row, column)) for column in columns]
+                  for row in matrix]
+        # rounding grows with every squaring unless each row is summed back to 1
+        square = [[value / sum(row) for value in row] for row in square]
+        change = max(abs(a - b) for new, old in zip(square, matrix) for a, b in zip(new, old))
+        matrix = square
+        if change < 1e-13:
+            break
+    else:
+        raise ValueError("the post-processor's state distribution did not settle")
+    return {state: sum(row[index[state]] for row in matrix) / size for state in states}
+
+
 def word_distribution(latches):
     """Stationary distribution of the post-processor's words, by length.
 
     The state at a block boundary is the latches' last decisions and the held
-    waiting flag (None, 0, 1 or 2); it is solved by iteration to a fixed point.
+    waiting flag (None, 0, 1 or 2).
     """
     chain = block_chain(latches)
     size = len(next(iter(chain.values())))
@@ -189,19 +222,7 @@ def word_distribution(latches):
                     out.append(((t, processor.held), matrix[s][t], word))
         moves[(s, f)] = out
 
-    pi = {state: 1 / len(states) for state in states}
-    for _ in range(10000):
-        new = dict.fromkeys(states, 0.0)
-        for state, weight in pi.items():
-            for target, prob, _ in moves[state]:
-                new[target] += weight * prob
-        change = max(abs(new[k] - pi[k]) for k in states)
-        pi = new
-        if change < 1e-15:
-            break
-    else:
-        raise ValueError("the post-processor's state distribution did not settle")
-
+    pi = stationary(states, moves)
     words = {}
     for state, weight in pi.items():
         for _, prob, word in moves[state]:

@@ -121,6 +121,31 @@ class PostProcessor(unittest.TestCase):
         latches = [model.Latch(0.0, 0.4, 0.6) for _ in range(4)]
         self.assertLess(model.hmin_per_bit(model.word_distribution(latches)), 0.99)
 
+    def test_far_flip_points_settle(self):
+        # the middle group of planted fault 2 at ss: every flip point 4.5 to
+        # 5.5 sigma off, so blocks that give bits are 1e-5 of all
+        latches = [model.Latch(d, r, 0.628) for d, r in
+                   ((2.8516, 0.0781), (3.4375, 0.0391), (2.9688, 0.0391), (3.1641, 0.0781))]
+        words = model.word_distribution(latches)
+        self.assertGreater(sum(words.values()), 0)
+        self.assertLess(sum(words.values()), 1e-4)
+        self.assertLessEqual(model.hmin_per_bit(words), 1.0)
+
+    def test_alternating_source_settles(self):
+        # a memory that flips every decision makes a chain of period 2
+        latches = [model.Latch(0.0, -5.0, 0.6)] + [model.Latch(0.0, 0.0, 0.6) for _ in range(3)]
+        words = model.word_distribution(latches)
+        self.assertAlmostEqual(model.hmin_per_bit(words), 1.0, places=9)
+
+    def test_stationary_of_a_known_chain(self):
+        # two states, 0 -> 1 with 0.2 and 1 -> 0 with 0.6: shares 0.75 and 0.25
+        moves = {0: [(0, 0.8, ""), (1, 0.2, "")], 1: [(0, 0.6, ""), (1, 0.4, "")]}
+        shares = model.stationary([0, 1], moves)
+        self.assertAlmostEqual(shares[0], 0.75, places=12)
+        self.assertAlmostEqual(shares[1], 0.25, places=12)
+        swapped = model.stationary([1, 0], moves)
+        self.assertAlmostEqual(swapped[0], 0.75, places=12)
+
     def test_hmin_picks_the_worst_length(self):
         # one bit: 0.74 per bit; two bits, only two of four words: 0.5 per bit
         words = {"0": 0.3, "1": 0.2, "00": 0.25, "01": 0.25}

@@ -36,35 +36,35 @@ estimated from the kit's per-micron capacitance.
 | Layout | Area | DRC (Magic, KLayout) | LVS (netgen) | Picture |
 |---|---|---|---|---|
 | `hual_es` | 621.6 um2 | clean | match | `doc/hual_es_layout.png` |
-| `hual_xor4` | 321.3 um2 | clean | match | `doc/hual_xor4_layout.png` |
+| `hual_xor4` | 300.0 um2 | clean | match | `doc/hual_xor4_layout.png` |
 
-(`signoff run signoff/hual_es.toml` and `signoff/hual_xor4.toml`, run H:
+(`signoff run signoff/hual_es.toml` and `signoff/hual_xor4.toml`, run I:
 SIGNOFF PASS on both.)
 
 ## Results
 
-The figures are from run H, `signoff run signoff/hual.toml` on the circuits
+The figures are from run I, `signoff run signoff/hual.toml` on the circuits
 of this commit (2026-12-23, 8 cores), with the latch and the XOR extracted
-and the generator and flip-flop as schematics. Its verdict is SIGNOFF OPEN:
-everything that failed stands in `signoff/pending`. signoff prints "on the
+and the generator and flip-flop as schematics. signoff prints "on the
 schematic" for every row whose bench also holds an undrawn block. Model
 figures come from the model's equations on the block runs of the extracted
-latch that the model bench makes at each corner and sample.
+latch that the model bench makes at each corner and sample. Everything
+that is missed stands in `signoff/pending`.
 
-| Row (locked limit) | Limit | Figure (run H) | Where | Source | Status |
+| Row (locked limit) | Limit | Figure (run I) | Where | Source | Status |
 |---|---|---|---|---|---|
 | pattern_1mv_tt: errors at ±1 mV | 0 | 0 | tt | transistors | met |
 | pattern_2mv: errors at ±2 mV | 0 | 0 in all 12 runs | tt, ss, ff × 1.5/1.95 V × -40/105 C | transistors | met |
-| power_tt | ≤ 250 uW | 247.3 uW | tt, 1.8 V, 27 C | transistors | met, 1.1% margin |
-| offset_sigma (50 samples a corner) | ≤ 1.2 mV | 1.30 / 1.30 / 1.48 mV | tt / ss / ff | extracted | missed (pending) |
-| offset_sigma_stretch | ≤ 0.8 mV | 1.48 mV | ff | extracted | missed (stretch, gates nothing) |
+| power_tt | ≤ 250 uW | 239.6 uW | tt, 1.8 V, 27 C | transistors | met |
+| offset_sigma (50 samples a corner) | ≤ 1.2 mV | 1.27 / 1.21 / 1.45 mV | tt / ss / ff | extracted | missed (pending) |
+| offset_sigma_stretch | ≤ 0.8 mV | 1.45 mV | ff | extracted | missed (stretch, gates nothing) |
 | noise_rms (.noise estimate) | ≥ 0.6 mV | 0.604 / 0.615 / 0.603 mV | tt / ss / ff at -40 C | extracted | met, 0.5% margin |
-| tres_slow | ≤ 4 ns | 6.70 ns | ss, 1.5 V, -40 C | extracted | missed (pending) |
-| eq_residual | ≤ 60 uV | 45.8 uV | ss, 1.5 V, -40 C | extracted | met |
+| tres_slow | ≤ 4 ns | 6.69 ns | ss, 1.5 V, -40 C | extracted | missed (pending) |
+| eq_residual | ≤ 60 uV | 45.9 uV | ss, 1.5 V, -40 C | extracted | met |
 | eq_loop_stability | ≥ 45 deg | 60.3 / 74.7 / 76.7 deg | ss / tt / ff | extracted | met |
-| xor_bias_median (2 samples a corner) | ≤ 0.3 | 0.208 / 0.121, 0.056 / 0.202, 0.219 / 0.100 | tt, ss, ff | model | met |
-| model_tres_agreement | ≤ 20% | 1.4 / 3.0%, 22.9 / 16.6%, 5.7 / 3.4% | tt, ss, ff | model against extracted | missed at ss (pending) |
-| hmin_post_stretch | ≥ 0.997 | 0.994 / 1.000, 0.909 / 0.907, 0.998 / 1.000 | tt, ss, ff | model | missed at tt and ss (stretch, gates nothing) |
+| xor_bias_median (2 samples a corner) | ≤ 0.3 | 0.033 / 0.078, 0.041 / 0.174, 0.040 / 0.051 | tt, ss, ff | model | met |
+| model_tres_agreement | ≤ 20% | 2.1 / 2.4%, 18.3 / 10.5%, 6.1 / 2.8% | tt, ss, ff | model against extracted | met |
+| hmin_post_stretch | ≥ 0.997 | 0.980 / 0.973, 0.937 / 0.866, 1.000 / 1.000 | tt, ss, ff | model | missed at tt and ss (stretch, gates nothing) |
 | vn_bench: failures | 0 | 0 | every block and flag pair, Figure 3.7, 2^18 bits | cocotb on Icarus | met |
 | vn_exe: efficiency error | ≤ 1% | 0.124% (0.46817 against 15/32) | 2^18 unbiased bits | cocotb on Icarus | met |
 | vn_reset: unknown outputs | 0 | 0 | after reset | Icarus | met |
@@ -73,78 +73,109 @@ latch that the model bench makes at each corner and sample.
 | flow_setup_fast, flow_hold_fast | ≥ 0 | 4.46 ns, 0.26 ns | ff, 1.95 V, -40 C Liberty | routed, extracted RC | met |
 | flow_route_drc, flow_antenna | 0 | 0, 0 | after detailed routing | OpenROAD flow | met |
 
-Project rows (`signoff/hual.toml`), run H: offset_mean (flip point without
-mismatch, ±0.66 mV) 0.02 / 0.00 / 0.05 mV at tt / ss / ff; eq_residual_ends
-45.8 uV worst over every corner and supply and temperature end;
-ph2e_resolved (A-B when a detector sets the output latch, at least 30 mV)
-790 mV or more; the generator's gaps 0.36 to 0.89 ns, phases 8.10 ns or more
-at 45% and 55% duty, PH2D 0.84 ns after PH2 at ss, 1.5 V, -40 C, and falling
-50 ps or more ahead of PH2; XOR tree without error, 1.495 ns at ss, 1.5 V,
--40 C; flip-flop without error, setup 0.040 ns and hold 0.096 ns at worst.
-Two project rows are missed and stand in `signoff/pending`: xor4_disturbance
-(a held latch output or XOR node at most 10% of the supply off its rail),
-12.7% at worst (ff, 1.95 V, -40 C), and offset_within_noise, the
-specification's main figure in the model's form (the rms flip point of the
-model's 12 latches against twice their noise, at most 1), 0.85 to 1.22.
+Project rows (`signoff/hual.toml`), run I: offset_mean (flip point without
+mismatch, ±0.66 mV) 0.03 / 0.01 / 0.07 mV at tt / ss / ff;
+eq_residual_ends 45.9 uV worst over every corner and supply and
+temperature end; ph2e_resolved (A-B when a detector sets the output latch,
+at least 30 mV) 789 mV or more; the generator's gaps 0.33 to 0.86 ns,
+phases 8.13 ns or more at 45% and 55% duty, PH2D 0.83 ns after PH2 at ss,
+1.5 V, -40 C and falling 0.06 ns or more ahead of PH2; XOR tree without
+error, 1.339 ns at ss, 1.5 V, -40 C; xor4_disturbance (a held latch output
+or XOR node at most 10% of the supply off its rail) 5.87% at worst;
+flip-flop without error, setup 0.040 ns and hold 0.096 ns at worst. The
+row offset_within_noise, the specification's main figure in the model's
+form (the rms flip point of the model's 12 latches against twice their
+noise, at most 1), reads 0.97 / 0.90 at tt, 1.03 / 0.93 at ss and
+0.97 / 0.92 at ff. Run I judged it at tt alone, where it is met; the row
+now takes every corner, as its text says, and stands in
+`signoff/pending` for ss.
 
-The compensation at work (run H, `make offset-summary`, extracted latch):
+### Power split
+
+The four blocks of `hual_core` have supply pins of their own (VDDES,
+VDDNG, VDDXOR, VDDFF, joined at the macro's boundary), and the pattern bench
+prints each block's mean supply current over each phase of its 64 cycles,
+every latch decided. At tt, 1.8 V, 27 C and 1 mV (run I, extracted latch
+and XOR):
+
+| Block | PH1 | PH2 before PH2D | PH2D | gaps | Power |
+|---|---|---|---|---|---|
+| four latches (`hual_es`) | 122.3 uA | 146.8 uA | 72.1 uA | 173.0 uA | 185.5 uW |
+| generator (`hual_ngen`) | 9.9 uA | 226.9 uA | 10.2 uA | 187.5 uA | 45.0 uW |
+| XOR tree (`hual_xor4`) | 0.04 uA | -0.7 uA | 8.7 uA | 0.1 uA | 7.0 uW |
+| flip-flop (`hual_dff`) | 0.02 uA | 12.8 uA | 0.2 uA | 14.8 uA | 2.2 uW |
+| core | | | | | 239.6 uW |
+
+PH1 is 47.5% of the cycle, PH2D 44.5%, PH2 before PH2D 3.0% and the gaps
+5.0%. The generator's 45.0 uW (52.6 uW before, run P0 of the design log)
+against about 32 uW that its lines take from ideal sources with the same
+edges is in design-log note 34. The 235 uW aim is missed by 4.6 uW: the
+latches' share is bound by the noise row (note 30).
+
+### The latch's current over corners
+
+Equalization current of one latch, the pattern bench's mean over PH1
+(run I): 30.6 uA at tt; 6.4 uA at ss, 1.5 V, -40 C; 50.2 uA at ff, 1.95 V,
+105 C (10.6 to 41.2 uA over the supply and temperature ends at tt, 13.1 to
+33.2 uA at ss, 16.2 to 51.8 uA at ff). The noise bench at -40 C, output
+latch decided: 28.1 / 5.9 / 51.6 uA, with VM 0.868 / 0.697 / 0.968 V and
+SE's resistance 3.7 / 45.5 / 2.0 kohm at tt / ss / ff. Seven candidates
+for more current at ss were drawn and run extracted (design-log note 30,
+`doc/latch_design_space.png`): the ones that decide faster at ss lose the
+noise row, the offset at ff or the power, so the latch keeps its sizes and
+tres_slow stays missed.
+
+The compensation at work (run I, `make offset-summary`, extracted latch):
 
 | Corner | sigma of d | sigma of the residual | slope on d | part not following d |
 |---|---|---|---|---|
-| tt | 5.30 mV | 1.30 mV | 0.21 | 0.65 mV |
-| ss | 5.80 mV | 1.30 mV | 0.21 | 0.50 mV |
-| ff | 4.96 mV | 1.48 mV | 0.25 | 0.79 mV |
+| tt | 5.01 mV | 1.27 mV | 0.20 | 0.78 mV |
+| ss | 5.13 mV | 1.21 mV | 0.21 | 0.53 mV |
+| ff | 4.96 mV | 1.45 mV | 0.22 | 0.95 mV |
 
 On the schematic with minimum SX (17 samples a corner, scratch runs of
 design-log note 9) the slopes are 0.12 / 0.09 / 0.14 and the residual
 1.00 / 0.76 / 1.16 mV. The drawn drain nodes DL and DR carry 4.3 to 4.4 fF
-of wiring, which roughly doubles the slope (design-log note 18b), and the
-wider SX adds a little (note 25), so the next step is in the latch's
-layout.
+of wiring, which roughly doubles the slope (design-log note 18b), so the
+next step is in the latch's layout.
 
-Speed against power, and what it costs at ss. At tt and ff a 0.2 mV decision
-reaches full level in 3.15 and 2.89 ns (tres bench, extracted). At ss,
-1.5 V, -40 C it takes 6.70 ns of the 9 ns evaluation phase (PH2 to PH2D
-0.91 ns, PH2D to 30 mV 2.74 ns, 30 mV to 90% of VDD 3.05 ns). The
-regeneration time constant there is 0.64 to 0.66 ns with the footer on
-(model's growth run), set by the inverters' current and the SX switches in
-the loop against about 20 fF per gate node. The 4 ns row needs about
-0.35 ns, and more inverter current would take the analog power at tt past
-the 250 uW row (design-log notes 12 and 18c). With minimum SX the time
-constant at ss was about 1 ns, a decision that took most of the phase
-reached Q after the capture edge, and each latch repeated its last
-decision often enough to put the median XOR bias at ss at 0.37; SX at
-0.84 um takes that memory of Q's flip points from about 1 mV to 0.20 to
-0.23 mV (model's runs at ss, run H), at 0.03 to 0.07 mV of offset sigma
-(design-log notes 23, 25 and 26).
+Speed against power at ss. At tt and ff a 0.2 mV decision reaches full
+level in 3.13 and 2.88 ns (tres bench, extracted). At ss, 1.5 V, -40 C it
+takes 6.69 ns of the 9 ns evaluation phase (PH2 to PH2D 0.85 ns, PH2D to
+30 mV 2.79 ns, 30 mV to 90% of VDD 3.04 ns); the latch's schematic takes
+4.36 ns. The regeneration time constant there is 0.64 to 0.66 ns with the
+footer on (model's growth run), against the 0.35 ns that 4 ns needs.
 
-Figures that explain them (pattern bench, tt, 1 mV, run H): non-overlap gap
-0.51 ns, CLK to RAW 0.57 to 0.60 ns (0.43 to 1.22 ns over every corner and
-end), capture setup margin 6.22 ns and hold margin 13.37 ns, longest (1,1)
-overlap of a latch output 0.34 ns. The capture setup margin is 1.48 ns at
-ss, 1.5 V, -40 C and 2 mV, the thinnest of the 13 pattern runs. Noise bench
-at -40 C, extracted: C_A 23.1 / 20.4 / 23.2 fF at tt / ss / ff. Model,
-median over its runs: regeneration time constants before and after the
-footer 0.39 to 0.40 and 0.29 ns at tt, 0.78 to 0.80 and 0.64 to 0.66 ns at
-ss, 0.23 to 0.26 and 0.25 to 0.26 ns at ff.
+Figures that explain them (pattern bench, run I): non-overlap gap 0.48 ns
+at tt, CLK to RAW 0.52 to 0.55 ns at tt and 0.375 to 1.123 ns over every
+corner and end, capture setup margin 6.25 ns and hold margin 13.27 ns at
+tt, and 1.54 ns of setup margin at ss, 1.5 V, -40 C and 2 mV, the thinnest
+of the 13 pattern runs. Noise bench at -40 C, extracted: C_A 23.2 / 20.4 /
+23.1 fF at tt / ss / ff. Model, median over its runs: regeneration time
+constants before and after the footer 0.39 to 0.40 and 0.29 ns at tt,
+0.78 to 0.80 and 0.64 to 0.66 ns at ss, 0.23 to 0.26 and 0.25 to 0.26 ns
+at ff.
 
 The model's prediction of the resolution time takes the growth before the
 footer at the small-signal time constant from PH2 to PH2D, then the footer's
 time constant up to 200 uV, and from there to 90% of VDD the time that a
 static run of the same latch took with its footer on. None of it is fitted
-to the 0.2 mV transient of the group deck, against which it is judged.
+to the 0.2 mV transient of the group deck, against which it is judged. The
+group deck searches each pair's flip point after a forced 1 and after a
+forced 0, and each 0.2 mV trial starts past the flip point of its own
+direction (design-log note 28).
 
 ## Planted faults
 
 Each is a patch that signoff applies to a copy of the project; its first lines
 say that it is a deliberate test bug.
 
-| Fault | Patch | Row that must fail | Run H |
+| Fault | Patch | Row that must fail | Run I |
 |---|---|---|---|
-| 1, SE and SX NMOS phases swapped in the latch | `tests/faults/se_sx_swap.patch` | eq_residual | caught (1e6, the cell never equalized) |
-| 2, the SE dummy drawn in one half of the latch only | `tests/faults/one_sided_slip.patch` | xor_bias_median | caught (0.5 at every corner) |
-| 3, a PH1B line routed over node A only in the latch's layout | `tests/faults/phase_over_a.patch` | offset_mean (extracted) | caught (-5.8 to -8.2 mV) |
-| 4, two waiting-table entries swapped in the post-processor | `tests/faults/vn_table_swap.patch` | vn_bench | caught (2682 failures) |
+| 1, SE and SX NMOS phases swapped in the latch | `tests/faults/se_sx_swap.patch` | eq_residual | caught |
+| 2, the SE dummy drawn in one half of the latch only | `tests/faults/one_sided_slip.patch` | xor_bias_median | not caught: two of its six model runs stopped (design-log note 35); the model is mended, see CI |
+| 3, a PH1B line routed over node A only in the latch's layout | `tests/faults/phase_over_a.patch` | offset_mean (extracted) | caught |
+| 4, two waiting-table entries swapped in the post-processor | `tests/faults/vn_table_swap.patch` | vn_bench | caught |
 
 Fault 2 is drawn rather than written in the schematic, because the layout
 script refuses a schematic whose halves are not mirror images.
@@ -193,8 +224,9 @@ test as `SIGNOFF_DIR=build/vn python3 tb/vn_reset.py`.
   `offset`, `noise`, `tres`, `eqres`), the stability bench (`stability.py`,
   a loop break in a copy of the simulated netlist), the latch benches' shared
   fixture and searches (`latch_*.inc`), the leaf blocks' benches
-  (`blk_*.sp`), the crossings configuration, the summary scripts and the
-  datasheet's plot script. `pattern_sources.inc` is generated from
+  (`blk_*.sp`), the crossings configuration, the summary scripts, the
+  datasheet's plot script and the latch's design-space plot script
+  (`plot_study.py`). `pattern_sources.inc` is generated from
   `tests/cases/pattern64.txt` by `gen_pattern.py`.
 - `model/`: the Python model (`hual_model.py`, standard library only), which
   is also the `model` bench and writes the post-processor's mapping table.
@@ -213,13 +245,12 @@ test as `SIGNOFF_DIR=build/vn python3 tb/vn_reset.py`.
 
 ## Bench times
 
-Run H on 8 cores, one thread per ngspice run (R15): the whole `signoff run
-signoff/hual.toml` took 23.2 minutes, the `spec` check 831 s and the four faults
-558 s. Most of the faults' time is planted fault 2, whose six reruns of
-the model ran two at a time. Per bench, summed over its runs, with
-its longest run (`make bench-times`): model 6 runs, 1202 s (210 s); pattern
-13 runs, 1101 s (91 s); offset 153 runs, 2711 s (25 s); tres 61 s; eqres 13
-runs, 37 s; noise 1 s; stability 1 s; vn_bench 27 s; vn_reset 0.2 s; flow
-71 s; blk_ngen 24 runs, 158 s; blk_xor4 12 runs, 730 s (67 s); blk_dff 12
-runs, 466 s (43 s). The two drawn blocks' configurations take about a
-minute each.
+Run I on 8 cores, one thread per ngspice run (R15), with other jobs on the
+machine for its first minutes: the `spec` check of `signoff run
+signoff/hual.toml` took 1014 s and the four faults 741 s. Per bench,
+summed over its runs, with its longest run (`make bench-times`): model
+6 runs, 1233 s (268 s); pattern 13 runs, 1301 s (129 s); offset 153 runs,
+3465 s (44 s); tres 57 s; eqres 13 runs, 30 s; noise 3 s; stability 1 s;
+vn_bench 31 s; vn_reset 0.1 s; flow 66 s; blk_ngen 24 runs, 159 s;
+blk_xor4 12 runs, 826 s (76 s); blk_dff 12 runs, 630 s (57 s). The two
+drawn blocks' configurations take about a minute each.

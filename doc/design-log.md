@@ -400,6 +400,21 @@ note says otherwise; each names the bench or scratch run that gave it.
     ss (305 s against 334 s, 291 s against 333 s, 462 s against 413 s,
     loaded machine), -2% over the three.
 
+35. **The model stopped on planted fault 2 at ss.** In run I two of the
+    fault's six model runs ended with "the post-processor's state
+    distribution did not settle", so xor_bias_median gave no value there
+    and the fault was not caught. Cause: with the dummy drawn on one side
+    only, every flip point of the middle group sat 4.5 to 5.5 sigma off,
+    the blocks that give bits were 1e-5 of all, and the fixed-point
+    iteration of the post-processor's states did not converge in its
+    10000 steps. Fix: the stationary law comes from the lazy chain's
+    matrix (stay with probability 1/2, which keeps the law and removes any
+    period), squared until it stops changing, with each row summed back to
+    1 after every squaring because the rounding otherwise doubles each
+    time. On run I's own groups the figures are unchanged to six digits,
+    the fault's group now reads a bias of 0.49999, and the latches of that
+    group are a test case.
+
 ## Phase generator (hual_ngen)
 
 13. **The gap fell under 0.3 ns in the core at ff, 1.95 V, -40 C.** The
@@ -439,6 +454,30 @@ note says otherwise; each names the bench or scratch run that gave it.
     0.328 ns at ff, 1.95 V, -40 C, the shortest, and PH2D still falls
     50 ps or more ahead of PH2 (`signoff sim signoff/hual.toml blk_ngen`,
     schematic generator).
+
+34. **The generator drew twice its lines' C V^2 f (R26).** 52.6 uW at tt
+    against about 26 uW of C V^2 f on its 161 fF of phase lines (run P0).
+    A split by stage (a zero-volt source in each stage's supplies, scratch
+    run of blk_ngen at tt) gave the PH2D path 15.2 uW (its NOR with a
+    6.2 um PMOS stack, and a delay chain that put 10 um of gate on n2), the
+    two NANDs 7.5 uW, the PH1 and PH2 drivers with their predrivers 11.9
+    and 11.6 uW, the feedback stages 4.7 uW and the clock input 1.6 uW,
+    with 1.9 uW of crowbar in all. With ideal sources of the same edges in
+    its place the phase lines take 32.1 uW, because each swings against
+    its complement and the latch nodes (about 198 fF in effect), so the
+    drivers were near their floor and slow edges were not the cause. Fix:
+    PH2D is AND(ckb, g2b), a small NAND and one inverter, which rises once
+    the feedback has seen PH2 high and falls two stages after ckb, as PH2
+    does; on every other stage only the device of the timed edge keeps its
+    size (the gap's delay sits in the low-threshold NMOS of H1 and H2),
+    and nand2 is nand1's size. The generator then draws 45.0 uW and the
+    core 239.6 uW at tt (run P1). Every generator row holds at both duties
+    and every supply and temperature end, PH1 and PH1B cross within 26 ps,
+    no phase edge is more than 7.5% slower at the latches, and tres at ss
+    reads 6.69 ns (run I). The shortest gap falls from 0.357 to 0.331 ns
+    at ff, 1.95 V, -40 C. The 235 uW aim is missed by 4.6 uW: the drivers
+    are at their lines' floor, and the latches' share is bound by the
+    noise row (note 30).
 
 ## Benches
 
@@ -570,13 +609,35 @@ note says otherwise; each names the bench or scratch run that gave it.
     XOR and latch, run Y) the row xor4_disturbance misses: 11.2% of the
     supply at 1 mV and 9.5 to 12.0% at the supply and temperature ends, on
     BB, where the second-level select and its local inverse conduct together
-    for one inverter delay. Open, in signoff/pending.
+    for one inverter delay. The fix is in note 33.
 
 21. **Local interconnect failed li.5 at every strip end.** Both Magic and
     KLayout flagged the end contacts of each source and drain strip: a
     strip that stops at the diffusion edge encloses its last licon by
     0.06 um, and li.5 needs 0.08 um on one of each pair of adjacent sides.
     Fix: every strip runs 0.1 um past its diffusion.
+
+33. **The second level's overlap could not be timed away (R31).** A and
+    its local inverse AB conduct together for one inverter delay after
+    every A edge, and both second-level gates then joined B to BB through
+    M: 12.7% of the supply at ff, 1.95 V, -40 C (run H). A break-before-make
+    transmission-gate level needs a non-overlap pair on its select, about
+    1.5 gate delays on the slow path, where the delay row had 5 ps left.
+    Fix: the second level is a static AOI22, X = NOT(AB·B + A·N23), on
+    buffered copies of M01 and M23 and their inverses, so no node of it is
+    a pass terminal. The first static cut read 1.542 ns at ss, 1.5 V,
+    -40 C (blk_xor4, extracted): on a rising M01 or M23, X rose through two
+    PMOS in series while their middle node sat at X's level, and minimum A
+    and N23 inverters carried the AOI's gates and 2.4 fF of wire. With the
+    A and N23 PMOS next to the supply, 2.52 um PMOS, a 1.26 um AB·B stack
+    and 1.26/1.26 um A and N23 inverters it reads 1.339 ns, and the worst
+    held-node excursion over the 12 ends is 6.41% (SEL2, coupled from D3),
+    5.90% in the pattern bench at ff, 1.95 V, -40 C and 2 mV (scratch runs
+    of `signoff sim signoff/hual.toml blk_xor4` and `pattern`). Packing
+    the layout's tracks by least wiring first doubled the coupling of Q0
+    to QB0 (0.20 to 0.96 fF), which lengthened the latch's (1,1) overlap by
+    about 50 ps, so the first-level tracks keep their rows. The tree is
+    300.0 um2, from 321.3 um2.
 
 Run X: `signoff sim build/scratch/xor.toml blk_xor4 -j 3` (include
 signoff/hual.toml, the extracted XOR, the flip-flop as schematic), every
@@ -588,6 +649,8 @@ five groups of four latches and nine bisection steps (2026-12-23).
 Run F: the same, the model at three groups and eight steps.
 Run G: the same again with the tres transient lengthened, on the working
 tree of commit 62e99ac.
+Run H: the same as G with SX at 0.84 um and the detector pull-downs at
+0.42 um (notes 25 and 26), on the working tree of commit a61784c.
 Run P0: `signoff sim signoff/hual.toml pattern --corner tt` on the circuits
 of run H with the power split added to the pattern bench.
 Run S: `signoff sim build/study/study.toml BENCH -D cand=NAME`, scratch
@@ -595,6 +658,8 @@ runs that the repository does not keep: signoff/hual.toml's benches with the
 candidate's latch schematic and its layout from layout/hual_es.py, extracted,
 the generator and flip-flop as schematics; tres and eqres at ss, noise at
 -40 C, offset with 17 samples at ff, pattern at tt and 1 mV.
-Run H: the same with SX at 0.84 um and the detector pull-downs at 0.42 um
-(notes 25 and 26), on the working tree of the commit that the README's
-results name.
+Run P1: `signoff sim signoff/hual.toml pattern --corner tt --at imb_mv=1
+--at vdd=1.8 --at temp=27` with the generator of note 34.
+Run I: `signoff run signoff/hual.toml` on the working tree of the commit
+that the README's results name, with the XOR of note 33, the generator of
+note 34 and the model's search of note 28.
