@@ -170,10 +170,10 @@ direction (design-log note 28).
 Each is a patch that signoff applies to a copy of the project; its first lines
 say that it is a deliberate test bug.
 
-| Fault | Patch | Row that must fail | Run I |
+| Fault | Patch | Row that must fail | Run I, and `.ci/run` on 402cc4e |
 |---|---|---|---|
 | 1, SE and SX NMOS phases swapped in the latch | `tests/faults/se_sx_swap.patch` | eq_residual | caught |
-| 2, the SE dummy drawn in one half of the latch only | `tests/faults/one_sided_slip.patch` | xor_bias_median | not caught: two of its six model runs stopped (design-log note 35); the model is mended, see CI |
+| 2, the SE dummy drawn in one half of the latch only | `tests/faults/one_sided_slip.patch` | xor_bias_median | not caught in run I (two of its six model runs stopped, design-log note 35); caught by `.ci/run` on commit 402cc4e, after the model's fix |
 | 3, a PH1B line routed over node A only in the latch's layout | `tests/faults/phase_over_a.patch` | offset_mean (extracted) | caught |
 | 4, two waiting-table entries swapped in the post-processor | `tests/faults/vn_table_swap.patch` | vn_bench | caught |
 
@@ -253,4 +253,6 @@ summed over its runs, with its longest run (`make bench-times`): model
 3465 s (44 s); tres 57 s; eqres 13 runs, 30 s; noise 3 s; stability 1 s;
 vn_bench 31 s; vn_reset 0.1 s; flow 66 s; blk_ngen 24 runs, 159 s;
 blk_xor4 12 runs, 826 s (76 s); blk_dff 12 runs, 630 s (57 s). The two
-drawn blocks' configurations take about a minute each.
+drawn blocks' configurations take about a minute each. `.ci/run` on a clean
+clone of commit 402cc4e (this commit's circuits), with an empty HOME, took about 29 minutes: the `spec`
+check 1036 s and the faults 618 s.
