@@ -311,7 +311,7 @@ they follow the circuit. A row that is not met yet stands in
        mean current over PH1, PH2 before PH2D, PH2D and the gaps. The
        generator keeps only the device of each timed edge at size and makes
        PH2D from a small AND gate, 45.0 uW from 52.6 uW (design-log note
-       34). Seven latch candidates were run extracted
+       34). Six latch candidates were run extracted
        (design-log notes 30 and 31, ``doc/latch_design_space.png``): every
        one that is faster at ss loses the noise row, the offset or the
        power, so the latch keeps its sizes and ``tres_slow`` stays in

@@ -119,8 +119,8 @@ Equalization current of one latch, the pattern bench's mean over PH1
 105 C (10.6 to 41.2 uA over the supply and temperature ends at tt, 13.1 to
 33.2 uA at ss, 16.2 to 51.8 uA at ff). The noise bench at -40 C, output
 latch decided: 28.1 / 5.9 / 51.6 uA, with VM 0.868 / 0.697 / 0.968 V and
-SE's resistance 3.7 / 45.5 / 2.0 kohm at tt / ss / ff. Seven candidates
-for more current at ss were drawn and run extracted (design-log note 30,
+SE's resistance 3.7 / 45.5 / 2.0 kohm at tt / ss / ff. Six candidate
+latches were drawn and run extracted against it (design-log note 30,
 `doc/latch_design_space.png`): the ones that decide faster at ss lose the
 noise row, the offset at ff or the power, so the latch keeps its sizes and
 tres_slow stays missed.
