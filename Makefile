@@ -10,8 +10,9 @@ GDS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/hual_*.py))
 
 all: generated layout
 
-# The main job: the whole core reproduces the 64-cycle sign pattern at typical
-pattern: generated
+# The main job: the whole core reproduces the 64-cycle sign pattern at typical.
+# Its bench simulates the drawn blocks' extraction, so the layouts come first.
+pattern: generated layout
 	signoff sim signoff/hual.toml pattern --corner tt
 
 # The test command (CI's): generated files current, the lock, then signoff run,
