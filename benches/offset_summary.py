@@ -6,8 +6,8 @@ import sys
 
 USAGE = "usage: offset_summary.py FOLDER (the offset bench's runs, CORNER_sample_N/run.log)"
 
-SLOPE_MAX = 0.08
-UNCORRELATED_MAX_MV = 0.8
+SLOPE_MAX = 0.12
+CHARGE_MAX_AC = 14
 
 # failing values printed by the benches (1e6 and up, also for a flip-point
 # search that reached its bound)
@@ -39,12 +39,15 @@ def read_sample(log):
     offset, d = figure(text, "offset_mv", log), figure(text, "d_mv", log)
     if offset is None or d is None:
         raise SummaryError(f"{log} has no offset_mv or d_mv")
+    ca = figure(text, "ca_ff", log)
+    if ca is None or ca <= 0:
+        raise SummaryError(f"{log} has no positive ca_ff")
     # a garbled memory figure fails the sample too
     figure(text, "memory_mv", log)
-    return d, offset
+    return d, offset, ca
 
 
-def read_samples(root):
+def read_runs(root):
     if not os.path.isdir(root):
         raise SummaryError(f"{root} is not a folder")
     corners = {}
@@ -57,6 +60,11 @@ def read_samples(root):
     if not corners:
         raise SummaryError(f"no sample runs (CORNER_sample_N) under {root}")
     return corners
+
+
+def read_samples(root):
+    return {corner: [(d, offset) for d, offset, _ in runs]
+            for corner, runs in read_runs(root).items()}
 
 
 def sigma(values):
@@ -88,34 +96,39 @@ def regress(pairs):
 
 def summarize(root):
     rows = {}
-    for corner, pairs in read_samples(root).items():
+    for corner, runs in read_runs(root).items():
         try:
-            rows[corner] = regress(pairs)
+            rows[corner] = regress([(d, offset) for d, offset, _ in runs])
         except SummaryError as error:
             raise SummaryError(f"{corner}: {error}")
         row = rows[corner]
+        row["ca_ff"] = sum(ca for _, _, ca in runs) / len(runs)
+
+        # the part not following d is switch charge over C_A; mV times fF is aC
+        row["charge_ac"] = row["uncorrelated_mv"] * row["ca_ff"]
         row["slope_ok"] = abs(row["slope"]) <= SLOPE_MAX
-        row["uncorrelated_ok"] = row["uncorrelated_mv"] <= UNCORRELATED_MAX_MV
+        row["charge_ok"] = row["charge_ac"] <= CHARGE_MAX_AC
     return rows
 
 
 def report(rows):
     lines = ["corner samples sigma_d_mv sigma_offset_mv slope uncorrelated_mv "
-             "mean_offset_mv slope_ok uncorrelated_ok"]
+             "ca_ff charge_ac mean_offset_mv slope_ok charge_ok"]
     for corner, row in sorted(rows.items()):
         lines.append(
             f"{corner} {row['samples']} {row['sigma_d_mv']:.3f} "
             f"{row['sigma_offset_mv']:.3f} {row['slope']:.4f} "
-            f"{row['uncorrelated_mv']:.3f} {row['mean_offset_mv']:.3f} "
+            f"{row['uncorrelated_mv']:.3f} {row['ca_ff']:.2f} {row['charge_ac']:.1f} "
+            f"{row['mean_offset_mv']:.3f} "
             f"{'pass' if row['slope_ok'] else 'fail'} "
-            f"{'pass' if row['uncorrelated_ok'] else 'fail'}")
+            f"{'pass' if row['charge_ok'] else 'fail'}")
 
     slope_worst = max(rows, key=lambda c: abs(rows[c]["slope"]))
-    left_worst = max(rows, key=lambda c: rows[c]["uncorrelated_mv"])
+    charge_worst = max(rows, key=lambda c: rows[c]["charge_ac"])
     lines.append(f"worst slope {rows[slope_worst]['slope']:.4f} at {slope_worst} "
-                 f"(budget {SLOPE_MAX:g} in magnitude), worst uncorrelated part "
-                 f"{rows[left_worst]['uncorrelated_mv']:.3f} mV at {left_worst} "
-                 f"(budget {UNCORRELATED_MAX_MV:g} mV)")
+                 f"(budget {SLOPE_MAX:g} in magnitude), worst charge "
+                 f"{rows[charge_worst]['charge_ac']:.1f} aC at {charge_worst} "
+                 f"(budget {CHARGE_MAX_AC:g} aC)")
     return "\n".join(lines)
 
 

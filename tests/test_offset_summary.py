@@ -16,21 +16,22 @@ D = [-6.0, -3.0, 0.0, 3.0, 6.0]
 E = [1.0, -2.0, 0.0, 2.0, -1.0]
 
 
-def log_text(offset, d, memory=0.01):
+def log_text(offset, d, memory=0.01, ca=18.6):
     return ("Circuit: * run at tt, 1.8 v, 27 c\n"
             f"offset_mv = {offset}\n"
             f"memory_mv = {memory}\n"
             f"d_mv = {d}\n"
-            "ca_ff = 18.6\n"
+            f"ca_ff = {ca}\n"
             "Note: Simulation executed from .control section \n")
 
 
-def write_corner(root, corner, pairs, first=1):
+def write_corner(root, corner, pairs, first=1, ca=18.6):
     for n, (d, offset) in enumerate(pairs, first):
         folder = os.path.join(root, f"{corner}_sample_{n}")
         os.makedirs(folder)
+        value = ca[n - first] if isinstance(ca, list) else ca
         with open(os.path.join(folder, "run.log"), "w") as out:
-            out.write(log_text(offset, d))
+            out.write(log_text(offset, d, ca=value))
 
 
 def corner_pairs(mean, slope, spread):
@@ -54,23 +55,31 @@ class KnownAnswer(unittest.TestCase):
         self.assertAlmostEqual(row["sigma_d_mv"], 3 * math.sqrt(2.5), places=9)
         self.assertAlmostEqual(row["sigma_offset_mv"], math.sqrt((0.0025 * 90 + 2.5) / 4), places=9)
         self.assertAlmostEqual(row["mean_offset_mv"], 0.3, places=9)
+        self.assertAlmostEqual(row["ca_ff"], 18.6, places=9)
+        self.assertAlmostEqual(row["charge_ac"], 18.6 * 0.5 * math.sqrt(10 / 3), places=9)
         self.assertTrue(row["slope_ok"])
-        self.assertFalse(row["uncorrelated_ok"])
+        self.assertFalse(row["charge_ok"])
+
+    def test_charge_takes_the_mean_capacitance(self):
+        write_corner(self.root, "ff", corner_pairs(0, 0.1, 0.3), ca=[10, 20, 30, 40, 50])
+        row = offset_summary.summarize(self.root)["ff"]
+        self.assertAlmostEqual(row["ca_ff"], 30, places=9)
+        self.assertAlmostEqual(row["charge_ac"], 30 * 0.3 * math.sqrt(10 / 3), places=9)
 
     def test_negative_slope_keeps_its_sign(self):
-        write_corner(self.root, "ss", corner_pairs(-0.2, -0.12, 0.2))
+        write_corner(self.root, "ss", corner_pairs(-0.2, -0.15, 0.2))
         row = offset_summary.summarize(self.root)["ss"]
-        self.assertAlmostEqual(row["slope"], -0.12, places=9)
+        self.assertAlmostEqual(row["slope"], -0.15, places=9)
         self.assertAlmostEqual(row["mean_offset_mv"], -0.2, places=9)
         self.assertFalse(row["slope_ok"])
-        self.assertTrue(row["uncorrelated_ok"])
+        self.assertTrue(row["charge_ok"])
 
     def test_budget_edges(self):
-        write_corner(self.root, "a", corner_pairs(0, 0.079, 0.79 / math.sqrt(10 / 3)))
-        write_corner(self.root, "b", corner_pairs(0, -0.081, 0.81 / math.sqrt(10 / 3)))
+        write_corner(self.root, "a", corner_pairs(0, 0.119, 13.9 / 18.6 / math.sqrt(10 / 3)))
+        write_corner(self.root, "b", corner_pairs(0, -0.121, 14.1 / 18.6 / math.sqrt(10 / 3)))
         rows = offset_summary.summarize(self.root)
-        self.assertTrue(rows["a"]["slope_ok"] and rows["a"]["uncorrelated_ok"])
-        self.assertFalse(rows["b"]["slope_ok"] or rows["b"]["uncorrelated_ok"])
+        self.assertTrue(rows["a"]["slope_ok"] and rows["a"]["charge_ok"])
+        self.assertFalse(rows["b"]["slope_ok"] or rows["b"]["charge_ok"])
 
     def test_other_runs_are_not_samples(self):
         write_corner(self.root, "tt", corner_pairs(0, 0.05, 0.1))
@@ -85,19 +94,26 @@ class KnownAnswer(unittest.TestCase):
 
 
 class WorstCorner(unittest.TestCase):
-    def worst_line(self, first, second):
+    def worst_line(self, first, second, ca_first=18.6, ca_second=18.6):
         with tempfile.TemporaryDirectory() as root:
-            write_corner(root, "aa", corner_pairs(0, *first))
-            write_corner(root, "zz", corner_pairs(0, *second))
+            write_corner(root, "aa", corner_pairs(0, *first), ca=ca_first)
+            write_corner(root, "zz", corner_pairs(0, *second), ca=ca_second)
             return offset_summary.report(offset_summary.summarize(root)).splitlines()[-1]
 
     def test_both_orders(self):
         line = self.worst_line((0.02, 0.6), (-0.10, 0.1))
         self.assertIn("worst slope -0.1000 at zz", line)
-        self.assertIn(f"{0.6 * math.sqrt(10 / 3):.3f} mV at aa", line)
+        self.assertIn(f"{18.6 * 0.6 * math.sqrt(10 / 3):.1f} aC at aa", line)
         line = self.worst_line((-0.10, 0.1), (0.02, 0.6))
         self.assertIn("worst slope -0.1000 at aa", line)
-        self.assertIn(f"{0.6 * math.sqrt(10 / 3):.3f} mV at zz", line)
+        self.assertIn(f"{18.6 * 0.6 * math.sqrt(10 / 3):.1f} aC at zz", line)
+
+    def test_charge_not_voltage_picks_the_worst(self):
+        # the larger part not following d sits on the smaller C_A
+        line = self.worst_line((0.02, 0.6), (0.02, 0.5), ca_first=10, ca_second=20)
+        self.assertIn(f"{20 * 0.5 * math.sqrt(10 / 3):.1f} aC at zz", line)
+        line = self.worst_line((0.02, 0.5), (0.02, 0.6), ca_first=20, ca_second=10)
+        self.assertIn(f"{20 * 0.5 * math.sqrt(10 / 3):.1f} aC at aa", line)
 
 
 class BadInput(unittest.TestCase):
@@ -141,6 +157,14 @@ class BadInput(unittest.TestCase):
         self.replace_log(log_text(0.2, 1.0, memory="1e+09"))
         self.assertFails("failing value")
 
+    def test_capacitance_missing_or_garbled(self):
+        self.replace_log(log_text(0.2, 1.0).replace("ca_ff = 18.6\n", ""))
+        self.assertFails("no positive ca_ff")
+        self.replace_log(log_text(0.2, 1.0, ca=0))
+        self.assertFails("no positive ca_ff")
+        self.replace_log(log_text(0.2, 1.0, ca="18.6f"))
+        self.assertFails("not a number")
+
     def test_garbled_number(self):
         self.replace_log(log_text("0.2mV", 1.0))
         self.assertFails("not a number")
@@ -177,7 +201,8 @@ class CommandLine(unittest.TestCase):
         self.assertEqual(done.returncode, 0, done.stderr)
         lines = done.stdout.splitlines()
         self.assertEqual(lines[1].split(),
-                         ["tt", "5", "4.743", "0.825", "0.0500", "0.913", "0.300", "pass", "fail"])
+                         ["tt", "5", "4.743", "0.825", "0.0500", "0.913", "18.60", "17.0", "0.300",
+                          "pass", "fail"])
 
     def test_fails_loudly(self):
         with tempfile.TemporaryDirectory() as root:

@@ -42,6 +42,7 @@ def offset_log(offset, d):
             f"offset_mv = {offset}\n"
             "memory_mv = 0\n"
             f"d_mv = {d}\n"
+            "ca_ff = 18.6\n"
             "Note: Simulation executed from .control section \n")
 
 
