@@ -64,7 +64,7 @@ class DrawnCells(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             with open(os.path.join(ROOT, "cells", "hual_es.spice")) as handle:
                 text = handle.read()
-            text = re.sub(r"^(XMNL .* W=)1\.2 ", r"\g<1>1.4 ", text, flags=re.M)
+            text = re.sub(r"^(XMNL .* W=)1\.5 ", r"\g<1>1.7 ", text, flags=re.M)
             schematic = os.path.join(folder, "hual_es.spice")
             with open(schematic, "w") as handle:
                 handle.write(text)
