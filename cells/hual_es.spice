@@ -5,18 +5,18 @@
 XMPL DL A VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2.4 L=0.9 ad=0.348 as=0.696 pd=2.69 ps=5.38
 * ^ lvt for headroom at ss; twice the NMOS area for its twice larger mismatch
 *   coefficient; long for gain; drain shared between two fingers
-XMNL DL A SL VSS sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.9 ad=0.2175 as=0.435 pd=1.79 ps=3.58
-* ^ 1.35 um2 sets d near 6 mV sigma and much of C_A; wider than the PMOS
-*   ratio suggests, so that the trip point at ss stays low for SE and SX
-XMLL SL VDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.6 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* ^ bias leg, about 6.6 kohm: caps the self-bias current, and so the power, at tt and ff
+XMNL DL A SL VSS sky130_fd_pr__nfet_01v8_lvt W=1.2 L=0.9 ad=0.174 as=0.348 pd=1.49 ps=2.98
+* ^ 1.08 um2 sets d near 6.5 mV sigma and most of C_A; W/L for 3 uA at ss
+XMLL SL VDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.75 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* ^ bias leg, about 8 kohm: caps the self-bias current, and so the power, at
+*   tt and ff; it pays for the pull-ups' set and reset wiring
 XMFL SL PH2D VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ^ footer, lvt: the kit scales the standard device's threshold mismatch
 *   2.4 times at this size
-XSENL A PH1 DL VSS sky130_fd_pr__nfet_01v8_lvt W=0.63 L=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
-* ^ SE: lone lvt NMOS, it only passes the trip point. Narrow, because its
-*   threshold-dependent channel charge is most of the offset that does not
-*   follow d; at 0.42 um the drawn latch left 80 uV of equalize residual at ss
+XSENL A PH1 DL VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* ^ SE: lone lvt NMOS, it only passes the trip point. Its threshold-dependent
+*   channel charge is most of the offset that does not follow d, but at 0.42
+*   and 0.63 um the drawn latch left 80 and 53 uV of equalize residual at ss
 XSDL PH1B A PH1B VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * ^ SE dummy, gate on A and both ends on PH1B. Without it the common-mode
 *   charge that SE leaves runs the free drains off in the gap at ss. Turned
@@ -35,10 +35,10 @@ XCGL VSS A VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.2 ad=0.122 as=0.122 pd=1.4
 
 * right half, mirror of the left: inverter B -> DR
 XMPR DR B VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2.4 L=0.9 ad=0.348 as=0.696 pd=2.69 ps=5.38
-XMNR DR B SR VSS sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.9 ad=0.2175 as=0.435 pd=1.79 ps=3.58
-XMLR SR VDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.6 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMNR DR B SR VSS sky130_fd_pr__nfet_01v8_lvt W=1.2 L=0.9 ad=0.174 as=0.348 pd=1.49 ps=2.98
+XMLR SR VDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.75 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMFR SR PH2D VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSENR B PH1 DR VSS sky130_fd_pr__nfet_01v8_lvt W=0.63 L=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+XSENR B PH1 DR VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XSDR PH1B B PH1B VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSXNR B PH2 DL VSS sky130_fd_pr__nfet_01v8_lvt W=1.26 L=0.15 ad=0.3654 as=0.1827 pd=3.1 ps=1.55
 XSXPR B PH2DB DL VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71

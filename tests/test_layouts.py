@@ -64,7 +64,10 @@ class DrawnCells(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             with open(os.path.join(ROOT, "cells", "hual_es.spice")) as handle:
                 text = handle.read()
-            text = re.sub(r"^(XMNL .* W=)1\.5 ", r"\g<1>1.7 ", text, flags=re.M)
+            text, count = re.subn(r"^(XMNL .* W=)([0-9.]+) ",
+                                  lambda m: f"{m.group(1)}{float(m.group(2)) + 0.2:g} ",
+                                  text, flags=re.M)
+            self.assertEqual(count, 1)
             schematic = os.path.join(folder, "hual_es.spice")
             with open(schematic, "w") as handle:
                 handle.write(text)
