@@ -12,7 +12,9 @@ transistor circuit was reviewed next (R16 to R21), and the plan as revised
 by those findings was reviewed again (R22 to R25). A second review of the
 plan found two further cases that held for the plan. The landing that built
 every part was reviewed (R26 to R31), and the plan revised for it was
-reviewed again (R32 to R36). Every finding was shown
+reviewed again (R32 to R36). The landing of the latch's current was
+reviewed (R37 to R40), and the plan revised for it once more (R41 to R45).
+Every finding was shown
 by a failing case, and no requirement was eased for any of them. The table
 gives each finding with its severity, the fix or the reason for none, and the
 test or run that covers it. The numbers in the failing cases are the review's
@@ -324,11 +326,14 @@ they follow the circuit. A row that is not met yet stands in
        d from about 0.1 on the schematic to 0.21 to 0.25, and offset_sigma
        to 1.30 to 1.48 mV.
      - high
-     - Pending: the compact core (inverters, SE, SX and CG side by side at
-       the axis) is later work. ``offset_sigma`` stays in
-       ``signoff/pending``.
-     - ``offset_sigma`` and ``make offset-summary`` (slope and the part not
-       following d per corner).
+     - The latch is drawn as a compact core: inverters, SE, its dummy, SX
+       and CG at the axis, the latch nodes on short lines between the two
+       rows and one bridge pair over the axis (design-log note 41). DL and
+       DR carry 1.48 fF of wiring, A and B 2.29 and 2.30 fF. The 0.3 fF drain budget
+       is missed: the SX PMOS holds the place beside the axis, so the
+       inverter drains do not line up.
+     - ``offset_sigma`` and ``make offset-summary`` (slope and charge per
+       corner); the node capacitances in the README.
    * - R28 Large-signal growth is as slow as the small-signal part
      - At ss a forced 16 mV imbalance takes 3.4 ns to reach 90% of VDD,
        and the decisive run spends 3.05 ns from 30 mV to 90%.
@@ -401,6 +406,90 @@ they follow the circuit. A row that is not met yet stands in
      - With 1 fF of wiring on DL and DR the slope at ff is about 0.16 and
        the offset 1.13 to 1.23 mV.
      - medium
-     - Pending: the compact core is later work, with all of CD budgeted at
-       the schematic's point and the injection part at 0.5 mV or less.
+     - The switch charge is cut first (R41) and the latch drawn compact
+       (R27). Drawn, latch J2 reads slopes of 0.135 / 0.118 / 0.162 at tt / ss / ff and 1.14 / 0.90 / 1.31 mV (run J); ``offset_sigma`` stays in ``signoff/pending`` for ff.
      - ``offset_sigma``, ``make offset-summary``.
+   * - R37 The design-space verdict belongs to the channel-track template
+     - Latch A read 4.36 ns at ss and 0.679 mV of noise at ff on its
+       schematic against 6.69 ns and 0.603 mV extracted, so each candidate
+       drawn on that template was judged with about 6 fF more on A and B
+       and 4.3 fF more on DL and DR than its schematic.
+     - high
+     - The compact core was drawn first and latch A run on it (5.46 ns,
+       0.630 mV, extracted). The candidates were then screened on their
+       schematics (design-log note 39), and the chosen latch J drawn by the
+       compact script: J read 5.11 ns but 80 uV of equalize residual and, with SE at 0.63 um, 259 uW (design-log note 43). J2 meets both, at 5.39 ns against 6.69 ns in run I. A scratch rerun of J's extracted deck without wiring reads 3.97 ns, so ``tres_slow`` stays in ``signoff/pending`` after these attempts.
+     - Rows ``tres_slow`` and ``noise_rms``; the study table of design-log
+       note 39 and ``doc/latch_design_space.png``.
+   * - R38 CI has outgrown its 30-minute aim
+     - A clean-clone run took 36.4 minutes on 8 cores; the offset bench and
+       the model's runs take most of the CPU time, and the fault that
+       moves a model figure reruns six model runs.
+     - high
+     - Pending: the generator and flip-flop are still to be drawn and the
+       benches and the model made faster, in the work that follows.
+     - The README's bench times; none yet as a gate.
+   * - R39 The XOR tree's second level is static
+     - The specification names a transmission-gate XOR tree; a
+       transmission-gate second level moved a held node 12.7% of the
+       supply (run H), and a break-before-make select costs about 1.5 gate
+       delays.
+     - low
+     - None to the circuit. The datasheet's operation section names the
+       static AOI22 second level and its reason; the first level keeps its
+       transmission gates.
+     - Rows ``xor4_delay`` and ``xor4_disturbance``.
+   * - R40 The noise row has no margin left for any added capacitance
+     - Noise at ff, -40 C was 0.603 mV extracted against 0.6 mV.
+     - medium
+     - The compact core's smaller C_A: 0.614 / 0.636 / 0.611 mV at tt / ss / ff (run J), against 0.603 mV at ff in run I. The 0.62 mV budget is missed at tt and ff, because J2's bias leg and SE trade noise for power and residual.
+     - Row ``noise_rms`` at every corner.
+   * - R41 No C_A meets both the noise and the offset budget while the
+       switch charge stays
+     - At ff 0.95 mV not following d at C_A 23.1 fF is about 22 aC of
+       charge mismatch; 0.62 mV of noise caps C_A near 20.5 fF, where that
+       charge alone is 1.07 mV.
+     - high
+     - SE at minimum width, its low-threshold dummy turned round onto
+       PH1B, the SX PMOS closed with the footer on PH2DB and a
+       low-threshold footer: 25.2 to 14.9 aC at ff on the schematic
+       (design-log note 38). The kit scales a small standard NMOS's
+       threshold mismatch about four times, which ruled out a
+       standard-threshold dummy (note 36); a slower PH1 fall did not help
+       (note 37). J2 takes SE back to 0.84 um for the drawn latch's equalize residual, and reads 19.4 / 11.9 / 22.3 aC at tt / ss / ff (run J), so the budget is met at ss alone.
+     - ``make offset-summary`` prints C_A and the charge per corner
+       against 14 aC; row ``offset_sigma``.
+   * - R42 Latch A cannot reach the tres budget, and the short-channel
+       family loses the compensation
+     - A reads 4.36 ns at ss on its schematic; B, C and E read slopes of
+       0.28 to 0.31 at ff.
+     - high
+     - Candidates at A's inverter length, screened on the schematic with
+       50 samples at ff (design-log note 39). A pull-up on each gate node,
+       gated by the other half's detector, and a wider SX NMOS took the
+       schematic to 3.86 ns (J). No candidate read a slope of 0.12 or less
+       at ff on the fixed draws, A included (0.191); J reads 0.142 there
+       and 0.108 and 0.094 at tt and ss, and was drawn as the best of the
+       study. Drawn, J needed more power than the row allows, and J2 gives its speed back (5.39 ns).
+     - Row ``tres_slow`` and ``tres.grow_ns``, ``tres.full_ns``.
+   * - R43 A faster decision gives no crowbar credit
+     - B of the earlier study resolved 1.58 times faster at ss and still
+       cost 14 uW more at tt.
+     - medium
+     - Each candidate's tt cost is its equalization current at about
+       4.0 uW per uA a latch: J draws 2.3 uA more than A and costs 10.1 uW
+       on the schematic. Drawn, J read 259.3 uW; J2 243.8 uW (run J).
+     - Row ``power_tt``, ``pattern.i_eq_latch_ua``.
+   * - R44 An offset budget of 1.1 mV breaks offset_mean's arithmetic
+     - At 1.1 mV a 50-sample sigma reads over 1.2 mV at one corner about
+       one run in six.
+     - medium
+     - The design budget stays at 1.0 mV at every corner. J2 reads 1.14 / 0.90 / 1.31 mV (run J), so the 1.0 mV budget is missed at tt and ff and the row at ff.
+     - Rows ``offset_sigma`` and ``offset_mean``.
+   * - R45 The false-alarm rate at the default cutoffs cannot be measured
+       in CI
+     - A false repetition-count failure comes once in about 2.1 million
+       samples at H = 1, beyond a one-minute Icarus bench.
+     - medium
+     - Pending: the health tests are later work.
+     - None yet.

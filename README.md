@@ -8,7 +8,8 @@ stores its own trip point on its gate node while it equalizes, so that it
 starts its decision at its own metastable point. This mismatch
 self-compensation, without trim, calibration loop or feedback, is what keeps
 each latch's residual offset near its noise. A resolution detector on each
-gate node sets the latch's output SR latch only once the pair has decided. A
+gate node sets the latch's output SR latch only once the pair has decided,
+and then turns on a pull-up that completes the winning node's swing. A
 4-bit von Neumann post-processor with waiting follows in logic
 (`rtl/hual_vn4w.sv`). A Python model (`model/hual_model.py`) takes its
 parameters from block runs of the extracted latch at each corner and turns
@@ -28,133 +29,159 @@ RAW, CLK ─► hual_vn4w (SystemVerilog) ─► bits[3:0], nbits[2:0], valid
 ```
 
 The entropy latch (`hual_es`) and the XOR tree (`hual_xor4`) are drawn by
-klayout.db scripts. Every bench of `signoff/hual.toml` simulates their
+klayout.db scripts. The latch is a compact core: its inverters, switches and
+compensation capacitors sit in two rows at the axis of mirror symmetry, with
+the latch nodes on short lines between the rows. Every bench of `signoff/hual.toml` simulates their
 capacitance-only extraction. The generator (`hual_ngen`) and the flip-flop
 (`hual_dff`) are not drawn and are simulated as schematics, with wire loads
 estimated from the kit's per-micron capacitance.
 
 | Layout | Area | DRC (Magic, KLayout) | LVS (netgen) | Picture |
 |---|---|---|---|---|
-| `hual_es` | 621.6 um2 | clean | match | `doc/hual_es_layout.png` |
+| `hual_es` | 638.8 um2 | clean | match | `doc/hual_es_layout.png` |
 | `hual_xor4` | 300.0 um2 | clean | match | `doc/hual_xor4_layout.png` |
 
-(`signoff run signoff/hual_es.toml` and `signoff/hual_xor4.toml`, run I:
+(`signoff run signoff/hual_es.toml` and `signoff/hual_xor4.toml`, run J:
 SIGNOFF PASS on both.)
 
 ## Results
 
-The figures are from run I, `signoff run signoff/hual.toml` on the circuits
-of this commit (2026-12-23, 8 cores), with the latch and the XOR extracted
-and the generator and flip-flop as schematics. signoff prints "on the
-schematic" for every row whose bench also holds an undrawn block. Model
-figures come from the model's equations on the block runs of the extracted
-latch that the model bench makes at each corner and sample. Everything
-that is missed stands in `signoff/pending`.
+The figures are from run J, `.ci/run` on a clean clone of commit 962d44f
+(2026-12-24, 8 cores, empty HOME), which runs `signoff run` whole on every
+configuration. The latch and the XOR tree are extracted, and the generator
+and the flip-flop are schematics, so signoff prints "on the schematic" for
+every row whose bench also holds one of them. Model figures come from the
+model's equations on the block runs of the extracted latch that the model
+bench makes at each corner and sample. Everything that is missed stands in
+`signoff/pending`. Run I, named for comparison, is the sign-off run of the
+circuits before this work (the latch on its channel-track layout, design-log
+run list).
 
-| Row (locked limit) | Limit | Figure (run I) | Where | Source | Status |
+| Row (locked limit) | Limit | Figure (run J) | Where | Source | Status |
 |---|---|---|---|---|---|
 | pattern_1mv_tt: errors at ±1 mV | 0 | 0 | tt | transistors | met |
 | pattern_2mv: errors at ±2 mV | 0 | 0 in all 12 runs | tt, ss, ff × 1.5/1.95 V × -40/105 C | transistors | met |
-| power_tt | ≤ 250 uW | 239.6 uW | tt, 1.8 V, 27 C | transistors | met |
-| offset_sigma (50 samples a corner) | ≤ 1.2 mV | 1.27 / 1.21 / 1.45 mV | tt / ss / ff | extracted | missed (pending) |
-| offset_sigma_stretch | ≤ 0.8 mV | 1.45 mV | ff | extracted | missed (stretch, gates nothing) |
-| noise_rms (.noise estimate) | ≥ 0.6 mV | 0.604 / 0.615 / 0.603 mV | tt / ss / ff at -40 C | extracted | met, 0.5% margin |
-| tres_slow | ≤ 4 ns | 6.69 ns | ss, 1.5 V, -40 C | extracted | missed (pending) |
-| eq_residual | ≤ 60 uV | 45.9 uV | ss, 1.5 V, -40 C | extracted | met |
-| eq_loop_stability | ≥ 45 deg | 60.3 / 74.7 / 76.7 deg | ss / tt / ff | extracted | met |
-| xor_bias_median (2 samples a corner) | ≤ 0.3 | 0.033 / 0.078, 0.041 / 0.174, 0.040 / 0.051 | tt, ss, ff | model | met |
-| model_tres_agreement | ≤ 20% | 2.1 / 2.4%, 18.3 / 10.5%, 6.1 / 2.8% | tt, ss, ff | model against extracted | met |
-| hmin_post_stretch | ≥ 0.997 | 0.980 / 0.973, 0.937 / 0.866, 1.000 / 1.000 | tt, ss, ff | model | missed at tt and ss (stretch, gates nothing) |
+| power_tt | ≤ 250 uW | 243.8 uW | tt, 1.8 V, 27 C | transistors | met |
+| offset_sigma (50 samples a corner) | ≤ 1.2 mV | 1.14 / 0.90 / 1.31 mV | tt / ss / ff | extracted | missed at ff (pending) |
+| offset_sigma_stretch | ≤ 0.8 mV | 1.31 mV | ff | extracted | missed (stretch, gates nothing) |
+| noise_rms (.noise estimate) | ≥ 0.6 mV | 0.614 / 0.636 / 0.611 mV | tt / ss / ff at -40 C | extracted | met |
+| tres_slow | ≤ 4 ns | 5.39 ns | ss, 1.5 V, -40 C | extracted | missed (pending) |
+| eq_residual | ≤ 60 uV | 33.5 uV | ss, 1.5 V, -40 C | extracted | met |
+| eq_loop_stability | ≥ 45 deg | 76.0 / 64.1 / 78.0 deg | tt / ss / ff | extracted | met |
+| xor_bias_median (2 samples a corner) | ≤ 0.3 | 0.008 / 0.070, 0.047 / 0.015, 0.004 / 0.061 | tt, ss, ff | model | met |
+| model_tres_agreement | ≤ 20% | 2.6 / 3.5%, 3.2 / 15.5%, 2.0 / 2.7% | tt, ss, ff | model against extracted | met |
+| hmin_post_stretch | ≥ 0.997 | 1.000 / 1.000, 0.952 / 0.958, 1.000 / 1.000 | tt, ss, ff | model | missed at ss (stretch, gates nothing) |
 | vn_bench: failures | 0 | 0 | every block and flag pair, Figure 3.7, 2^18 bits | cocotb on Icarus | met |
-| vn_exe: efficiency error | ≤ 1% | 0.124% (0.46817 against 15/32) | 2^18 unbiased bits | cocotb on Icarus | met |
+| vn_exe: efficiency error | ≤ 1% | 0.124% | 2^18 unbiased bits | cocotb on Icarus | met |
 | vn_reset: unknown outputs | 0 | 0 | after reset | Icarus | met |
 | flow_period, flow_derate | ≤ 20 ns, ≥ 5% | 20 ns, 5% early and late | sky130hd | OpenROAD flow | met |
 | flow_setup_slow, flow_hold_slow | ≥ 0 | 2.02 ns, 1.30 ns | ss, 1.44 V, -40 C Liberty | routed, extracted RC | met |
 | flow_setup_fast, flow_hold_fast | ≥ 0 | 4.46 ns, 0.26 ns | ff, 1.95 V, -40 C Liberty | routed, extracted RC | met |
 | flow_route_drc, flow_antenna | 0 | 0, 0 | after detailed routing | OpenROAD flow | met |
 
-Project rows (`signoff/hual.toml`), run I: offset_mean (flip point without
-mismatch, ±0.66 mV) 0.03 / 0.01 / 0.07 mV at tt / ss / ff;
-eq_residual_ends 45.9 uV worst over every corner and supply and
-temperature end; ph2e_resolved (A-B when a detector sets the output latch,
-at least 30 mV) 789 mV or more; the generator's gaps 0.33 to 0.86 ns,
-phases 8.13 ns or more at 45% and 55% duty, PH2D 0.83 ns after PH2 at ss,
-1.5 V, -40 C and falling 0.06 ns or more ahead of PH2; XOR tree without
-error, 1.339 ns at ss, 1.5 V, -40 C; xor4_disturbance (a held latch output
-or XOR node at most 10% of the supply off its rail) 5.87% at worst;
-flip-flop without error, setup 0.040 ns and hold 0.096 ns at worst. The
-row offset_within_noise, the specification's main figure in the model's
-form (the rms flip point of the model's 12 latches against twice their
-noise, at most 1), reads 0.97 / 0.90 at tt, 1.03 / 0.93 at ss and
-0.97 / 0.92 at ff. Run I judged it at tt alone, where it is met; the row
-now takes every corner, as its text says, and stands in
-`signoff/pending` for ss.
+Project rows (`signoff/hual.toml`), run J: offset_mean (flip point without
+mismatch, ±0.66 mV) 0.05 / 0.05 / 0.07 mV at tt / ss / ff;
+offset_within_noise (the rms flip point of the model's 12 latches against
+twice their noise, at most 1) 0.48 / 0.63 at tt, 0.49 / 0.68 at ss and
+0.51 / 0.72 at ff, met at every corner; eq_residual_ends 33.5 uV worst
+over every corner and end; ph2e_resolved 1153 mV at ss; the generator's
+gaps 0.331 to 0.895 ns, phases 8.11 ns or more at 45% and 55% duty, PH2D
+0.94 ns after PH2 at ss, 1.5 V, -40 C and falling 0.025 ns or more ahead
+of PH2; XOR tree without error, 1.339 ns at ss, 1.5 V, -40 C;
+xor4_disturbance 6.03% at worst; flip-flop without error, setup 0.040 ns and
+hold 0.096 ns at worst.
+
+### The latch
+
+The latch that is drawn, J2, comes out of a study of the switch charge and
+of the sizes at the same gain (design-log notes 36 to 43, the table in
+note 39 and `doc/latch_design_space.png`). Against run I's latch its SE
+dummy is a low-threshold device turned round onto PH1B, the SX PMOS closes
+with the footer on PH2DB and is at minimum width, the SX NMOS is 1.26 um
+wide, the footer is a low-threshold device, the bias leg is 0.75 um long,
+and a 0.84 um PMOS on each gate node, gated by the other half's set or
+reset line, pulls the winning node up once the other node's detector has
+tripped.
+
+Extracted wiring capacitance of the latch's nodes (`signoff extract
+signoff/hual_es.toml hual_es`, the sum of each net's capacitors; device
+junctions are in the device parameters), against run I's channel-track
+layout:
+
+| Node | J2, compact core | Run I |
+|---|---|---|
+| A, B | 2.29, 2.30 fF | 3.68, 3.68 fF |
+| DL, DR | 1.48, 1.48 fF | 4.47, 4.32 fF |
+| DL to DR | 0.29 fF | 0.95 fF |
+| SL, SR | 1.55, 1.55 fF | 1.11, 1.11 fF |
+| ALOW, BLOW | 5.05, 5.05 fF | 4.96, 4.95 fF |
+| Q, QB | 12.0, 12.1 fF | 14.0, 14.2 fF |
+| SN, RN | 15.4, 15.5 fF | |
+| PH1, PH1B | 1.51, 2.85 fF | 3.88, 3.97 fF |
+| PH2, PH2B | 1.61, 6.13 fF | 3.60, 2.49 fF |
+| PH2D | 14.4 fF | 6.74 fF |
+
+The whole gate node C_A (noise bench at -40 C, run J) is 21.1 / 19.0 / 20.7 fF at tt / ss / ff, against 17.1 fF for latch A on its schematic at ff. The
+drawn cell is 635.6 um2. Against the plan's budgets the core misses two:
+C_A is about 3 fF over the schematic's (budget 1.5 fF) and DL and DR carry
+about 1.5 fF of wiring (budget 0.3 fF), because the SX PMOS holds the place
+beside the axis, so the inverter drains do not line up (design-log note 41).
+A and B are within 0.01 fF of each other and DL and DR within 0.01 fF. SN
+and RN cross the axis to the pull-ups, and PH2B, which no device of the
+latch uses any more, passes through the cell as a labelled line for the
+flip-flop. The latch benches' fixture (`benches/latch_fixture.inc`) still
+loads the phase lines with what three of run I's latches put on them; it
+was not extracted again for J2, whose PH1, PH1B and PH2 lines are lighter
+and whose PH2D line is heavier.
+
+The compensation at work (run J, `make offset-summary`, extracted latch;
+charge is the part not following d times the mean C_A of the offset
+bench's calibration):
+
+| Corner | sigma of d | sigma of the residual | slope on d | part not following d | C_A | charge |
+|---|---|---|---|---|---|---|
+| tt | 5.62 mV | 1.14 mV | 0.135 | 0.85 mV | 22.8 fF | 19.4 aC |
+| ss | 5.69 mV | 0.90 mV | 0.118 | 0.60 mV | 19.6 fF | 11.9 aC |
+| ff | 5.48 mV | 1.31 mV | 0.162 | 0.98 mV | 22.8 fF | 22.3 aC |
+
+Which margins gave way. tres_slow's 4 ns is not reached: J read 3.86 ns
+on its schematic and 5.11 ns drawn, and J2, which gives back J's wider
+inverter NMOS for the power row, reads 5.39 ns at ss (PH2 to PH2D 0.90 ns, to 30 mV 1.74 ns, to 90% of VDD 2.75 ns), against 6.69 ns in run I. The noise budget of
+0.62 mV is missed at tt and ff (the row's 0.6 mV is met), the offset
+budget of 1.0 mV is missed at tt and ff, and the 14 aC charge budget at tt and ff, because J2 takes SE back to 0.84 um for the equalize residual, and the 235 uW power aim gives way
+to the equalize residual and the pull-ups' wiring (243.8 uW).
 
 ### Power split
 
 The four blocks of `hual_core` have supply pins of their own (VDDES,
 VDDNG, VDDXOR, VDDFF, joined at the macro's boundary), and the pattern bench
 prints each block's mean supply current over each phase of its 64 cycles,
-every latch decided. At tt, 1.8 V, 27 C and 1 mV (run I, extracted latch
+every latch decided. At tt, 1.8 V, 27 C and 1 mV (run J, extracted latch
 and XOR):
 
 | Block | PH1 | PH2 before PH2D | PH2D | gaps | Power |
 |---|---|---|---|---|---|
-| four latches (`hual_es`) | 122.3 uA | 146.8 uA | 72.1 uA | 173.0 uA | 185.5 uW |
-| generator (`hual_ngen`) | 9.9 uA | 226.9 uA | 10.2 uA | 187.5 uA | 45.0 uW |
-| XOR tree (`hual_xor4`) | 0.04 uA | -0.7 uA | 8.7 uA | 0.1 uA | 7.0 uW |
-| flip-flop (`hual_dff`) | 0.02 uA | 12.8 uA | 0.2 uA | 14.8 uA | 2.2 uW |
-| core | | | | | 239.6 uW |
+| four latches (`hual_es`) | 121.5 uA | 131.0 uA | 66.9 uA | 215.8 uA | 183.8 uW |
+| generator (`hual_ngen`) | 6.5 uA | 228.9 uA | 20.1 uA | 191.4 uA | 50.8 uW |
+| XOR tree (`hual_xor4`) | 0.02 uA | -0.15 uA | 8.7 uA | -0.05 uA | 7.0 uW |
+| flip-flop (`hual_dff`) | 0.01 uA | 13.5 uA | 0.25 uA | 13.9 uA | 2.2 uW |
+| core | | | | | 243.8 uW |
 
-PH1 is 47.5% of the cycle, PH2D 44.5%, PH2 before PH2D 3.0% and the gaps
-5.0%. The generator's 45.0 uW (52.6 uW before, run P0 of the design log)
-against about 32 uW that its lines take from ideal sources with the same
-edges is in design-log note 34. The 235 uW aim is missed by 4.6 uW: the
-latches' share is bound by the noise row (note 30).
+The equalization current of one latch, the pattern bench's mean over PH1
+(run J), is 30.4 uA at tt; 7.7 uA at ss, 1.5 V, -40 C;
+48.3 uA at ff, 1.95 V, 105 C (11.7 to 40.4 uA over the supply and
+temperature ends at tt, 7.7 to 32.4 uA at ss, 17.1 to 51.2 uA at ff). The noise bench at -40 C, output latch decided:
+26.8 / 5.8 / 49.1 uA, with VM 0.876 / 0.700 / 0.980 V
+and SE's resistance 4.0 / 48.9 / 2.1 kohm at tt / ss / ff. The generator's
+50.8 uW against run I's 45.0 uW is the heavier PH2D line (14.4 fF a latch)
+and PH2B's through line.
 
-### The latch's current over corners
-
-Equalization current of one latch, the pattern bench's mean over PH1
-(run I): 30.6 uA at tt; 6.4 uA at ss, 1.5 V, -40 C; 50.2 uA at ff, 1.95 V,
-105 C (10.6 to 41.2 uA over the supply and temperature ends at tt, 13.1 to
-33.2 uA at ss, 16.2 to 51.8 uA at ff). The noise bench at -40 C, output
-latch decided: 28.1 / 5.9 / 51.6 uA, with VM 0.868 / 0.697 / 0.968 V and
-SE's resistance 3.7 / 45.5 / 2.0 kohm at tt / ss / ff. Six candidate
-latches were drawn and run extracted against it (design-log note 30,
-`doc/latch_design_space.png`): the ones that decide faster at ss lose the
-noise row, the offset at ff or the power, so the latch keeps its sizes and
-tres_slow stays missed.
-
-The compensation at work (run I, `make offset-summary`, extracted latch):
-
-| Corner | sigma of d | sigma of the residual | slope on d | part not following d |
-|---|---|---|---|---|
-| tt | 5.01 mV | 1.27 mV | 0.20 | 0.78 mV |
-| ss | 5.13 mV | 1.21 mV | 0.21 | 0.53 mV |
-| ff | 4.96 mV | 1.45 mV | 0.22 | 0.95 mV |
-
-On the schematic with minimum SX (17 samples a corner, scratch runs of
-design-log note 9) the slopes are 0.12 / 0.09 / 0.14 and the residual
-1.00 / 0.76 / 1.16 mV. The drawn drain nodes DL and DR carry 4.3 to 4.4 fF
-of wiring, which roughly doubles the slope (design-log note 18b), so the
-next step is in the latch's layout.
-
-Speed against power at ss. At tt and ff a 0.2 mV decision reaches full
-level in 3.13 and 2.88 ns (tres bench, extracted). At ss, 1.5 V, -40 C it
-takes 6.69 ns of the 9 ns evaluation phase (PH2 to PH2D 0.85 ns, PH2D to
-30 mV 2.79 ns, 30 mV to 90% of VDD 3.04 ns); the latch's schematic takes
-4.36 ns. The regeneration time constant there is 0.64 to 0.66 ns with the
-footer on (model's growth run), against the 0.35 ns that 4 ns needs.
-
-Figures that explain them (pattern bench, run I): non-overlap gap 0.48 ns
-at tt, CLK to RAW 0.52 to 0.55 ns at tt and 0.375 to 1.123 ns over every
-corner and end, capture setup margin 6.25 ns and hold margin 13.27 ns at
-tt, and 1.54 ns of setup margin at ss, 1.5 V, -40 C and 2 mV, the thinnest
-of the 13 pattern runs. Noise bench at -40 C, extracted: C_A 23.2 / 20.4 /
-23.1 fF at tt / ss / ff. Model, median over its runs: regeneration time
-constants before and after the footer 0.39 to 0.40 and 0.29 ns at tt,
-0.78 to 0.80 and 0.64 to 0.66 ns at ss, 0.23 to 0.26 and 0.25 to 0.26 ns
-at ff.
+Figures that explain them (pattern bench, run J): non-overlap gap 0.49 ns
+at tt, CLK to RAW 0.56 to 0.59 ns at tt and 0.407 to 1.218 ns over every
+corner and end, capture setup margin 6.54 ns and hold margin 13.00 ns at
+tt, and 2.71 ns of setup margin at ss, 1.5 V, -40 C and 2 mV, the thinnest
+of the 13 pattern runs. The flow's RAW input window, 0.37 to 1.22 ns,
+still holds these.
 
 The model's prediction of the resolution time takes the growth before the
 footer at the small-signal time constant from PH2 to PH2D, then the footer's
@@ -170,15 +197,18 @@ direction (design-log note 28).
 Each is a patch that signoff applies to a copy of the project; its first lines
 say that it is a deliberate test bug.
 
-| Fault | Patch | Row that must fail | Run I, and `.ci/run` on 402cc4e |
+| Fault | Patch | Row that must fail | Run J |
 |---|---|---|---|
 | 1, SE and SX NMOS phases swapped in the latch | `tests/faults/se_sx_swap.patch` | eq_residual | caught |
-| 2, the SE dummy drawn in one half of the latch only | `tests/faults/one_sided_slip.patch` | xor_bias_median | not caught in run I (two of its six model runs stopped, design-log note 35); caught by `.ci/run` on commit 402cc4e, after the model's fix |
+| 2, the SE dummy drawn in one half of the latch only | `tests/faults/one_sided_slip.patch` | xor_bias_median | caught |
 | 3, a PH1B line routed over node A only in the latch's layout | `tests/faults/phase_over_a.patch` | offset_mean (extracted) | caught |
 | 4, two waiting-table entries swapped in the post-processor | `tests/faults/vn_table_swap.patch` | vn_bench | caught |
 
 Fault 2 is drawn rather than written in the schematic, because the layout
-script refuses a schematic whose halves are not mirror images.
+script refuses a schematic whose halves are not mirror images. Faults 2 and
+3 are written for the compact layout script: the turned-round dummy's
+strip, its PH1B contacts and its gate contact are drawn in the B half
+only, and PH1B rises on met3 past the axis crossing to run over A's line.
 
 ## Sign-off
 
@@ -192,7 +222,8 @@ that all that failed stands in `signoff/pending`.
 ## Commands
 
 - The main job, the whole core reproducing the 64-cycle sign pattern at the
-  typical corner: `make pattern`
+  typical corner: `make pattern` (it builds the layouts that its bench
+  simulates first, so it works on a fresh clone by itself)
 - The tests (what CI runs): `make test`
 
 `make test` checks that generated files are current, runs the tests of the
@@ -200,8 +231,8 @@ project's own scripts (`make unit`), builds the layouts (`make layout`, GDS in
 `build/gds/` only) and the Python environment of the logic's bench
 (`make venv`), runs `signoff lock`, then `signoff run` whole on every
 configuration in `signoff/`, and prints `signoff/pending`. `make
-offset-summary` prints d against the residual offset and its two parts from
-the last run, `make bench-times` each bench's time, `make blocks` the leaf
+offset-summary` prints d against the residual offset, its two parts and
+the charge mismatch per corner from the last run, `make bench-times` each bench's time, `make blocks` the leaf
 blocks' own benches at each corner, `make crossings` each block's shortest
 bench at the crossings of the operating ranges (outside CI, results in
 `doc/crossings.md`), `make plots` the layout pictures, `make
@@ -245,14 +276,15 @@ test as `SIGNOFF_DIR=build/vn python3 tb/vn_reset.py`.
 
 ## Bench times
 
-Run I on 8 cores, one thread per ngspice run (R15), with other jobs on the
-machine for its first minutes: the `spec` check of `signoff run
-signoff/hual.toml` took 1014 s and the four faults 741 s. Per bench,
-summed over its runs, with its longest run (`make bench-times`): model
-6 runs, 1233 s (268 s); pattern 13 runs, 1301 s (129 s); offset 153 runs,
-3465 s (44 s); tres 57 s; eqres 13 runs, 30 s; noise 3 s; stability 1 s;
-vn_bench 31 s; vn_reset 0.1 s; flow 66 s; blk_ngen 24 runs, 159 s;
-blk_xor4 12 runs, 826 s (76 s); blk_dff 12 runs, 630 s (57 s). The two
-drawn blocks' configurations take about a minute each. `.ci/run` on a clean
-clone of commit 402cc4e (this commit's circuits), with an empty HOME, took about 29 minutes: the `spec`
-check 1036 s and the faults 618 s.
+Run J, `.ci/run` on a clean clone on 8 cores, one thread per ngspice run
+(R15): the `spec` check of `signoff run signoff/hual.toml` took 1867 s and
+the four faults 1007 s. Per bench, CPU time summed over its runs, with
+its longest run (`make bench-times`): model 6 runs, 2789 s (524 s);
+pattern 13 runs, 3569 s (306 s); offset 153 runs, 5057 s (49 s); tres 3
+runs, 116 s; eqres 13 runs, 64 s; noise 3 runs, 7 s; stability 3 s;
+vn_bench 68 s; vn_reset 0.2 s; flow 133 s; blk_ngen 24 runs, 469 s;
+blk_xor4 12 runs, 1545 s (178 s); blk_dff 12 runs, 812 s (93 s), about
+14,600 CPU seconds in all. Every bench ran 1.5 to 2.4 times longer than
+in the run of commit dfbc814 (blk_xor4, which holds no latch, 1545 s
+against 967 s), and the cause was not found in this run. `.ci/run` took
+50.4 minutes (282 CPU minutes) in all, over the 30-minute aim and over the run of dfbc814.

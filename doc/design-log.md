@@ -294,17 +294,14 @@ note says otherwise; each names the bench or scratch run that gave it.
     1.3 Mohm (R33). Sizings that keep VM near 0.7 V spread 3.7 to 4.8, so
     10 uA at ss costs 40 to 58 uA a latch at tt. Six candidates were then
     drawn by layout/hual_es.py from their schematics and run extracted
-    (run S below), against the present latch A:
-
-    | candidate | change | I_eq ss / tt (uA) | VM ss (V) | R_SE ss (kohm) | tres ss (ns) | noise tt / ss / ff (mV) | offset ff (mV) | slope ff | power tt (uW) |
-    |---|---|---|---|---|---|---|---|---|---|
-    | A | present: N 1.2/0.9, P 2.4/0.9, ML 0.42/0.6 | 5.93 / 30.5 | 0.697 | 45.5 | 6.70 | 0.604 / 0.615 / 0.603 | 1.62 | 0.25 | 247.3 |
-    | B | N 2.16/0.5, P 2.88/0.75, ML 0.42/1.3 | 7.93 / 34.1 | 0.709 | 62.2 | 4.55 | 0.569 / 0.559 / 0.571 | 2.30 | 0.31 | 261.3 |
-    | C | N 1.8/0.5, P 2.4/0.75, ML 0.42/1.3 | 7.06 / 31.2 | 0.708 | 59.6 | 4.71 | 0.597 / 0.589 / 0.597 | 3.00 | 0.31 | 245.7 |
-    | D | C with PH2D's two delay stages at L 1.6 um | not run | not run | not run | not run | not run | 2.90 | 0.39 | not run |
-    | E | N 1.62/0.5, P 2.4/0.7, ML 0.42/1.3 | 7.19 / 31.6 | 0.717 | 77.0 | 4.64 | 0.607 / 0.589 / 0.608 | 1.81 | 0.28 | 245.8 |
-    | F | N 1.8/0.6, P 3.6/0.6, ML 0.42/0.6 | 11.8 / 53.6 | 0.727 | 99.9 | 4.43 | 0.582 / 0.533 / 0.580 | 1.67 | 0.21 | 333.6 |
-    | G | A with the footer at 0.5 um | 5.93 / 30.5 | 0.697 | 45.5 | not run | not run | 1.94 | 0.28 | 247.6 |
+    (run S below), against the then latch A (N 1.2/0.9, P 2.4/0.9, ML
+    0.42/0.6): B (N 2.16/0.5, P 2.88/0.75, ML 0.42/1.3), C (N 1.8/0.5,
+    P 2.4/0.75, ML 0.42/1.3), D (C with a later PH2D), E (N 1.62/0.5,
+    P 2.4/0.7, ML 0.42/1.3), F (N 1.8/0.6, P 3.6/0.6) and G (A with the
+    footer at 0.5 um). Their figures stood in a table here. They were drawn on the
+    channel-track template, about 6 fF more on A and B and 4.3 fF more on
+    DL and DR than their schematics, so the verdict below belongs to that
+    template (R37). The study of note 39 replaces the table.
 
     The currents are the noise bench's at ss (-40 C, output latch
     decided) and the pattern bench's mean over PH1 at tt. Offset is the
@@ -313,8 +310,7 @@ note says otherwise; each names the bench or scratch run that gave it.
     17 seeds), so the slope and the part that does not follow d compare
     better than the sigma (A 0.25 and 1.02 mV, B 0.31 and 1.55 mV, C 0.31
     and 2.26 mV, D 0.39 and 1.32 mV, E 0.28 and 1.32 mV, F 0.21 and
-    0.93 mV). doc/latch_design_space.png plots the table
-    (benches/plot_study.py reads it).
+    0.93 mV).
 
     Three attempts on the current at ss, each faster than A at ss and each
     failing another row. B and C shorten the inverters and let a longer
@@ -332,9 +328,9 @@ note says otherwise; each names the bench or scratch run that gave it.
     A's NMOS and B's PMOS, 0.644 mV for B), and A stands only 0.003 mV
     over the noise row at ff. E, C with 8% less gate area, wins back the
     noise at tt and ff but not at ss (0.589 mV). Fix, for now: the latch
-    keeps its sizes. tres_slow stays in signoff/pending with 6.70 ns, and
-    the table shows that no candidate meets it together with the noise
-    and power rows. The drawn wiring costs 2.3 ns at ss (4.36 ns on A's
+    keeps its sizes. tres_slow stays in signoff/pending with 6.70 ns, as
+    no candidate met it together with the noise and power rows on that
+    template. The drawn wiring costs 2.3 ns at ss (4.36 ns on A's
     schematic), which the compact core is to win back.
 
 31. **A weaker footer does not shorten the regeneration crowbar.** G
@@ -350,6 +346,159 @@ note says otherwise; each names the bench or scratch run that gave it.
     latch's current in equalization is the mean supply current of the
     last 5 ns of a 30 ns transient that starts with Q high and QB low,
     and it reads 1e6 when Q and QB end less than half the supply apart.
+
+36. **The kit scales a small standard NMOS's threshold mismatch about
+    four times.** SE at 0.42 um with a standard-threshold dummy read
+    1.36 mV of offset not following d at ff, against 1.17 mV before, and
+    C_A spread from 15 to 36 fF over the samples (offset bench, 50
+    samples, schematic, run Q2 below). Cause: the kit multiplies
+    nfet_01v8's threshold mismatch by a size factor of
+    (0.008·8/L + 0.992)(0.035·7/W + 0.965)(0.001·56/(W·L) + 0.999), 4.15 at
+    0.42/0.15, so that dummy's sigma is 55 mV and not the 13 mV of
+    3.36 mV·um over sqrt(W·L). The factor is 2.36 for the 1/0.15 footer and
+    2.08 for the bias leg; the low-threshold NMOS and both PMOS are not
+    scaled. It also explains the standard dummy of note 10. The standard
+    dummy's channel formed after PH1's 50% fall as well, inside the
+    calibration window, which scattered C_A and with it each sample's
+    scale. Fix: a low-threshold dummy, turned round (note 38), and a
+    low-threshold footer.
+
+37. **A slower PH1 fall left SE's charge where it was.** The PH1 driver's
+    NMOS at 0.42/0.15, or PH1 and PH1B slowed together, left SE's share of
+    the offset at ff at 0.37 to 0.63 mV per 10 mV of its threshold,
+    against 0.37 mV (sensitivity scratch runs, schematic: one gate
+    shifted 10 mV at a time through a series source, no mismatch). Cause:
+    at ff SE's channel exists only over the top 0.45 V of PH1, where the
+    loop through SE settles in about 130 ps, and a later turn-off catches
+    A while it still recovers from the dummy's charge. Fix: none; the
+    generator keeps its drivers.
+
+38. **Switch charge from 25 to 15 aC at ff.** The latch of run I read, on
+    its schematic at ff, 1.58 mV of offset, a slope on d of 0.19 and
+    1.17 mV not following d at a C_A of 21.6 fF: 25.2 aC of charge
+    mismatch against the 14 aC budget (R41). Recorded attempts (offset
+    bench, 50 samples, schematic, `make offset-summary` on each run):
+
+    | attempt | change | corner | sigma of d (mV) | offset (mV) | slope | not following d (mV) | C_A (fF) | charge (aC) |
+    |---|---|---|---|---|---|---|---|---|
+    | Q0 | latch of run I | ff | 5.62 | 1.58 | 0.191 | 1.17 | 21.6 | 25.2 |
+    | Q2 | SE 0.42 um, standard dummy, SX PMOS 0.42 um on PH2DB | ff | 5.91 | 1.79 | 0.201 | 1.36 | 21.7 | 29.6 |
+    | Q4 | Q2 with the dummy turned round (gate on A, both ends on PH1B) | ff | 5.91 | 1.56 | 0.160 | 1.25 | 20.4 | 25.6 |
+    | Q7 | SE 0.42 um, low-threshold dummy turned round, SX PMOS 0.84 um on PH2DB, low-threshold footer | ff / tt / ss | 6.04 / 6.31 / 6.51 | 1.05 / 0.88 / 0.81 | 0.126 / 0.098 / 0.090 | 0.73 / 0.64 / 0.56 | 20.6 / 20.2 / 16.1 | 14.9 / 12.9 / 9.1 |
+
+    SE at minimum width halves its channel charge; R_SE at ss rises to
+    about 98 kohm, and the inverters still settle A - DL to 0.18 mV there
+    (eqres 26.7 uV at ss). The turned-round dummy's channel empties while
+    PH1B is still low, ahead of PH1's 50% fall where the benches land their
+    step. The SX PMOS, which only restores the high level, closes with the
+    footer on PH2DB, so its channel charge lands on a pair that has
+    already grown. What is left at ff, per side (sensitivity runs weighted
+    by each device's threshold sigma): SE 0.33 mV, dummy 0.30 mV, footer
+    0.10 mV, the inverters' N/P ratio 0.13 mV, SX NMOS 0.10 mV. SE and its
+    dummy are at minimum size, so the budget is missed at ff by about
+    1 aC. Q7 keeps eq_residual at 26.7 uV at ss and the noise at 0.700 /
+    0.719 / 0.694 mV at tt / ss / ff, -40 C, and reads 4.10 ns at ss
+    (schematic).
+
+39. **Sizes at the same gain (R42, R43).** Candidates at the inverter
+    length of A (0.9 um), run on their schematics (run T below). tres is
+    at ss, 1.5 V, -40 C; I_eq, VM and R_SE come from the noise bench at ss
+    and -40 C, I_eq at tt from the pattern bench at tt where its power is
+    given and otherwise from a scratch DC run of one half held in
+    equalization at 27 C; noise is at -40 C; slope, the part not following
+    d and the offset sigma are of 50 samples at ff; power is the pattern
+    bench's at tt, 1 mV. The drawn rows are the compact core of note 41,
+    extracted.
+
+    | candidate | change against A | I_eq ss / tt (uA) | VM ss (V) | R_SE ss (kohm) | tres ss (ns) | noise tt / ss / ff (mV) | slope ff | not following d ff (mV) | offset ff (mV) | eqres ss (uV) | power tt (uW) | source |
+    |---|---|---|---|---|---|---|---|---|---|---|---|---|
+    | A | latch of run I: N 1.2/0.9, P 2.4/0.9, ML 0.42/0.6, SX 0.84 | 5.43 / 30.47 | 0.689 | 37.6 | 4.36 | 0.686 / 0.744 / 0.679 | 0.191 | 1.17 | 1.58 | 25.0 | 187.1 | schematic |
+    | B1 | N 1.8, P 1.8 | 5.72 / 30.27 | 0.662 | 20.5 | 4.44 | 0.711 / 0.759 / 0.706 | not run | not run | not run | not run | not run | schematic |
+    | B3 | SX PMOS 0.42 | 5.43 / 30.19 | 0.689 | 37.6 | 4.52 | 0.690 / 0.750 / 0.683 | not run | not run | not run | not run | not run | schematic |
+    | B10 | N 1.5, SX NMOS 1.26 | 6.02 / 32.88 | 0.680 | 30.1 | 4.18 | 0.669 / 0.723 / 0.663 | 0.201 | 1.17 | 1.60 | 30.8 | 198.9 | schematic |
+    | B11 | N 1.5, ML 0.42/0.3, lvt PMOS header 0.84/0.35 | 5.60 / 29.99 | 0.663 | 21.1 | 5.00 | 0.814 / 0.831 / 0.814 | not run | not run | not run | not run | not run | schematic |
+    | B14 | N 1.8, ML 0.42/0.45, SX NMOS 1.26 | 6.73 / 36.89 | 0.669 | 23.8 | 4.18 | 0.665 / 0.713 / 0.660 | not run | not run | not run | not run | not run | schematic |
+    | C4 | N 1.8, ML 0.42/1.3, SX NMOS 1.26 | 5.69 / 26.71 | 0.685 | 34.0 | 4.35 | 0.642 / 0.694 / 0.638 | not run | not run | not run | not run | not run | schematic |
+    | B17 | B10 and a 0.84 um pull-up on each gate node | 6.02 / 32.59 | 0.680 | 30.1 | 4.02 | 0.661 / 0.713 / 0.656 | 0.202 | 1.17 | 1.60 | 30.4 | not run | schematic |
+    | B20 | N 1.5, SX NMOS 1.26, SX PMOS 0.42, pull-up 0.84 | 6.02 / 32.90 | 0.680 | 30.1 | 4.03 | 0.665 / 0.717 / 0.659 | 0.193 | 1.15 | 1.56 | 30.5 | 198.9 | schematic |
+    | B21 | SX NMOS 1.26, SX PMOS 0.42, pull-up 0.84 | 5.43 / 30.49 | 0.689 | 37.6 | 4.14 | 0.676 / 0.730 / 0.670 | 0.196 | 1.16 | 1.59 | 25.0 | 188.3 | schematic |
+    | Q7 | switch charge of note 38 | not run | not run | not run | 4.10 | 0.700 / 0.719 / 0.694 | 0.126 | 0.73 | 1.05 | 26.7 | not run | schematic |
+    | J | B20 with Q7's switches (SE 0.42, SX PMOS 0.42 on PH2DB) | 6.02 / 32.79 | 0.680 | 98.3 | 3.86 | 0.675 / 0.687 / 0.669 | 0.142 | 0.76 | 1.12 | 32.8 | 197.2 | schematic |
+    | A drawn | A in the compact core | not run | not run | not run | 5.46 | 0.630 / 0.651 / 0.630 | 0.142 | 0.90 | 1.20 | 39.3 | 232.2 | extracted |
+| J drawn | J with SE 0.63 | not run | not run | not run | 5.14 | not run | 0.170 | 0.76 | 1.22 | 53.0 | 259.3 | extracted |
+    | J2 drawn | J with N 1.2, SE 0.84, ML 0.42/0.75 | 5.77 / 30.38 | 0.700 | 48.9 | 5.39 | 0.614 / 0.636 / 0.611 | 0.162 | 0.98 | 1.31 | 33.5 | 243.8 | extracted |
+
+    At L = 0.9 um the inverters give about 5.1 uS of gm per fF of their
+    gate at ss in every sizing, and no bias leg or PMOS header moved the
+    tt-to-ss current ratio from 5.3 to 5.8 (84 leg and header sizings,
+    scratch DC runs), so speed at ss does not come from the leg. What
+    helped was in the loop and the swing. B11's header sits in series with
+    the PMOS that pulls the winning node up, and its last swing (30 mV to
+    90%) takes 2.76 ns against A's 2.08. B1's smaller PMOS lowers the trip
+    point but slows that swing to 2.23 ns. More current past N 1.5 buys
+    nothing (B14), and a long leg with wider inverters loses the noise at
+    ff (C4, 0.638 mV). The SX PMOS at minimum alone lowers the slope but
+    slows the swing (B3). A waveform of A at ss shows why: from 40 to
+    116 mV of A-B the SX NMOS that feeds the rising node carries only 0.6
+    to 0.75 uA, near its threshold with its source at VM, and the SX
+    PMOS conducts only once DR is above about 1.0 V. Fix: a 0.84 um PMOS
+    from each gate node to VDD, gated by the other half's set or reset
+    inverter once that half's detector has tripped, and the SX NMOS at
+    1.26 um (B17, B20). A 0.42 um pull-up gave 4.08 ns and a 1.26 um one
+    4.03 ns.
+
+    No candidate read a slope of 0.12 or less at ff on the 50 samples,
+    A included (0.191), so none met the condition to be drawn on its own.
+    The fixed draws lean one way: a noise-free sensitivity estimate (10 mV
+    on the NMOS, PMOS and leg gates in turn, weighted by their threshold
+    sigmas) gives A 0.121, B20 0.114 and B21 0.112, 0.07 under their
+    50-sample slopes, and the draws are paired across these netlists (d
+    correlates 0.998 sample by sample between A and B10). The footer's
+    step also weighs the two devices differently: with it held off the
+    NMOS and PMOS shares of their d are both 0.14, with it 0.195 and 0.107.
+    J, B20 with Q7's switches, reads 0.142 / 0.108 / 0.094 at ff / tt /
+    ss and 1.12 / 0.91 / 0.75 mV of offset (13.8 / 8.6 / 16.5 aC at tt /
+    ss / ff, schematic, run T), the lowest tres at ss (3.86 ns) and noise
+    of 0.669 mV or more, so J is the one drawn. Its tt cost against A is
+    10.1 uW on the schematic (197.2 against 187.1 uW, pattern bench at
+    tt), 2.3 uA a latch more in equalization, as the budget of 4.0 uW per
+    uA gives. Drawn, J missed the power row, and the latch that is drawn
+    is J2 (note 43). In the drawn rows A's noise at tt and ss, its
+    equalize residual and its power are of the first compact cut, before
+    the wiring cuts of note 41; the last row is run J.
+
+43. **Latch J drawn: over the power row, and SE too narrow for the drawn
+    loop.** Drawn by the compact script (run J0 below), J with SE at
+    0.42 um read 1.07 mV of offset at ff (slope 0.174, 0.58 mV not
+    following d, 13.4 aC, 50 samples) and 5.11 ns at ss, but 80 uV of
+    equalize residual at ss against the locked 60 uV, where its schematic
+    reads 33 uV. A scratch rerun of its extracted deck with groups of
+    wiring capacitors removed read 30.7 uV with none, 36.0 uV without
+    the wiring on A and B, and 5.11 ns against 3.97 ns for tres: the
+    drawn loop's capacitance, not the drawing's balance, sets both. SE
+    at 0.63 um took the residual to 53 uV, with 1.03 / 0.88 / 1.22 mV
+    of offset at tt / ss / ff and 5.14 ns. The pattern bench then read
+    259.3 uW at tt against 250 uW: the latches 199.4 uW (34.4 uA a latch
+    in equalization against 30.6 uA in run I), the generator 50.7 uW,
+    because the set and reset lines that now cross the axis to the
+    pull-ups carry 15.4 fF each, PH2D 14.4 fF and PH2B's through line
+    6.1 fF a latch. Tried (pattern at tt and eqres at ss, extracted,
+    scratch runs): the bias leg at L = 0.7 and 0.8 um with N 1.5, 255.1
+    and 251.3 uW and 62 and 61 uV; N 1.5, SE 0.84 um and ML 0.8 um,
+    251.9 uW and 57.9 uV; N 1.2, SE 0.84 um and ML 0.6 um, 249.1 uW and
+    38.2 uV. Fix: J2, that is J with the inverter NMOS back at 1.2 um,
+    SE at 0.84 um and the bias leg at L = 0.75 um. The leg at 0.8 um read
+    242.2 uW and 32.7 uV, but put the tied gate's contact 0.18 um from a
+    rail stub's, which Magic and KLayout flag, so the drawn leg is 0.75 um
+    long. Drawn, J and J2 take 638.8 and 635.6 um2 against A's 502.4 um2,
+    because the turned-round dummy needs a strip of its own, SN and RN
+    cross the axis to the pull-ups, and PH2B passes through as a labelled
+    line. J2 gives back the speed that N 1.5 bought: 5.39 ns at ss (PH2 to
+    PH2D 0.90 ns, to 30 mV 1.74 ns, to 90% 2.75 ns), 243.8 uW at tt, 33.5 uV
+    of equalize residual at ss and 1.14 / 0.90 / 1.31 mV of offset at tt /
+    ss / ff, with 19.4 / 11.9 / 22.3 aC of charge mismatch. Noise at -40 C
+    is 0.614 / 0.636 / 0.611 mV at tt / ss / ff, under the 0.62 mV budget at
+    tt and ff (run J).
 
 ## Model (model/hual_model.py)
 
@@ -479,6 +628,20 @@ note says otherwise; each names the bench or scratch run that gave it.
     are at their lines' floor, and the latches' share is bound by the
     noise row (note 30).
 
+42. **The compact latch shortened the gap at ff.** The compact core puts
+    about 2 fF less wiring on PH1 and PH1B in each latch, and SE is half
+    as wide, so the phase edges are faster and the feedback senses them
+    sooner: the shortest gap at ff, 1.95 V, -40 C fell from 0.331 ns
+    (run I) to 0.307 ns with latch A drawn compact, and to 0.28 ns with
+    any latch on its schematic (blk_ngen, scratch runs), against 0.3 ns.
+    Fix: the low-threshold delay PMOS of the feedback stages longer, K1
+    at L = 0.6 um (from 0.45) and K2 at 0.65 um (from 0.5). With latch A
+    drawn compact the gaps are 0.333 ns or more at ff and 0.893 ns or
+    less at ss, 1.5 V, 105 C, PH1 and PH2 8.10 ns or more, and PH2D comes
+    0.89 ns after PH2 at ss, 1.5 V, -40 C, against 0.85 ns before
+    (`signoff sim signoff/hual.toml blk_ngen --corner ff` and `--corner
+    ss`, scratch runs).
+
 ## Benches
 
 8. **The pattern bench's checks did nothing at first.** The first run printed
@@ -579,6 +742,39 @@ note says otherwise; each names the bench or scratch run that gave it.
     -40 C), because the inverter current that sets the power also sets the
     noise.
 
+41. **The channel-track template put 4.4 fF on each drain (R27, R36,
+    R37).** The latch's first layout ran every net of the core through
+    routing channels of met2 tracks: 3.7 fF of wiring on A and B and 4.3
+    to 4.5 fF on DL and DR, of which 0.95 fF coupled DL to DR
+    (`signoff extract signoff/hual_es.toml hual_es`, summing each net's
+    capacitors). Fix: a compact core. The inverters, SE, its dummy, SX,
+    CG and the core's detector devices sit in one NMOS and one PMOS strip
+    on each side of the axis, with the latch nodes on short lines between
+    the two rows, DR's line on met2 beside B's met1 line, and one bridge
+    pair over the axis for the drains (DR's on met2, DL's the same shape
+    mirrored on met1). The bias legs, footers and output latch keep the
+    outer strips and the channels. Supply straps on met2 over the core's
+    rows keep the channels' phase tracks off the bridges, because a few aF
+    more of one phase on one drain moved the flip point by about 0.1 mV
+    (a scratch configuration with the extracted couplings made equal took
+    a first cut's 0.42 mV at tt to 0.03 mV). On latch A the compact core
+    is 502.4 um2 against 621.6 um2, with 2.16 fF of wiring on A and B,
+    1.37 and 1.36 fF on DL and DR and 0.29 fF from DL to DR; offset sigma
+    at ff reads 1.20 mV (slope 0.142, 0.90 mV not following d, 50
+    samples), tres at ss 5.46 ns against 6.69 ns and noise at ff, -40 C
+    0.630 mV against 0.603 mV (extracted). Minimum-width lines between
+    the rows, DR's line moved to met2 and one bridge copy removed took
+    DL and DR from 1.46 to 1.37 fF and A from 2.28 to 2.16 fF. Budgets
+    missed: C_A is 3.2 fF over the schematic's (1.5 fF budget) and DL
+    and DR carry about 1.4 fF of wiring against 0.3 fF. What keeps them
+    there: the PMOS inverter's drain cannot line up with the NMOS one,
+    because the SX PMOS holds the place next to the axis, so DL and A run
+    side by side for about 2 um (0.38 fF); the 0.9 um gate end caps, stems
+    and pads put about 1.4 fF of A on the supplies; the li1 columns that
+    join the NMOS and PMOS cross-switch drains couple to each other and to
+    the opposite gate node. Moving the cross switches, so that the
+    inverter drains line up and the bridges shrink, is the next step.
+
 ## XOR tree (hual_xor4)
 
 19. **Held data nodes dipped when a select flipped.** The first rewrite for
@@ -663,3 +859,15 @@ Run P1: `signoff sim signoff/hual.toml pattern --corner tt --at imb_mv=1
 Run I: `signoff run signoff/hual.toml` on the working tree of the commit
 that the README's results name, with the XOR of note 33, the generator of
 note 34 and the model's search of note 28.
+Run Q: `signoff sim signoff/hual.toml offset --corner CORNER --schematic
+--samples 50`, then `make offset-summary` on its folder, on edited copies of
+the latch's schematic that the repository does not keep (note 38).
+Run J0: `signoff sim signoff/hual.toml BENCH` and `signoff run
+signoff/hual_es.toml` on latch J drawn, and on its variants of note 43,
+scratch copies that the repository does not keep.
+Run J: `.ci/run` on a clean clone of the commit that the README's results
+name, with an empty HOME (latch J2, the generator of note 42).
+Run T: `signoff sim signoff/hual.toml BENCH --schematic` on edited copies of
+the latch's schematic that the repository does not keep: tres at ss, noise
+at -40 C at each corner, offset with 50 samples at ff, eqres at ss, pattern
+at tt and 1 mV (note 39).
