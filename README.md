@@ -104,7 +104,8 @@ reset line, pulls the winning node up once the other node's detector has
 tripped.
 
 Extracted wiring capacitance of the latch's nodes (`signoff extract
-signoff/hual_es.toml hual_es`, the sum of each net's capacitors; device
+signoff/hual_es.toml hual_es` on commit 962d44f, the layout of run J, and on
+run I's layout; the sum of each net's capacitors; device
 junctions are in the device parameters), against run I's channel-track
 layout:
 
@@ -145,7 +146,7 @@ bench's calibration):
 | ff | 5.48 mV | 1.31 mV | 0.162 | 0.98 mV | 22.8 fF | 22.3 aC |
 
 Which margins gave way. tres_slow's 4 ns is not reached: J read 3.86 ns
-on its schematic and 5.11 ns drawn, and J2, which gives back J's wider
+on its schematic (run T) and 5.11 ns extracted (run J0, design-log note 43), and J2, which gives back J's wider
 inverter NMOS for the power row, reads 5.39 ns at ss (PH2 to PH2D 0.90 ns, to 30 mV 1.74 ns, to 90% of VDD 2.75 ns), against 6.69 ns in run I. The noise budget of
 0.62 mV is missed at tt and ff (the row's 0.6 mV is met), the offset
 budget of 1.0 mV is missed at tt and ff, and the 14 aC charge budget at tt and ff, because J2 takes SE back to 0.84 um for the equalize residual, and the 235 uW power aim gives way

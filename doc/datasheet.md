@@ -52,7 +52,8 @@ flip. Its second level is a static AOI22 on buffered copies of the two
 first-level outputs, not a transmission-gate stage. A transmission-gate
 second level selected by a wire and its local inverse conducts through both
 gates for one inverter delay after each select edge, and moved a held node
-by 12.7% of the supply at ff, 1.95 V, -40 C (design-log note 33). A
+by 12.7% of the supply at ff, 1.95 V, -40 C (run H, extracted, design-log
+note 33). A
 break-before-make select would cost about 1.5 gate delays on the slow path
 against the 1.5 ns delay budget. The static stage holds every node within
 6.0% of its rail and delays the tree 1.34 ns at ss (run J, extracted).
@@ -217,11 +218,11 @@ list of open items, with its reason.
 - Residual offset sigma is 1.31 mV at ff against 1.2 mV (1.14 and 0.90 mV
   at tt and ss). The part that does not follow d is 22 aC of switch charge
   at ff, with SE at 0.84 um for the equalize residual of the drawn latch,
-  and the drawn drains carry about 1.5 fF of wiring, which raises the
-  slope on d from 0.14 on the schematic to 0.16.
+  and the drawn drains carry about 1.5 fF of wiring (run J, extracted).
 - At ss, 1.5 V, -40 C a 0.2 mV decision reaches full level in 5.39 ns
-  against 4 ns. The latch's schematic of the fastest candidate reads
-  3.86 ns, and the drawn loop's capacitance costs more than 1 ns.
+  against 4 ns (run J, extracted). The schematic of the fastest candidate
+  reads 3.86 ns (run T of the design log), and the drawn loop's capacitance
+  costs more than 1 ns.
 - The post-processed min-entropy (stretch) is 0.95 to 0.96 per bit at ss.
 
 The noise (0.611 mV at ff, -40 C, against 0.6 mV) is met with little
