@@ -1,13 +1,7 @@
-* Fixture of the latch benches (offset, tres, eqres): the latch under test XD
-* (hual_es) clocked by the real phase generator (hual_ngen), which a 50 MHz
-* clock drives through 1 kohm and a two-stage driver of kit devices; the core
-* supply ramps from 0. The phase lines also carry what the other three
-* latches, the flip-flop and hual_core's wiring put on them; Q and QB carry
-* the XOR tree's inputs. Imbalances reach A and B through 1 fF from 1 kohm
-* sources: in cycle c (c = 1..5) node A steps by +s<c>/2 and node B by -s<c>/2
-* (s<c> in mV of A-B; kc converts to source volts, found by the calibration
-* run), landing at PH1 falling at the cell (tph1f into the cycle) and
-* returning 12 ns later, inside the next equalization.
+* latch bench fixture: one latch and the phase generator, 50 MHz clock
+* Steps of +s<c>/2 on A and -s<c>/2 on B (mV of A-B, kc volts per mV from the
+* calibration) land at PH1 falling at the cell in cycle c and return 12 ns
+* later, inside the next equalization.
 .param tper=20n
 .param tph1f=10.5n
 .param kc=0.08
@@ -27,15 +21,13 @@ XDN2 clk ck1 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2
 XG vddc 0 clk ph1 ph1b ph2 ph2b ph2d hual_ngen
 XD vddc 0 ph1 ph1b ph2 ph2b ph2d a b q qb hual_es
 
-* three more latches (7.5 fF on PH1, 4.7 fF on PH1B, 2.9 fF on PH2, 3.1 fF on
-* PH2B, 13 fF on PH2D each, extracted, tt), the flip-flop's clock input on
-* PH2B (1.6 fF), hual_core's wire loads
+* the other three latches, extracted at tt, the flip-flop on PH2B and the wiring
 CLPH1 ph1 0 {22.4f + 5f*sw_fox_cap}
 CLPH1B ph1b 0 {14.1f + 5f*sw_fox_cap}
 CLPH2 ph2 0 {8.7f + 5f*sw_fox_cap}
 CLPH2B ph2b 0 {10.8f + 15f*sw_fox_cap}
 CLPH2D ph2d 0 {39f + 5f*sw_fox_cap}
-* the XOR tree's input (2.1 and 1.8 fF, tt) and the wire from an outer latch
+* XOR tree input and the wire from an outer latch
 CLQ q 0 {2.1f + 15f*sw_fox_cap}
 CLQB qb 0 {1.8f + 15f*sw_fox_cap}
 

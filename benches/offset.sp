@@ -13,5 +13,6 @@ echo "memory_mv = $&memory_mv"
 echo "d_mv = $&d_mv"
 echo "ca_ff = $&ca_ff"
 echo "tph1f_ns = $tph1f_s"
+echo "search_runs = $flip_runs_s"
 .endc
 .end
