@@ -260,7 +260,6 @@ def tres_predicted(tau_before, tau_after, footer_delay, start, tail, level=200e-
 # block runs
 GROUPS = 3
 PER_GROUP = 4
-ITERATIONS = 8
 # four cycles: to the end of the fourth cycle's evaluation, about 101 ns
 TRAN_NS = 102
 BOUND_MV = 10.0
@@ -328,114 +327,102 @@ def group_deck(header, cells, groups):
     return "\n".join(lines) + "\n"
 
 
-SEARCH_WIDTH_MV = 2 * BOUND_MV / 2 ** ITERATIONS
-# the pair's search starts within this of Q's flip points
-WINDOW_MV = 0.25
-# trial after a forced 1 (p) and after a forced 0 (m); read on Q (q), which
-# is what the capture flip-flop takes, and on the sign of A-B (y), the pair's
-# own decision
+SEARCH_WIDTH_MV = 2 * BOUND_MV / 2 ** 8
+SEARCH_RUNS = 16
+SECANT_STEPS = 6
+# A-B read every 0.25 ns from 0.5 ns after the trial's step
+READS = 24
+READ_START_S = 0.5e-9
+READ_STEP_S = 0.25e-9
 DIRECTIONS = ("p", "m")
-READS = ("q", "y")
 
 
 def search(latches, run, read):
-    """Control lines of the flip-point bisections, on Q and on the pair.
+    """Control lines of the flip-point search, on the pair and on Q.
 
-    Each run takes one trial of each latch after a forced 1 and one after a
-    forced 0, and both Q and the pair read it. The first ITERATIONS runs
-    bisect Q's brackets, from +-BOUND_MV to SEARCH_WIDTH_MV; every trial that
-    falls inside a pair bracket halves that too, so while Q's and the pair's
-    flip points share a bracket they cost no run of their own. The runs after
-    them bisect what is left of each pair bracket, at most ITERATIONS more,
-    stopping when every one is SEARCH_WIDTH_MV wide. Their trials keep to a
-    window, Q's two flip points widened by WINDOW_MV on each side, and a
-    window that the bracket has left grows by its width on each side; the
-    window only places the trials, every bracket end is a decision. They fall
-    on Q's grid, the multiples of SEARCH_WIDTH_MV, so that the pair's brackets
-    end as narrow as Q's.
+    Every run takes one trial of each latch after a forced 1 (p) and one
+    after a forced 0 (m). Each trial has two brackets from +-BOUND_MV: the
+    pair's (the sign of A-B) and Q's, and a decision narrows a bracket when
+    the trial lies inside it. The pair's bracket is closed first: the second
+    trial is 1 mV from the first toward it, and each next one is a secant
+    step on A-B, which is linear in the imbalance below about 100 mV while it
+    grows. The latest reading that both of the last two trials hold under
+    100 mV places the zero, and the trial goes 0.45 of the width past it to
+    the wider side. Q's bracket is then closed the same way. At ss Q's flip
+    point lies past the pair's, where the decision comes too late for the
+    output latch, so a secant zero beyond the bracket steps on from the
+    nearer end instead, twice as far each time. A step past the bracket's
+    middle, or any after SECANT_STEPS, bisects. The search stops when every
+    bracket is SEARCH_WIDTH_MV wide, after SEARCH_RUNS runs at most.
 
     run: lines that simulate the trials whose amplitudes (mV) alterparam set,
-    p<n> and m<n>, from the set variables tp<n> and tm<n>; read(n): lines that
-    leave latch n's decisions, 0 or 1, in oqp, oqm, oyp and oym (Q and the
-    pair, after a 1 and after a 0). It leaves xp<n>, xm<n> (Q) and yp<n>,
-    ym<n> (the pair), and in<n>: 0 when a flip point is beyond BOUND_MV or a
-    pair bracket is still wide, and then all four at 1e6 mV."""
-    brackets = [(r, d) for r in READS for d in DIRECTIONS]
-    narrow = f"{1.5 * SEARCH_WIDTH_MV:g}"
-    step = f"{SEARCH_WIDTH_MV:g}"
-    c = []
-    for n in latches:
-        for r, d in brackets:
-            c += [f"set l{r}{d}{n} = {-BOUND_MV:g}", f"set h{r}{d}{n} = {BOUND_MV:g}"]
+    p<n> and m<n>, from the vector trial; read(n, j): lines that leave latch
+    n's readings in now (READS each, for slot j after a 1 and j + 1 after a
+    0) and its decisions, 0 or 1, in dq and dy at j and j + 1 (Q and the
+    pair). It leaves xp<n>, xm<n> (Q) and yp<n>, ym<n> (the pair), and
+    in<n>: 0 when a flip point is beyond BOUND_MV or a bracket is still
+    wide, and then all four at 1e6 mV."""
+    latches = list(latches)
+    slots = 2 * len(latches)
+    width = f"{SEARCH_WIDTH_MV:g}"
+    c = ["setplot const", f"let width = {width}", "let near = 0.45*width"]
+    for name, value in (("lq", -BOUND_MV), ("hq", BOUND_MV), ("ly", -BOUND_MV), ("hy", BOUND_MV),
+                        ("trial", 0), ("last", 0), ("dq", 0), ("dy", 0), ("moves", 0)):
+        c.append(f"let {name} = vector({slots})*0 + {value:g}")
+    c += [f"let reach = vector({slots})*0 + 2*near", f"let now = vector({slots * READS})*0",
+          f"let prev = vector({slots * READS})*0", "let runs = 0", f"let goal = vector({slots})*0", "setplot"]
 
-    def take(n, reads):
-        # a trial on a bracket's end, or outside it, tells that bracket nothing
-        lines = []
-        for r in reads:
-            for d in DIRECTIONS:
-                lines += [f"if ($t{d}{n} gt $l{r}{d}{n}) * ($t{d}{n} lt $h{r}{d}{n})",
-                          f"if o{r}{d}", f"set h{r}{d}{n} = $t{d}{n}", "else",
-                          f"set l{r}{d}{n} = $t{d}{n}", "end", "end"]
-        return lines
-
-    def count_wide():
-        lines = ["let wide = 0"]
-        for n in latches:
-            lines += [f"let wide = wide + (($hy{d}{n} - $ly{d}{n}) gt {narrow})" for d in DIRECTIONS]
-        return lines
-
-    # Q's bisection, the pair reading the same trials
-    c.append("foreach it " + " ".join(str(i + 1) for i in range(ITERATIONS)))
-    for n in latches:
-        for d in DIRECTIONS:
-            c += [f"let x = ($lq{d}{n} + $hq{d}{n})/2", f"set t{d}{n} = $&x", f"alterparam {d}{n} = $t{d}{n}"]
+    c.append(f"while runs lt {SEARCH_RUNS}")
+    for j, n in enumerate(latches):
+        for d, direction in enumerate(DIRECTIONS):
+            c += [f"let x = trial[{2 * j + d}]", f"set t{direction}{n} = $&x",
+                  f"alterparam {direction}{n} = $t{direction}{n}"]
     c += run
-    for n in latches:
-        c += read(n) + take(n, READS)
-    c += ["end", f"set search_runs = {ITERATIONS}"]
+    for j, n in enumerate(latches):
+        c += read(n, 2 * j)
 
-    # what is left of the pair's brackets
-    for n in latches:
-        c += [f"let qp = ($lqp{n} + $hqp{n})/2", f"let qm = ($lqm{n} + $hqm{n})/2",
-              "let lo = qp", "let hi = qm", "if qm lt qp", "let lo = qm", "let hi = qp", "end",
-              f"let lo = lo - {WINDOW_MV:g}", f"let hi = hi + {WINDOW_MV:g}"]
-        for d in DIRECTIONS:
-            c += [f"set wl{d}{n} = $&lo", f"set wh{d}{n} = $&hi"]
-    c.append("foreach it " + " ".join(str(i + 1) for i in range(ITERATIONS)))
-    c += count_wide() + ["if wide eq 0", "break", "end"]
-    for n in latches:
-        for d in DIRECTIONS:
-            clip = [f"let lo = $ly{d}{n}", f"let hi = $hy{d}{n}",
-                    f"if $wl{d}{n} gt lo", f"let lo = $wl{d}{n}", "end",
-                    f"if $wh{d}{n} lt hi", f"let hi = $wh{d}{n}", "end"]
-            # a bracket still to close keeps its trial to the window
-            c += clip[:2] + [f"if (hi - lo) gt {narrow}"]
-            c += clip[2:] + [f"while (hi - lo) lt {step}",
-                         f"let span = $wh{d}{n} - ($wl{d}{n})",
-                         f"let w = $wl{d}{n} - span", f"set wl{d}{n} = $&w",
-                         f"let w = $wh{d}{n} + span", f"set wh{d}{n} = $&w"]
-            # on Q's grid, and a step inside the bracket at least
-            c += clip + ["end", "end", f"let x = floor((lo + hi)/(2*{step}) + 0.5)*{step}",
-                         f"let edge = $ly{d}{n} + {step}", "if x lt edge", "let x = edge", "end",
-                         f"let edge = $hy{d}{n} - {step}", "if x gt edge", "let x = edge", "end",
-                         f"set t{d}{n} = $&x", f"alterparam {d}{n} = $t{d}{n}"]
-    c += run
-    for n in latches:
-        c += read(n) + take(n, ("y",))
-    c += [f"let runs = {ITERATIONS} + $it", "set search_runs = $&runs", "end"]
-    c += count_wide() + ["echo \"search $search_runs $&wide\""]
+    # brackets, then the next trial of each slot
+    c += ["let open = 0", "let j = 0", f"while j lt {slots}", "let t = trial[j]",
+          "if (t gt lq[j]) * (t lt hq[j])", "if dq[j]", "let hq[j] = t", "else", "let lq[j] = t", "end", "end",
+          "if (t gt ly[j]) * (t lt hy[j])", "if dy[j]", "let hy[j] = t", "else", "let ly[j] = t", "end", "end",
+          "let lo = ly[j]", "let hi = hy[j]", "let u = dy[j]", "let on_q = 0",
+          "if (hi - lo) le width", "let lo = lq[j]", "let hi = hq[j]", "let u = dq[j]", "let on_q = 1", "end",
+          # a new bracket to close starts its steps afresh
+          "if on_q ne goal[j]", "let moves[j] = 0", "let reach[j] = 2*near", "end", "let goal[j] = on_q",
+          "let next = t", "if (hi - lo) gt width", "let open = open + 1", "let next = (lo + hi)/2",
+          "if runs eq 0", "let next = t + 1 - 2*u", "end",
+          "if (runs gt 0) * (moves[j] lt " + str(SECANT_STEPS) + ") * (abs(t - last[j]) gt 0)",
+          f"let k = {READS} - 1", "let found = -1", "while k ge 0",
+          f"let kd = k + j*{READS}", "let va = now[kd]", "let vb = prev[kd]",
+          "if (abs(va) lt 0.1) * (abs(vb) lt 0.1) * (abs(va - vb) gt 1e-6)",
+          "let found = kd", "break", "end", "let k = k - 1", "end",
+          "if found ge 0", "let va = now[found]", "let vb = prev[found]",
+          "let zero = t - va*(t - last[j])/(va - vb)",
+          "let step = zero + near", "if (zero - lo) gt (hi - zero)", "let step = zero - near", "end",
+          "let r = reach[j]", "if r gt (hi - lo)/2", "let r = (hi - lo)/2", "end",
+          "if zero ge hi", "let step = hi - r", "let reach[j] = 2*reach[j]", "end",
+          "if zero le lo", "let step = lo + r", "let reach[j] = 2*reach[j]", "end",
+          "if (step gt lo) * (step lt hi)", "let next = step", "let moves[j] = moves[j] + 1", "end",
+          "end", "end", "end",
+          "let last[j] = t", "let trial[j] = next", "let j = j + 1", "end",
+          "let prev = now", "let runs = runs + 1", "if open eq 0", "break", "end", "end"]
 
-    # a flip point beyond the bound keeps one end of its bracket: 1e6 mV
-    for n in latches:
-        inside = " * ".join(f"($l{r}{d}{n} gt {-BOUND_MV:g}) * ($h{r}{d}{n} lt {BOUND_MV:g})"
-                            for r, d in brackets)
-        closed = " * ".join(f"(($hy{d}{n} - $ly{d}{n}) le {narrow})" for d in DIRECTIONS)
-        c += [f"let inside = {inside} * {closed}"]
-        for r, d in brackets:
-            name = ("x" if r == "q" else "y") + d
-            c += [f"let {name} = ($l{r}{d}{n} + $h{r}{d}{n})/2", "if inside eq 0", f"let {name} = 1e6",
-                  "end", f"set {name}{n} = $&{name}"]
+    # a flip point beyond the bound keeps one end of its bracket, and a
+    # bracket still wide has no flip point: 1e6 mV
+    c += ["let wide = 0"]
+    for j, n in enumerate(latches):
+        slot = {d: 2 * j + k for k, d in enumerate(DIRECTIONS)}
+        inside = " * ".join(f"(l{r}[{s}] gt {-BOUND_MV:g}) * (h{r}[{s}] lt {BOUND_MV:g})"
+                            f" * ((h{r}[{s}] - l{r}[{s}]) le width)"
+                            for r in ("q", "y") for s in slot.values())
+        c += [f"let inside = {inside}", "let wide = wide + (inside eq 0)"]
+        for r in ("q", "y"):
+            for d, s in slot.items():
+                name = ("x" if r == "q" else "y") + d
+                c += [f"let {name} = (l{r}[{s}] + h{r}[{s}])/2", "if inside eq 0", f"let {name} = 1e6",
+                      "end", f"set {name}{n} = $&{name}"]
         c.append(f"set in{n} = $&inside")
+    c.append("echo \"search $&runs $&wide\"")
     return c
 
 
@@ -447,7 +434,7 @@ def control(groups):
             + " " + " ".join(f"v(na{n}) v(nb{n}) v(nq{n})" for n in latches))
     c = [".control", save]
 
-    # PH1 falling at each group's cells
+    # PH1 falling at the cells
     c += ["alterparam s1 = 8", "tran 10p 35n 0 100p", "let vh = v(vddp)[0]/2"]
     for g in range(groups):
         c += [f"meas tran tph1_{g} when v(ph1_{g})=$&vh fall=1 from=20n",
@@ -469,20 +456,26 @@ def control(groups):
               f"set k{n}_s = $&kv", f"set ca{n}_s = $&ca", f"set d{n}_s = $&dmv",
               f"alterparam k{n} = $k{n}_s"]
 
-    # Flip points by bisection, read 9 ns after the step as the offset bench
-    # reads them: cycle 1 forces a 1 and cycle 2 is the trial after it (p),
-    # cycle 3 forces a 0 and cycle 4 is the trial after it (m).
+    # Flip points, read 9 ns after the step as the offset bench reads them:
+    # cycle 1 forces a 1 and cycle 2 is the trial after it (p), cycle 3
+    # forces a 0 and cycle 4 is the trial after it (m).
     c += [f"alterparam s1 = {FORCE_MV:g}", f"alterparam s3 = {-FORCE_MV:g}"]
     run = ["reset", save, f"tran 10p {TRAN_NS}n 0 100p", "let vh = v(vddp)[0]/2"]
-    for g in range(groups):
-        run += [f"let t2_{g} = 2*20e-9 + $t{g}_s + 9e-9", f"let t4_{g} = 4*20e-9 + $t{g}_s + 9e-9"]
 
-    def read(n):
+    def read(n, j):
         g = group_of[n]
-        return [f"let sab = v(na{n}) - v(nb{n})",
-                f"meas tran mq2 find v(nq{n}) at=$&t2_{g}", f"meas tran mq4 find v(nq{n}) at=$&t4_{g}",
-                f"meas tran ms2 find sab at=$&t2_{g}", f"meas tran ms4 find sab at=$&t4_{g}",
-                "let oqp = mq2 gt vh", "let oqm = mq4 gt vh", "let oyp = ms2 gt 0", "let oym = ms4 gt 0"]
+        return [f"let t2 = 2*20e-9 + $t{g}_s", f"let t4 = 4*20e-9 + $t{g}_s",
+                "let td2 = t2 + 9e-9", "let td4 = t4 + 9e-9",
+                f"let sab = v(na{n}) - v(nb{n})", "let k = 0", f"while k lt {READS}",
+                f"let ta = t2 + {READ_START_S:g} + {READ_STEP_S:g}*k",
+                f"let tb = t4 + {READ_START_S:g} + {READ_STEP_S:g}*k",
+                "meas tran ra find sab at=$&ta", "meas tran rb find sab at=$&tb",
+                f"let ka = k + {j * READS}", f"let kb = k + {(j + 1) * READS}",
+                "let now[ka] = ra", "let now[kb] = rb", "let k = k + 1", "end",
+                f"meas tran mq2 find v(nq{n}) at=$&td2", f"meas tran mq4 find v(nq{n}) at=$&td4",
+                "meas tran ms2 find sab at=$&td2", "meas tran ms4 find sab at=$&td4",
+                f"let dq[{j}] = mq2 gt vh", f"let dq[{j + 1}] = mq4 gt vh",
+                f"let dy[{j}] = ms2 gt 0", f"let dy[{j + 1}] = ms4 gt 0"]
 
     c += search(latches, run, read)
 
@@ -644,8 +637,8 @@ def read_groups(text, groups):
 
 
 def read_search(text):
-    """Runs the flip-point search took and the pair brackets it left wider than
-    its width (their latches are flagged), from its one 'search RUNS WIDE' line."""
+    """Runs the flip-point search took and the latches it left without a flip
+    point (beyond the bound or still wide), from its one 'search RUNS WIDE' line."""
     found = re.findall(r"^search (.*)$", text, re.M)
     if len(found) != 1:
         raise ModelError(f"expected one 'search' line, found {len(found)}")
@@ -653,8 +646,8 @@ def read_search(text):
     if len(fields) != 2:
         raise ModelError(f"garbled line: 'search {found[0]}'")
     runs, wide = (number(f, "search") for f in fields)
-    if runs != int(runs) or not ITERATIONS <= runs <= 2 * ITERATIONS:
-        raise ModelError(f"search: {fields[0]} runs, not {ITERATIONS} to {2 * ITERATIONS}")
+    if runs != int(runs) or not 1 <= runs <= SEARCH_RUNS:
+        raise ModelError(f"search: {fields[0]} runs, not 1 to {SEARCH_RUNS}")
     if wide != int(wide) or wide < 0:
         raise ModelError(f"search: {fields[1]} wide brackets")
     return int(runs), int(wide)

@@ -207,7 +207,7 @@ class Reading(unittest.TestCase):
         self.assertEqual(model.read_search("x\nsearch 11 0\n"), (11, 0))
         self.assertEqual(model.read_search("search 16 2\n"), (16, 2))
         for bad in ("", "search 11 0\nsearch 11 0\n", "search 11\n", "search 11 0 0\n",
-                    "search 7 0\n", "search 17 0\n", "search 9.5 0\n", "search x 0\n",
+                    "search 0 0\n", "search 17 0\n", "search 9.5 0\n", "search x 0\n",
                     "search 16 -1\n", "search 16 0.5\n"):
             with self.assertRaises(model.ModelError, msg=bad):
                 model.read_search(bad)
@@ -267,13 +267,18 @@ FLIPS = {
 }
 
 
-def run_search(flips):
+def run_search(flips, gain=0.05):
     """The search's control lines on a stand-in for the group deck: each latch
-    decides 1 when its trial is above the flip point that belongs to it."""
-    def read(n):
+    decides 1 when its trial is above the flip point that belongs to it, and
+    its A-B grows in proportion to the trial's distance from the pair's."""
+    def read(n, j):
         qp, qm, yp, ym = flips[n]
-        return [f"let oqp = $tp{n} gt {qp}", f"let oqm = $tm{n} gt {qm}",
-                f"let oyp = $tp{n} gt {yp}", f"let oym = $tm{n} gt {ym}"]
+        lines = []
+        for slot, flip in ((j, yp), (j + 1, ym)):
+            lines += ["let k = 0", f"while k lt {model.READS}", f"let kd = k + {slot * model.READS}",
+                      f"let now[kd] = {gain}*(1 + k)*(trial[{slot}] - ({flip}))", "let k = k + 1", "end"]
+        return lines + [f"let dq[{j}] = $tp{n} gt {qp}", f"let dq[{j + 1}] = $tm{n} gt {qm}",
+                        f"let dy[{j}] = $tp{n} gt {yp}", f"let dy[{j + 1}] = $tm{n} gt {ym}"]
     lines = ["* search", "V1 a 0 1", "R1 a 0 1k", ".param " + " ".join(f"p{n}=0 m{n}=0" for n in flips),
              ".control"]
     lines += model.search(list(flips), ["op"], read)
@@ -293,15 +298,6 @@ def run_search(flips):
     return model.read_search(text), found
 
 
-def bisect(flip, iterations=model.ITERATIONS):
-    """The plain bisection's answer, the middle of its last bracket."""
-    lo, hi = -model.BOUND_MV, model.BOUND_MV
-    for _ in range(iterations):
-        mid = (lo + hi) / 2
-        lo, hi = (lo, mid) if mid > flip else (mid, hi)
-    return (lo + hi) / 2
-
-
 @unittest.skipUnless(shutil.which("ngspice"), "needs ngspice")
 class Search(unittest.TestCase):
     def test_each_flip_point_found(self):
@@ -312,31 +308,25 @@ class Search(unittest.TestCase):
             self.assertEqual(inside, 1)
             for value, flip in zip(values, FLIPS[n]):
                 self.assertLessEqual(abs(value - flip), half + 1e-4, msg=(n, values))
-            # Q's flip points are the plain bisection's, run for run
-            for value, flip in zip(values[:2], FLIPS[n][:2]):
-                self.assertAlmostEqual(value, bisect(flip), delta=1e-4)
         self.assertEqual(found[2][-1], 0)
         self.assertEqual(found[2][:4], [1e6] * 4)
-        self.assertEqual(wide, 0)
-        self.assertLessEqual(runs, 2 * model.ITERATIONS)
+        self.assertEqual(wide, 1)
+        self.assertLessEqual(runs, model.SEARCH_RUNS)
 
-    def test_no_extra_runs_when_q_and_the_pair_agree(self):
+    def test_few_runs_when_q_and_the_pair_agree(self):
+        # a linear A-B places the flip point at the first secant step
         (runs, wide), found = run_search({0: (0.3,) * 4, 1: (-0.77,) * 4})
-        self.assertEqual((runs, wide), (model.ITERATIONS, 0))
+        self.assertEqual(wide, 0)
+        self.assertLessEqual(runs, 4)
         self.assertAlmostEqual(found[1][2], -0.77, delta=model.SEARCH_WIDTH_MV / 2)
 
-    def test_pair_near_q_costs_few_runs(self):
-        # 0.2 mV apart at most, as at ss: the window holds them
-        (runs, wide), found = run_search({0: (0.21, 0.77, 0.50, 0.70), 1: (-0.12, 0.37, 0.04, 0.31)})
-        self.assertLessEqual(runs, model.ITERATIONS + 3)
-        self.assertAlmostEqual(found[1][2], 0.04, delta=model.SEARCH_WIDTH_MV / 2)
-
-    def test_a_pair_bracket_left_wide_flags_its_latch(self):
-        # 9.4 mV from Q: past the runs that the search has
-        (runs, wide), found = run_search({0: (0.5, 0.6, 9.9, 9.9), 1: (0.3,) * 4})
-        self.assertEqual((runs, wide), (2 * model.ITERATIONS, 2))
-        self.assertEqual(found[0], [1e6] * 4 + [0])
-        self.assertEqual(found[1][-1], 1)
+    def test_q_past_the_pair_costs_few_runs(self):
+        # Q's flip point 0.2 to 0.3 mV past the pair's, as at ss
+        (runs, wide), found = run_search({0: (0.21, 0.77, 0.01, 0.50), 1: (-0.12, 0.37, -0.4, 0.12)})
+        self.assertEqual(wide, 0)
+        self.assertLessEqual(runs, 9)
+        self.assertAlmostEqual(found[1][0], -0.12, delta=model.SEARCH_WIDTH_MV / 2)
+        self.assertAlmostEqual(found[1][2], -0.4, delta=model.SEARCH_WIDTH_MV / 2)
 
 
 class Deck(unittest.TestCase):
@@ -350,7 +340,7 @@ class Deck(unittest.TestCase):
     def test_forcing_signs(self):
         lines = model.control(1).split("\n")
         force = model.FORCE_MV
-        search = lines.index("foreach it " + " ".join(str(i + 1) for i in range(model.ITERATIONS)))
+        search = lines.index(f"while runs lt {model.SEARCH_RUNS}")
         # the search: a 1 forced in cycle 1 before trial p, read in cycle 2 as
         # the decision after a 1, and a 0 in cycle 3 before trial m, read in cycle 4
         setup = lines[lines.index("alterparam s1 = 8"):search]
@@ -360,9 +350,9 @@ class Deck(unittest.TestCase):
         body = lines[search:]
         self.assertIn("alterparam p0 = $tp0", body)
         self.assertIn("alterparam m0 = $tm0", body)
-        for line in ("let t2_0 = 2*20e-9 + $t0_s + 9e-9", "meas tran mq2 find v(nq0) at=$&t2_0",
-                     "meas tran ms2 find sab at=$&t2_0", "let oqp = mq2 gt vh", "let oyp = ms2 gt 0",
-                     "meas tran ms4 find sab at=$&t4_0", "let oym = ms4 gt 0"):
+        for line in ("let t2 = 2*20e-9 + $t0_s", "let td2 = t2 + 9e-9", "meas tran mq2 find v(nq0) at=$&td2",
+                     "meas tran ms2 find sab at=$&td2", "let dq[0] = mq2 gt vh", "let dy[0] = ms2 gt 0",
+                     "meas tran ms4 find sab at=$&td4", "let dy[1] = ms4 gt 0"):
             self.assertIn(line, body)
         # the resolution run: a 0 forced before the rising trial 0.2 mV above
         # the pair's flip point after a 0, a 1 before the falling trial below
