@@ -1,6 +1,6 @@
 # Hual: build and check targets. Every simulation goes through `signoff`, the
 # project's sign-off tool (see README.md); only SIGNOFF PASS is signed off.
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 VENV := build/venv
@@ -60,8 +60,8 @@ doc/%_layout.png: build/gds/%.gds layout/plot_layout.py
 # Datasheet curves from the last signoff run (offset samples, regeneration at ss),
 # and the latch's design-space plot from the table in doc/design-log.md
 datasheet-plots: venv
-	$(VENV)/bin/python benches/plot_datasheet.py build/signoff/hual/spec
-	$(VENV)/bin/python benches/plot_study.py
+	$(VENV)/bin/python scripts/plot_datasheet.py build/signoff/hual/spec
+	$(VENV)/bin/python scripts/plot_study.py
 
 # The post-processor through the stock flow by hand (signoff runs flow/flow.py itself)
 flow:
@@ -70,23 +70,23 @@ flow:
 # Generated sources, committed with their generator
 generated: benches/pattern_sources.inc
 
-benches/pattern_sources.inc: benches/gen_pattern.py tests/cases/pattern64.txt
-	$(PYTHON) benches/gen_pattern.py tests/cases/pattern64.txt > $@
+benches/pattern_sources.inc: scripts/gen_pattern.py tests/cases/pattern64.txt
+	$(PYTHON) scripts/gen_pattern.py tests/cases/pattern64.txt > $@
 
 check-generated:
 	@mkdir -p build
-	@$(PYTHON) benches/gen_pattern.py tests/cases/pattern64.txt > build/pattern_sources.check
+	@$(PYTHON) scripts/gen_pattern.py tests/cases/pattern64.txt > build/pattern_sources.check
 	@cmp -s build/pattern_sources.check benches/pattern_sources.inc \
 	  || { echo "benches/pattern_sources.inc is stale: run make generated"; exit 1; }
 	@echo "generated files are current"
 
 # d against the residual offset, per corner, from the last signoff run
 offset-summary:
-	$(PYTHON) benches/offset_summary.py build/signoff/hual/spec/offset
+	$(PYTHON) scripts/offset_summary.py build/signoff/hual/spec/offset
 
 # Measured time of each bench in the last signoff run (R15)
 bench-times:
-	$(PYTHON) benches/bench_times.py build/signoff/hual/spec
+	$(PYTHON) scripts/bench_times.py build/signoff/hual/spec
 
 # Block benches of the leaf cells (design aids, no row of their own)
 blocks:
@@ -95,19 +95,19 @@ blocks:
 
 # Crossings of the specification's ranges, outside CI: each block's shortest
 # bench once at slow and cold (1.5 and 1.95 V), fast and hot at 1.5 V, and the
-# kit's passives against the transistors (corners in benches/crossings.toml).
+# kit's passives against the transistors (corners in signoff/crossings.toml).
 # Each run's table is in build/signoff/crossings/CROSSING.BENCH/spec/table.md.
 CROSSING_BENCHES := eqres noise blk_ngen blk_xor4 blk_dff
 CROSSINGS := ss_cold_1v5:ss:1.5:-40 ss_cold_1v95:ss:1.95:-40 ff_hot_1v5:ff:1.5:105 \
   ff_rc_high:ff_rc_high:1.95:105 ss_rc_low:ss_rc_low:1.5:-40
 
 crossings:
-	signoff validate benches/crossings.toml
+	signoff validate signoff/crossings.toml
 	@mkdir -p build/signoff/crossings
 	@status=0; for b in $(CROSSING_BENCHES); do for x in $(CROSSINGS); do \
 	  set -- $$(echo $$x | tr ':' ' '); \
 	  echo "== $$b at $$1 ($$2, $$3 V, $$4 C)"; \
-	  signoff sim benches/crossings.toml $$b --corner $$2 --at vdd=$$3 --at temp=$$4 -j 2 \
+	  signoff sim signoff/crossings.toml $$b --corner $$2 --at vdd=$$3 --at temp=$$4 -j 2 \
 	    --out build/signoff/crossings/$$1.$$b > build/signoff/crossings/$$1.$$b.log 2>&1 \
 	    || status=1; \
 	  grep '^row' build/signoff/crossings/$$1.$$b.log || { status=1; tail -3 build/signoff/crossings/$$1.$$b.log; }; \

@@ -5,8 +5,8 @@ import tempfile
 import unittest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SCRIPT = os.path.join(ROOT, "benches", "bench_times.py")
-sys.path.insert(0, os.path.join(ROOT, "benches"))
+SCRIPT = os.path.join(ROOT, "scripts", "bench_times.py")
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
 
 import bench_times
 

@@ -6,10 +6,10 @@ import tempfile
 import unittest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SCRIPT = os.path.join(ROOT, "benches", "gen_pattern.py")
+SCRIPT = os.path.join(ROOT, "scripts", "gen_pattern.py")
 PATTERN = os.path.join(ROOT, "tests", "cases", "pattern64.txt")
 GENERATED = os.path.join(ROOT, "benches", "pattern_sources.inc")
-sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
 
 import gen_pattern
 

@@ -6,8 +6,8 @@ import tempfile
 import unittest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SCRIPT = os.path.join(ROOT, "benches", "plot_datasheet.py")
-sys.path.insert(0, os.path.join(ROOT, "benches"))
+SCRIPT = os.path.join(ROOT, "scripts", "plot_datasheet.py")
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
 
 import offset_summary
 import plot_datasheet

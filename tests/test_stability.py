@@ -7,8 +7,8 @@ import tempfile
 import unittest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SCRIPT = os.path.join(ROOT, "benches", "stability.py")
-sys.path.insert(0, os.path.join(ROOT, "benches"))
+SCRIPT = os.path.join(ROOT, "scripts", "stability.py")
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
 
 import stability
 

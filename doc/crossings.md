@@ -5,7 +5,7 @@ supply and high resistors and capacitors, and fast process with the hot end,
 the high supply and low resistors and capacitors. The crossings that these
 ranges also allow are run once, outside CI, by `make crossings`: each block's
 shortest bench at every crossing below, on the schematic. The corners that
-cross the passives are defined in `benches/crossings.toml`, which includes
+cross the passives are defined in `signoff/crossings.toml`, which includes
 `signoff/hual.toml`. Supply and temperature are set with `--at` on the ss and
 ff corners.
 

@@ -134,7 +134,7 @@ and at the corner's own temperature otherwise.
 
 ## Curves
 
-The curves below are made by `benches/plot_datasheet.py` (`make
+The curves below are made by `scripts/plot_datasheet.py` (`make
 datasheet-plots`) from run J's `values.csv`, its offset runs and the
 waveform that the tres bench writes at ss. All three are of the extracted
 latch.
