@@ -32,13 +32,4 @@ XMN_ks1 KSN S2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218
 XMP_q Q S1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMN_q Q S1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* wire loads
-Cw_ckb CKB VSS 0.5f
-Cw_ckp CKP VSS 0.5f
-Cw_m1 M1 VSS 0.2f
-Cw_m2 M2 VSS 0.2f
-Cw_s1 S1 VSS 0.2f
-Cw_s2 S2 VSS 0.1f
-Cw_q Q VSS 0.2f
-
 .ends hual_dff

@@ -10,22 +10,32 @@ PYTHON = os.environ.get("PYTHON_EXE", sys.executable)
 PORTS = {
     "hual_es": ["VDD", "VSS", "PH1", "PH1B", "PH2", "PH2B", "PH2D", "A", "B", "Q", "QB"],
     "hual_xor4": ["VDD", "VSS", "Q0", "QB0", "Q1", "QB1", "Q2", "QB2", "Q3", "QB3", "X"],
+    "hual_dff": ["VDD", "VSS", "D", "CK", "Q"],
 }
+# cells whose port labels sit on pin shapes (the latch labels its drawing layers)
+PINNED = ["hual_xor4", "hual_dff"]
 
-# reads back the GDS: top cell name and the text labels on it
+# reads back the GDS: top cell name, the text labels on it and those of them
+# that lie on a pin shape of their own layer
 READ_BACK = """
 import sys
 import klayout.db as db
 layout = db.Layout()
 layout.read(sys.argv[1])
 top = layout.top_cell()
-texts = set()
-for index in layout.layer_indexes():
-    for shape in top.shapes(index).each():
+texts = []
+pins = []
+for info in layout.layer_infos():
+    for shape in top.shapes(layout.layer(info)).each():
         if shape.is_text():
-            texts.add(shape.text.string)
+            texts.append((info.layer, shape.text))
+        elif info.datatype == 16:
+            pins.append((info.layer, shape.bbox()))
 print(top.name)
-print(" ".join(sorted(texts)))
+print(" ".join(sorted({text.string for _, text in texts})))
+print(" ".join(sorted({text.string for layer, text in texts
+                       if any(pin_layer == layer and box.contains(text.position())
+                              for pin_layer, box in pins)})))
 """
 
 
@@ -42,17 +52,25 @@ class DrawnCells(unittest.TestCase):
     def read_back(self, gds):
         result = run("-c", READ_BACK, gds)
         self.assertEqual(result.returncode, 0, result.stderr)
-        name, labels = result.stdout.splitlines()
-        return name, set(labels.split())
+        name, labels, pinned = result.stdout.split("\n")[:3]
+        return name, set(labels.split()), set(pinned.split())
 
     def test_every_port_labelled(self):
         for cell, ports in PORTS.items():
             with self.subTest(cell=cell), tempfile.TemporaryDirectory() as folder:
                 result, gds = self.draw(cell, folder)
                 self.assertEqual(result.returncode, 0, result.stderr)
-                name, labels = self.read_back(gds)
+                name, labels, _ = self.read_back(gds)
                 self.assertEqual(name, cell)
                 self.assertTrue(set(ports) <= labels, set(ports) - labels)
+
+    def test_ports_on_pin_shapes(self):
+        for cell in PINNED:
+            with self.subTest(cell=cell), tempfile.TemporaryDirectory() as folder:
+                result, gds = self.draw(cell, folder)
+                self.assertEqual(result.returncode, 0, result.stderr)
+                pinned = self.read_back(gds)[2]
+                self.assertTrue(set(PORTS[cell]) <= pinned, set(PORTS[cell]) - pinned)
 
     def test_latch_probes_labelled(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -83,9 +101,13 @@ class DrawnCells(unittest.TestCase):
             self.assertNotEqual(result.returncode, 0)
             self.assertFalse(os.path.exists(gds))
 
-    def test_xor_wrong_arguments_fail(self):
-        result = run(os.path.join("layout", "hual_xor4.py"))
-        self.assertNotEqual(result.returncode, 0)
+    def test_wrong_arguments_fail(self):
+        for cell in ("hual_xor4", "hual_dff"):
+            for args in ([], ["a.gds", "b.gds"]):
+                with self.subTest(cell=cell, args=args):
+                    result = run(os.path.join("layout", f"{cell}.py"), *args)
+                    self.assertNotEqual(result.returncode, 0)
+                    self.assertIn("usage", result.stderr)
 
 
 if __name__ == "__main__":
