@@ -340,28 +340,17 @@ DIRECTIONS = ("p", "m")
 def search(latches, run, read):
     """Control lines of the flip-point search, on the pair and on Q.
 
-    Every run takes one trial of each latch after a forced 1 (p) and one
-    after a forced 0 (m). Each trial has two brackets from +-BOUND_MV: the
-    pair's (the sign of A-B) and Q's, and a decision narrows a bracket when
-    the trial lies inside it. The pair's bracket is closed first: the second
-    trial is 1 mV from the first toward it, and each next one is a secant
-    step on A-B, which is linear in the imbalance below about 100 mV while it
-    grows. The latest reading that both of the last two trials hold under
-    100 mV places the zero, and the trial goes 0.45 of the width past it to
-    the wider side. Q's bracket is then closed the same way. At ss Q's flip
-    point lies past the pair's, where the decision comes too late for the
-    output latch, so a secant zero beyond the bracket steps on from the
-    nearer end instead, twice as far each time. A step past the bracket's
-    middle, or any after SECANT_STEPS, bisects. The search stops when every
-    bracket is SEARCH_WIDTH_MV wide, after SEARCH_RUNS runs at most.
+    Each run takes one trial of every latch after a forced 1 (p) and one
+    after a forced 0 (m), and each trial narrows the pair's bracket (sign of
+    A-B) and Q's when it lies inside them. The pair's bracket is closed
+    first, then Q's, by the offset bench's secant steps (benches/latch_flip.inc).
 
-    run: lines that simulate the trials whose amplitudes (mV) alterparam set,
-    p<n> and m<n>, from the vector trial; read(n, j): lines that leave latch
-    n's readings in now (READS each, for slot j after a 1 and j + 1 after a
-    0) and its decisions, 0 or 1, in dq and dy at j and j + 1 (Q and the
-    pair). It leaves xp<n>, xm<n> (Q) and yp<n>, ym<n> (the pair), and
-    in<n>: 0 when a flip point is beyond BOUND_MV or a bracket is still
-    wide, and then all four at 1e6 mV."""
+    run: lines that simulate the trials (p<n>, m<n> in mV, set from the vector
+    trial); read(n, j): lines that leave latch n's READS readings of A-B in
+    now for slots j (after a 1) and j + 1 (after a 0), and its decisions, 0
+    or 1, in dq (Q) and dy (the pair). Leaves xp<n>, xm<n> (Q), yp<n>, ym<n>
+    (the pair) and in<n>, which is 0, with all four at 1e6 mV, when a
+    bracket is on the bound or still wide after SEARCH_RUNS runs."""
     latches = list(latches)
     slots = 2 * len(latches)
     width = f"{SEARCH_WIDTH_MV:g}"

@@ -564,6 +564,24 @@ note says otherwise; each names the bench or scratch run that gave it.
     the fault's group now reads a bias of 0.49999, and the latches of that
     group are a test case.
 
+44. **A model run took eight minutes, and its fault six of them (R38).** In
+    run J a model run took 275 to 524 s: the group deck's twelve latches cost
+    about 20 s per 102 ns run, and the bisection took 8 runs for Q and up to
+    8 more for the pair. Fix: the pair's bracket and then Q's close by the
+    offset bench's secant steps on the growth of A-B (`latch_flip.inc`),
+    0.45 of the 78 uV width past each zero, so a run needs 5 or 6 search
+    runs at tt and 7 at ss (run M). A first cut put each group in a deck of
+    its own, a third of the cost, but every deck drew the same mismatch:
+    each restarts the seed that signoff sets, so the three groups were
+    copies of one. The groups are back in one deck. The trials now stay
+    0.45 of the width from the pair's flip point, where Q decides in time,
+    so Q's flip points at ss equal the pair's on run M's two samples
+    (memory median 0.11 and 0.12 mV for both); bias_median and hmin_post
+    read 0.012 / 0.051 and 0.950 / 0.960 at ss against run J's 0.047 /
+    0.015 and 0.952 / 0.958. The XOR bias of four latches is a product of
+    their biases, so it moves with each flip point's place within its
+    bracket.
+
 ## Phase generator (hual_ngen)
 
 13. **The gap fell under 0.3 ns in the core at ff, 1.95 V, -40 C.** The
@@ -871,3 +889,6 @@ Run T: `signoff sim signoff/hual.toml BENCH --schematic` on edited copies of
 the latch's schematic that the repository does not keep: tres at ss, noise
 at -40 C at each corner, offset with 50 samples at ff, eqres at ss, pattern
 at tt and 1 mV (note 39).
+Run M: `signoff sim signoff/hual.toml model --corner CORNER -j 2` on the
+working tree of the model's secant search, two samples a corner, with the
+generator and flip-flop as schematics.
