@@ -81,19 +81,4 @@ XMN_Y1 yx ckb VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=
 XMP_R PH2D y VDD VDD sky130_fd_pr__pfet_01v8 W=2.8 L=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
 XMN_R PH2D y VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* wire loads
-Cw_ckb ckb VSS 0.5f
-Cw_ck ck VSS 0.3f
-Cw_n1 n1 VSS 0.5f
-Cw_n2 n2 VSS 0.5f
-Cw_t1 t1 VSS 0.2f
-Cw_t2 t2 VSS 0.2f
-Cw_u1 u1 VSS 0.2f
-Cw_u2 u2 VSS 0.2f
-Cw_f1 f1 VSS 0.5f
-Cw_f2 f2 VSS 0.5f
-Cw_g1b g1b VSS 0.2f
-Cw_g2b g2b VSS 0.4f
-Cw_y y VSS 0.3f
-
 .ends hual_ngen
