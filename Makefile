@@ -46,8 +46,9 @@ build/gds/%.gds: layout/%.py
 	@mkdir -p build/gds
 	$(KLAYOUT_PYTHON) $< $@
 
-# the latch's layout reads its device sizes from the schematic
+# the latch and the generator take their device sizes from the schematic
 build/gds/hual_es.gds: cells/hual_es.spice
+build/gds/hual_ngen.gds: cells/hual_ngen.spice
 
 # One committed picture of each layout
 PNG := $(patsubst layout/%.py,doc/%_layout.png,$(wildcard layout/hual_*.py))

@@ -1,4 +1,5 @@
-import sys
+import argparse
+import re
 
 import klayout.db as db
 
@@ -22,46 +23,47 @@ TRACK_LOW, TRACK_STEP, TRACK_HIGH = 0.95, 0.5, 6.06
 JUMPER_Y = GATE_Y - 0.09    # li from an output strip to the next gate
 
 
-def inv(name, net_in, net_out, wn, wp):
-    return (name, net_in, ("VSS", net_out, wn), ("VDD", net_out, wp))
+def inv(name, net_in, net_out):
+    return (name, net_in, ("VSS", net_out), ("VDD", net_out))
 
 
 # Columns, left to right: (name, gate net, nmos, pmos), each device given as
-# (net left of its gate, net right of it, W[, L, "lvt"]) or None. A VSS or
-# VDD side runs to its rail; nets that meet at both devices' same side share
-# one strip. A gate on VDD or VSS is tied to its rail. Each PH1 column has its
-# PH2 twin in the same place in the other row, so that the two phases are
-# wired alike, and the drivers sit at the right edge, where all five phase
-# lines leave.
+# (net left of its gate, net right of it) or None, its size read from the
+# schematic's XMN_name or XMP_name. A VSS or VDD side runs to its rail; nets
+# that meet at both devices' same side share one strip. A gate on VDD or VSS
+# is tied to its rail. Each PH1 column has its PH2 twin in the same place in
+# the other row, so that the two phases are wired alike. The PH1 and PH2
+# drivers sit at the right edge, where all five phase lines leave, and PH2D
+# crosses the cell from its driver at the left.
 PH1_ROW = [
-    inv("R", "y", "PH2D", 2.0, 2.8),
+    inv("R", "y", "PH2D"),
     None,
-    inv("G1", "PH1", "g1a", 0.42, 0.42),
-    ("H1", "g1a", ("VSS", "g1b", 0.42, 1.3, "lvt"), ("VDD", "g1b", 0.42)),
-    ("K1", "g1b", ("VSS", "f1", 0.42), ("VDD", "f1", 0.84, 0.6, "lvt")),
-    inv("IN2", "ckb", "ck", 0.42, 0.42),
-    ("A1", "ck", ("VSS", "x1", 0.84), ("VDD", "n1", 1.05)),
-    ("B1", "f2", ("x1", "n1", 0.84), ("VDD", "n1", 0.42)),
-    ("T1N", "VDD", ("n1", "t1", 0.42), None),
-    ("T1P", "VSS", None, ("n1", "t1", 0.84)),
-    inv("D1", "t1", "PH1", 1.2, 2.4),
-    inv("U1", "n1", "u1", 0.42, 0.84),
-    inv("E1", "u1", "PH1B", 0.9, 2.2),
+    inv("G1", "PH1", "g1a"),
+    inv("H1", "g1a", "g1b"),
+    inv("K1", "g1b", "f1"),
+    inv("IN2", "ckb", "ck"),
+    ("A1", "ck", ("VSS", "x1"), ("VDD", "n1")),
+    ("B1", "f2", ("x1", "n1"), ("VDD", "n1")),
+    ("T1", "VDD", ("n1", "t1"), None),
+    ("T1", "VSS", None, ("n1", "t1")),
+    inv("D1", "t1", "PH1"),
+    inv("U1", "n1", "u1"),
+    inv("E1", "u1", "PH1B"),
 ]
 PH2_ROW = [
-    ("Y2", "g2b", ("y", "yx", 0.6), ("y", "VDD", 0.42)),
-    ("Y1", "ckb", ("yx", "VSS", 0.6), ("y", "VDD", 0.84)),
-    inv("G2", "PH2", "g2a", 0.42, 0.42),
-    ("H2", "g2a", ("VSS", "g2b", 0.42, 0.72, "lvt"), ("VDD", "g2b", 0.42, 0.5, "lvt")),
-    ("K2", "g2b", ("VSS", "f2", 0.42), ("VDD", "f2", 0.84, 0.65, "lvt")),
-    inv("IN1", "CLK", "ckb", 0.42, 0.84),
-    ("A2", "ckb", ("VSS", "x2", 0.84), ("VDD", "n2", 0.74)),
-    ("B2", "f1", ("x2", "n2", 0.84), ("VDD", "n2", 0.42)),
-    ("T2N", "VDD", ("n2", "t2", 0.42), None),
-    ("T2P", "VSS", None, ("n2", "t2", 0.84)),
-    inv("D2", "t2", "PH2", 1.1, 2.2),
-    inv("U2", "n2", "u2", 0.5, 1.0),
-    inv("E2", "u2", "PH2B", 1.15, 2.8),
+    ("Y2", "g2b", ("y", "yx"), ("y", "VDD")),
+    ("Y1", "ckb", ("yx", "VSS"), ("y", "VDD")),
+    inv("G2", "PH2", "g2a"),
+    inv("H2", "g2a", "g2b"),
+    inv("K2", "g2b", "f2"),
+    inv("IN1", "CLK", "ckb"),
+    ("A2", "ckb", ("VSS", "x2"), ("VDD", "n2")),
+    ("B2", "f1", ("x2", "n2"), ("VDD", "n2")),
+    ("T2", "VDD", ("n2", "t2"), None),
+    ("T2", "VSS", None, ("n2", "t2")),
+    inv("D2", "t2", "PH2"),
+    inv("U2", "n2", "u2"),
+    inv("E2", "u2", "PH2B"),
 ]
 TWINS = {"PH1": "PH2", "PH1B": "PH2B", "n1": "n2", "t1": "t2", "f1": "f2", "f2": "f1"}
 # nets from one row to the other, on metal 3 beside the named column
@@ -72,7 +74,7 @@ RIGHT_EDGE = ["PH1", "PH1B", "PH2", "PH2B", "PH2D"]
 
 
 def length(device):
-    return device[3] if len(device) > 3 else 0.15
+    return device[3]
 
 
 def half_width(column):
@@ -81,10 +83,12 @@ def half_width(column):
 
 def reach(terminals, y):
     # wiring that a track at y adds: each strip drawn on to it, each gate's
-    # metal 1 from its contact
+    # metal 1 from its contact, each crossing's metal 3 to the other row
     total = 0
     for kind, x_low, x_high, y1, y2, *_ in terminals:
-        if kind != "cross":
+        if kind == "cross":
+            total += VDD_Y - y
+        else:
             total += max(0, y1 - y, y - y2)
     return total
 
@@ -124,7 +128,7 @@ class Row:
         self.box(POLY, gate_x - gate / 2, bottom - 0.13, gate_x + gate / 2, bottom + width + 0.13)
         for side in (-1, 1):
             self.contacts(gate_x + side * (gate / 2 + CONTACT), bottom, bottom + width)
-        if "lvt" in device:
+        if device[4]:
             self.low_vt.append((gate_x - gate / 2 - END - 0.18, bottom - 0.18,
                                 gate_x + gate / 2 + END + 0.18, bottom + width + 0.18))
 
@@ -229,6 +233,17 @@ class Row:
             self.box(MET1, x - 0.13, min(y, GATE_Y) - 0.17, x + 0.13, max(y, GATE_Y) + 0.17)
 
 
+def cost(parts, y, taken):
+    # the wiring that a track at y adds, and its run beside the tracks next
+    # to it, which couples the two nets
+    total = 0
+    for row, net, x1, x2 in parts:
+        total += reach(row.terminals[net], y)
+        for near in (round(y - TRACK_STEP, 3), round(y + TRACK_STEP, 3)):
+            total += sum(max(0, min(x2, v) - max(x1, u)) for u, v in taken.get((id(row), near), []))
+    return total
+
+
 def span(terminals, net, width):
     xs = [t[1] for t in terminals] + [t[2] for t in terminals]
     x1, x2 = min(xs) - 0.3, max(xs) + 0.3
@@ -242,7 +257,7 @@ def span(terminals, net, width):
 def tracks(rows, width):
     # one metal 2 track per net and row, a net and its twin in the other row
     # on the same track: the most constrained first, each on the free track
-    # that its strips and gates reach with the least wiring
+    # of least cost
     levels = []
     y = TRACK_LOW
     while y <= TRACK_HIGH:
@@ -286,7 +301,7 @@ def tracks(rows, width):
                        for row, net, x1, x2 in parts)]
         if not free:
             raise SystemExit(f"hual_ngen: no metal 2 track left for {parts[0][1]}")
-        y = min(free, key=lambda y: (sum(reach(row.terminals[net], y) for row, net, *_ in parts), y))
+        y = min(free, key=lambda y: (cost(parts, y, taken), y))
         for row, net, x1, x2 in parts:
             taken[(id(row), y)].append((x1, x2))
             if net in RIGHT_EDGE and not single:
@@ -314,7 +329,43 @@ def tracks(rows, width):
     return placed
 
 
-def draw(path):
+def read_sizes(path):
+    # W, L and threshold of each transistor of the schematic's hual_ngen
+    sizes, inside = {}, False
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            if words[0].lower() == ".subckt":
+                inside = words[1] == "hual_ngen"
+            elif words[0].lower() == ".ends":
+                inside = False
+            elif inside and words[0].upper().startswith("XM"):
+                params = dict(re.findall(r"(\w+)=([^\s]+)", line))
+                sizes[words[0].upper()] = (float(params["W"]), float(params["L"]),
+                                           words[5].endswith("_lvt"))
+    if not sizes:
+        raise SystemExit(f"{path}: no hual_ngen transistors")
+    return sizes
+
+
+def sized(column, sizes):
+    if column is None:
+        return None
+    name, gate, nmos, pmos = column
+    devices = []
+    for prefix, device in (("XMN_", nmos), ("XMP_", pmos)):
+        if device is not None:
+            if prefix + name not in sizes:
+                raise SystemExit(f"{prefix}{name} is not in the schematic")
+            device = device + sizes[prefix + name]
+        devices.append(device)
+    return (name, gate, *devices)
+
+
+def draw(schematic, path):
+    sizes = read_sizes(schematic)
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell("hual_ngen")
@@ -324,6 +375,7 @@ def draw(path):
     positions = {}
     before = [None, None]
     for pair in zip(PH1_ROW, PH2_ROW):
+        pair = [sized(column, sizes) for column in pair]
         half = max(half_width(column) for column in pair)
         gate_x = x + SPACE / 2 + half
         for i, (row, column) in enumerate(zip(rows, pair)):
@@ -391,6 +443,8 @@ def draw(path):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit("usage: hual_ngen.py OUT.gds")
-    draw(sys.argv[1])
+    parser = argparse.ArgumentParser()
+    parser.add_argument("gds")
+    parser.add_argument("--schematic", default="cells/hual_ngen.spice")
+    args = parser.parse_args()
+    draw(args.schematic, args.gds)

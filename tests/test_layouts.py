@@ -10,6 +10,7 @@ PYTHON = os.environ.get("PYTHON_EXE", sys.executable)
 PORTS = {
     "hual_es": ["VDD", "VSS", "PH1", "PH1B", "PH2", "PH2B", "PH2D", "A", "B", "Q", "QB"],
     "hual_xor4": ["VDD", "VSS", "Q0", "QB0", "Q1", "QB1", "Q2", "QB2", "Q3", "QB3", "X"],
+    "hual_ngen": ["VDD", "VSS", "CLK", "PH1", "PH1B", "PH2", "PH2B", "PH2D"],
 }
 
 # reads back the GDS: top cell name and the text labels on it
