@@ -53,11 +53,11 @@ XMN_E2 PH2B u2 VSS VSS sky130_fd_pr__nfet_01v8 W=1.15 L=0.15 ad=0.3335 as=0.3335
 XMP_G1 g1a PH1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN_G1 g1a PH1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP_H1 g1b g1a VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN_H1 g1b g1a VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN_H1 g1b g1a VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.76 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP_K1 f1 g1b VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * ^ H1 and K1 shorter (1.3 and 0.6 um before): the drawn cell puts about
-*   3 fF of wiring on f1 and n2, against 0.5 fF estimated, and the gap at ss,
-*   1.5 V, 105 C had grown to 1.29 ns
+*   2 fF of wiring on f1 and n2, against 0.5 fF estimated, and on the first
+*   drawing the gap at ss, 1.5 V, 105 C had grown to 1.29 ns
 XMN_K1 f1 g1b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * feedback, f2 high once PH2 is low
@@ -67,11 +67,11 @@ XMN_K1 f1 g1b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 
 XMP_G2 g2a PH2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN_G2 g2a PH2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMP_H2 g2b g2a VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN_H2 g2b g2a VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN_H2 g2b g2a VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.36 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP_K2 f2 g2b VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.36 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * ^ H2 and K2 shorter (0.5, 0.72 and 0.65 um before) and G2's NMOS at
-*   0.6 um for the drawn cell's wiring on g2b and y: PH2 to PH2D at ss,
-*   1.5 V, -40 C had grown to 1.22 ns
+*   0.6 um for the drawn cell's wiring on g2b and y (about 2 fF each): on
+*   the first drawing PH2 to PH2D at ss, 1.5 V, -40 C had grown to 1.22 ns
 XMN_K2 f2 g2b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * PH2D = AND(ckb, g2b), a small NAND and one inverter in place of a NOR

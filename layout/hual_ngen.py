@@ -16,6 +16,7 @@ END = 0.51          # poly edge to diffusion end
 SPACE = 0.27        # diffusion to diffusion between columns
 OVER = 0.1          # local interconnect past a diffusion end (li.5)
 N_BOTTOM, P_BOTTOM = 0.80, 3.42
+N_TOP = 2.62        # nmos devices hang from here, clear of the gate contacts' li
 GATE_Y = 3.08       # poly contacts, 0.19 um or more from every diffusion
 TOP = 6.22          # highest pmos diffusion edge
 VSS_Y, VDD_Y = 0.30, 6.72
@@ -156,10 +157,11 @@ class Row:
             self.box(LI, x_low - 0.085, y1, x_low + 0.085, y2)
 
     def column(self, gate_x, net_gate, nmos, pmos, before):
-        n_top = N_BOTTOM + nmos[2] if nmos else None
+        n_top = max(N_TOP, N_BOTTOM + nmos[2]) if nmos else None
+        n_bottom = n_top - nmos[2] if nmos else None
         p_top = P_BOTTOM + pmos[2] if pmos else None
         if nmos:
-            self.device(gate_x, N_BOTTOM, nmos)
+            self.device(gate_x, n_bottom, nmos)
         if pmos:
             self.device(gate_x, P_BOTTOM, pmos)
         # a long gate keeps its length as far as the contact, which leaves no
@@ -187,7 +189,7 @@ class Row:
                          "x": max(n_x, p_x) if n_net == p_net else None,
                          "nmos": (n_net, n_x) if n_net and n_net != p_net else None}
             if n_net and n_net == p_net:
-                self.strip(n_x, p_x, N_BOTTOM - OVER, p_top + OVER, n_net)
+                self.strip(n_x, p_x, n_bottom - OVER, p_top + OVER, n_net)
                 if abs(n_x - p_x) > 0.001:
                     self.box(LI, min(n_x, p_x) - 0.085, GATE_Y - 0.085,
                              max(n_x, p_x) + 0.085, GATE_Y + 0.085)
@@ -198,11 +200,11 @@ class Row:
             elif n_net and side == 0 and before and before["nmos"] and before["nmos"][0] == n_net:
                 # the series node of a stack split over two columns: joined
                 # to its other half below the gate contacts
-                self.strip(n_x, n_x, N_BOTTOM - OVER, n_top + OVER)
-                self.box(LI, before["nmos"][1], N_BOTTOM + 0.1, n_x, N_BOTTOM + 0.27)
+                self.strip(n_x, n_x, n_bottom - OVER, n_top + OVER)
+                self.box(LI, before["nmos"][1], n_top - 0.27, n_x, n_top - 0.1)
             elif n_net:
                 high = P_BOTTOM - OVER - 0.34 if p_net else None
-                self.strip(n_x, n_x, N_BOTTOM - OVER, n_top + OVER, n_net, high=high)
+                self.strip(n_x, n_x, n_bottom - OVER, n_top + OVER, n_net, high=high)
             if p_net == "VDD":
                 self.strip(p_x, p_x, P_BOTTOM - OVER, VDD_Y + 0.085)
             elif p_net:
