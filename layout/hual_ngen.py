@@ -100,7 +100,6 @@ class Row:
         self.layout = cell.layout()
         self.mirrored = mirrored
         self.terminals = {}
-        self.low_vt = []
 
     def y(self, y):
         return 2 * VDD_Y - y if self.mirrored else y
@@ -130,8 +129,8 @@ class Row:
         for side in (-1, 1):
             self.contacts(gate_x + side * (gate / 2 + CONTACT), bottom, bottom + width)
         if device[4]:
-            self.low_vt.append((gate_x - gate / 2 - END - 0.18, bottom - 0.18,
-                                gate_x + gate / 2 + END + 0.18, bottom + width + 0.18))
+            self.box(LVTN, gate_x - gate / 2 - END - 0.18, bottom - 0.18,
+                     gate_x + gate / 2 + END + 0.18, bottom + width + 0.18)
 
     def gate_contact(self, gate_x, net, jumper_from):
         self.box(POLY, gate_x - 0.135, GATE_Y - 0.165, gate_x + 0.135, GATE_Y + 0.165)
@@ -260,21 +259,12 @@ def tracks(rows, width):
     # one metal 2 track per net and row, a net and its twin in the other row
     # on the same track: the most constrained first, each on the free track
     # of least cost
-    levels = []
-    y = TRACK_LOW
-    while y <= TRACK_HIGH:
-        levels.append(round(y, 3))
-        y += TRACK_STEP
+    count = int(round((TRACK_HIGH - TRACK_LOW) / TRACK_STEP)) + 1
+    levels = [round(TRACK_LOW + i * TRACK_STEP, 3) for i in range(count)]
     taken = {(id(row), y): [] for row in rows for y in levels}
-    groups = []
-    for net in rows[0].terminals:
-        if net in TWINS:
-            groups.append([(rows[0], net), (rows[1], TWINS[net])])
+    groups = [[(rows[0], net), (rows[1], TWINS[net])] for net in rows[0].terminals if net in TWINS]
     twinned = {(id(row), net) for group in groups for row, net in group}
-    for row in rows:
-        for net in row.terminals:
-            if (id(row), net) not in twinned:
-                groups.append([(row, net)])
+    groups += [[(row, net)] for row in rows for net in row.terminals if (id(row), net) not in twinned]
 
     items = []
     for group in groups:
@@ -292,24 +282,17 @@ def tracks(rows, width):
             items.append((len(group) == 1, len(allowed), -max(p[3] - p[2] for p in parts),
                           parts, allowed))
 
-    # twins first; a net of one row alone keeps off the tracks beside a
-    # phase line, so that PH1 and PH2 see the same neighbours
-    guards = {(id(row), y): [] for row in rows for y in levels}
+    # twins first, so that PH1 and PH2 get alike tracks
     placed = {}
     for single, *_, parts, allowed in sorted(items, key=lambda item: item[:3] + (item[3][0][1],)):
         free = [y for y in sorted(allowed)
-                if all(all(x2 + 0.3 < u or v + 0.3 < x1
-                           for u, v in taken[(id(row), y)] + (guards[(id(row), y)] if single else []))
+                if all(all(x2 + 0.3 < u or v + 0.3 < x1 for u, v in taken[(id(row), y)])
                        for row, net, x1, x2 in parts)]
         if not free:
             raise SystemExit(f"hual_ngen: no metal 2 track left for {parts[0][1]}")
         y = min(free, key=lambda y: (cost(parts, y, taken), y))
         for row, net, x1, x2 in parts:
             taken[(id(row), y)].append((x1, x2))
-            if net in RIGHT_EDGE and not single:
-                for beside in (round(y - TRACK_STEP, 3), round(y + TRACK_STEP, 3)):
-                    if (id(row), beside) in guards:
-                        guards[(id(row), beside)].append((x1, x2))
             placed[(id(row), net)] = y
             row.box(MET2, x1, y - 0.13, x2, y + 0.13)
             for kind, x_low, x_high, y1, y2, *_ in row.terminals[net]:
@@ -401,17 +384,11 @@ def draw(schematic, path):
         y2 = rows[1].y(placed[(id(rows[1]), net)])
         rows[0].box(MET3, x - 0.17, y1 - 0.165, x + 0.17, y2 + 0.165)
 
-    # low-threshold implant, one box over each run of neighbouring devices
-    for row in rows:
-        merged = []
-        for box in sorted(row.low_vt, key=lambda b: (b[1], b[0])):
-            last = merged[-1] if merged else None
-            if last and abs(last[1] - box[1]) < 0.001 and box[0] <= last[2] + 0.38:
-                merged[-1] = (last[0], last[1], max(last[2], box[2]), max(last[3], box[3]))
-            else:
-                merged.append(box)
-        for box in merged:
-            row.box(LVTN, *box)
+    # low-threshold implant, closed over gaps under its spacing rule
+    index = layout.layer(*LVTN)
+    low_vt = db.Region(cell.shapes(index)).sized(190).sized(-190)
+    cell.shapes(index).clear()
+    cell.shapes(index).insert(low_vt)
 
     # wells, implants, taps and rails; the VDD rail is shared
     bottom = rows[0]

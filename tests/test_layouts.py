@@ -84,6 +84,13 @@ class DrawnCells(unittest.TestCase):
             self.assertNotEqual(result.returncode, 0)
             self.assertFalse(os.path.exists(gds))
 
+    def test_generator_missing_schematic_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            result, gds = self.draw("hual_ngen", folder, "--schematic",
+                                    os.path.join(folder, "none.spice"))
+            self.assertNotEqual(result.returncode, 0)
+            self.assertFalse(os.path.exists(gds))
+
     def test_xor_wrong_arguments_fail(self):
         result = run(os.path.join("layout", "hual_xor4.py"))
         self.assertNotEqual(result.returncode, 0)
