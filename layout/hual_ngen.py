@@ -284,7 +284,7 @@ def tracks(rows, width):
 
     # twins first, so that PH1 and PH2 get alike tracks
     placed = {}
-    for single, *_, parts, allowed in sorted(items, key=lambda item: item[:3] + (item[3][0][1],)):
+    for *_, parts, allowed in sorted(items, key=lambda item: item[:3] + (item[3][0][1],)):
         free = [y for y in sorted(allowed)
                 if all(all(x2 + 0.3 < u or v + 0.3 < x1 for u, v in taken[(id(row), y)])
                        for row, net, x1, x2 in parts)]
