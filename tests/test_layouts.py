@@ -10,6 +10,7 @@ PYTHON = os.environ.get("PYTHON_EXE", sys.executable)
 PORTS = {
     "hual_es": ["VDD", "VSS", "PH1", "PH1B", "PH2", "PH2B", "PH2D", "A", "B", "Q", "QB"],
     "hual_xor4": ["VDD", "VSS", "Q0", "QB0", "Q1", "QB1", "Q2", "QB2", "Q3", "QB3", "X"],
+    "hual_ngen": ["VDD", "VSS", "CLK", "PH1", "PH1B", "PH2", "PH2B", "PH2D"],
     "hual_dff": ["VDD", "VSS", "D", "CK", "Q"],
 }
 # cells whose port labels sit on pin shapes (the latch labels its drawing layers)
@@ -97,6 +98,13 @@ class DrawnCells(unittest.TestCase):
     def test_latch_missing_schematic_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             result, gds = self.draw("hual_es", folder, "--schematic",
+                                    os.path.join(folder, "none.spice"))
+            self.assertNotEqual(result.returncode, 0)
+            self.assertFalse(os.path.exists(gds))
+
+    def test_generator_missing_schematic_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            result, gds = self.draw("hual_ngen", folder, "--schematic",
                                     os.path.join(folder, "none.spice"))
             self.assertNotEqual(result.returncode, 0)
             self.assertFalse(os.path.exists(gds))
