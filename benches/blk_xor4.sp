@@ -99,7 +99,10 @@ CRAW raw 0 5f
 save v(vdd) v(x) v(q0) v(qb0) v(q1) v(qb1) v(q2) v(qb2) v(q3) v(qb3) i(vxor)
 + v(xdut.sel0b) v(xdut.sel0) v(xdut.n1) v(xdut.p1) v(xdut.d1) v(xdut.d1b) v(xdut.m01) v(xdut.a) v(xdut.ab)
 + v(xdut.sel2b) v(xdut.sel2) v(xdut.n3) v(xdut.p3) v(xdut.d3) v(xdut.d3b) v(xdut.m23) v(xdut.n23) v(xdut.b)
-tran 10p 662n
+* the truncation-error tolerance, not the maximum step, keeps the edges to
+* about a picosecond, so the quiet part of each code takes long steps
+option trtol=1
+tran 10p 662n 0 200p
 let vd = v(vdd)[0]
 let vh = vd/2
 
@@ -151,9 +154,11 @@ while k < ncode
       if tqb lt tref
         let tref = tqb
       end
-      let both = (v(q$n) gt vh)*(v(qb$n) gt vh)
-      let ov = 1
-      meas tran ov integ both from=$&ta to=$&tb
+      if cn[k] eq 1
+        let ov = tqb - tq
+      else
+        let ov = tq - tqb
+      end
       if ov gt ovmax
         let ovmax = ov
       end
