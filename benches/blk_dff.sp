@@ -39,8 +39,10 @@ save v(vdd) v(d) v(ck) v(q) i(VDD)
 
 * function and power
 * D toggles every cycle, and Q is read 4 ns after each rising CK edge and
-* 0.3 ns before the next one.
-tran 5p 250n 0 20p
+* 0.3 ns before the next one. The truncation-error tolerance, not the
+* maximum step, keeps the edges to about a picosecond.
+option trtol=1
+tran 5p 250n 0 200.123p
 let vs = v(vdd)[0]
 let vh = vs/2
 set vsv = "$&vs"
@@ -81,12 +83,17 @@ set ckf = "$&ck_tf_ns"
 set fr = "$&tcq_fr_ns"
 set ff = "$&tcq_ff_ns"
 
-* setup and hold by bisection: the CK edge at 5 ns takes the old value A, the
-* one at 25 ns is tested, the one at 45 ns takes B again. D moves to B at t1
-* and back to A at t2. A trial passes when clock-to-Q at 25 ns is within 1.1
-* times its value with 5 ns of margin and Q is at B 8 ns after the edge.
+* setup and hold: the CK edge at 5 ns takes the old value A, the one at
+* 25 ns is tested. D moves to B at t1 and back to A at t2. A trial passes
+* when Q is past half the supply toward B within 1.1 times the reference
+* clock-to-Q (D moved 5 ns before the edge) and still at B 8 ns after it.
+* The boundary is bracketed from an offset of 0 in steps that double from
+* 46.9 ps, then bisected to 2.93 ps, the resolution of a plain bisection
+* from -1 to 2 ns in ten trials; -1 ns is taken to fail, as there.
 alterparam dfun=0
 alterparam dsrch=1
+set res = 2.9296875e-12
+set step0 = 4.6875e-11
 * kind: 0 setup, 1 hold; dir: 0 D rises, 1 D falls
 foreach kind 0 1
   foreach dir 0 1
@@ -97,19 +104,15 @@ foreach kind 0 1
       alterparam va=$vsv
       alterparam vb=0
     end
-    * trial 0 is the 5 ns reference. Should hi never pass, the figure stays
-    * at the reference's 5 ns and fails its budget, so a wrong bracket cannot
-    * pass.
+    * phase 0: the 5 ns reference; should nothing pass, the figure stays at
+    * its 5 ns and fails its budget. 1: offset 0; 2: doubling steps away
+    * from it until the side changes; 3: bisection.
     set lo = -1e-9
     set hi = 2e-9
+    set phase = 0
+    set x = 5e-9
     set it = 0
-    while $it lt 11
-      if $it = 0
-        set x = 5e-9
-      else
-        let xv = ($lo + $hi)/2
-        set x = "$&xv"
-      end
+    while $phase lt 4
       if $kind = 0
         let t1v = 25n - $x
         set t1s = "$&t1v"
@@ -127,7 +130,7 @@ foreach kind 0 1
       echo "trial kind $kind dir $dir it $it offset $x"
       * the maximum step stays off the sources' round breakpoints, where
       * ngspice's breakpoint control fails with a timestep too small
-      tran 2p 52n 0 10.0123p
+      tran 2p 34n 0 20.0123p
       let vs = v(vdd)[0]
       let vh = vs/2
       meas tran tck when v(ck)=$&vh rise=2
@@ -136,34 +139,80 @@ foreach kind 0 1
       else
         meas tran tdx when v(d)=$&vh cross=2
       end
-      if $dir = 0
-        meas tran tq when v(q)=$&vh rise=1 td=24n
-        let vb_now = vs
-      else
-        meas tran tq when v(q)=$&vh fall=1 td=24n
-        let vb_now = 0
-      end
-      meas tran q33 find v(q) at=33n
-      let tcq = tq - tck
       if $kind = 0
         let margin = tck - tdx
       else
         let margin = tdx - tck
       end
-      if $it = 0
+      meas tran q33 find v(q) at=33n
+      let okv = 1
+      if $phase gt 0
+        let tw = tck + 1.1*$tref
+        meas tran qw find v(q) at=$&tw
+        if $dir = 0
+          let okv = (qw gt vh) and (abs(q33 - vs) lt 0.1*vs)
+        else
+          let okv = (qw lt vh) and (abs(q33) lt 0.1*vs)
+        end
+      end
+      if okv
+        if $dir = 0
+          meas tran tq when v(q)=$&vh rise=1 td=24n
+        else
+          meas tran tq when v(q)=$&vh fall=1 td=24n
+        end
+        let tcq = tq - tck
+      end
+      if $phase = 0
         set tref = "$&tcq"
         set mpass = "$&margin"
         set tpass = "$&tcq"
         let reftcq = tcq*1e9
         echo "reference kind $kind dir $dir: tcq_ns $&reftcq margin_s $&margin"
+        set phase = 1
+        set x = 0
       else
-        let okv = (tcq le 1.1*$tref) and (abs(q33 - vb_now) lt 0.1*vs)
         if okv
           set hi = $x
           set mpass = "$&margin"
           set tpass = "$&tcq"
         else
           set lo = $x
+        end
+        if $phase = 1
+          if okv
+            set sgn = -1
+          else
+            set sgn = 1
+          end
+          set span = $step0
+          set phase = 2
+        else
+          if $phase = 2
+            if (okv and ($sgn lt 0)) or ((not okv) and ($sgn gt 0))
+              let spanv = 2*$span
+              set span = "$&spanv"
+            else
+              set phase = 3
+            end
+          end
+        end
+        if $phase = 2
+          let xv = $sgn*$span
+          if (xv le $lo) or (xv ge $hi)
+            set phase = 3
+          else
+            set x = "$&xv"
+          end
+        end
+        if $phase = 3
+          let width = $hi - $lo
+          if width le 1.01*$res
+            set phase = 4
+          else
+            let xv = ($lo + $hi)/2
+            set x = "$&xv"
+          end
         end
       end
       let it1 = $it + 1
