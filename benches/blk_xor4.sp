@@ -263,7 +263,8 @@ let k = 1
 while k < ncode
   let t0 = 20e-9*k + 0.5e-9
   let t1 = t0 + 20e-9
-  let win = (time gt t0)*(time lt t1)
+  let i0 = floor(length(time)*mean(time le t0) + 0.5)
+  let i1 = floor(length(time)*mean(time lt t1) + 0.5) - 1
   let f0 = c0[k] ne c0[k-1]
   let f1 = c1[k] ne c1[k-1]
   let f2 = c2[k] ne c2[k-1]
@@ -272,7 +273,7 @@ while k < ncode
     let lv = lv_$nd
     let dep = dep_$nd
     if (f0*dep[0] + f1*dep[1] + f2*dep[2] + f3*dep[3]) eq 0
-      let dv = vecmax(abs(v($nd) - lv[k]*vd)*win)
+      let dv = vecmax(abs(v($nd)[i0,i1] - lv[k]*vd))
       if dv gt dmax
         let dmax = dv
         let dcode = k
@@ -284,7 +285,7 @@ while k < ncode
     let lv = lv_$nd
     let dep = dep_$nd
     if (f0*dep[0] + f1*dep[1] + f2*dep[2] + f3*dep[3]) eq 0
-      let dv = vecmax(abs(v(xdut.$nd) - lv[k]*vd)*win)
+      let dv = vecmax(abs(v(xdut.$nd)[i0,i1] - lv[k]*vd))
       if dv gt dmax
         let dmax = dv
         let dcode = k

@@ -302,7 +302,9 @@ while k lt 64
     end
   end
   if k gt 0
-    let win = (time gt t0)*(time lt t1)
+    * the cycle's slice of the waveforms: time above t0 and below t1
+    let i0 = floor(length(time)*mean(time le t0) + 0.5)
+    let i1 = floor(length(time)*mean(time lt t1) + 0.5) - 1
     let km1 = k - 1
     let f0 = pos0[k] ne pos0[km1]
     let f1 = pos1[k] ne pos1[km1]
@@ -312,7 +314,7 @@ while k lt 64
       let lv = lv_$nd
       let dep = dep_$nd
       if (f0*dep[0] + f1*dep[1] + f2*dep[2] + f3*dep[3]) eq 0
-        let dv = vecmax(abs(v(xc.$nd) - lv[k]*vdd0)*win)
+        let dv = vecmax(abs(v(xc.$nd)[i0,i1] - lv[k]*vdd0))
         if dv gt dmax
           let dmax = dv
           let dcycle = k
@@ -324,7 +326,7 @@ while k lt 64
       let lv = lv_$nd
       let dep = dep_$nd
       if (f0*dep[0] + f1*dep[1] + f2*dep[2] + f3*dep[3]) eq 0
-        let dv = vecmax(abs(v(xc.xxor.$nd) - lv[k]*vdd0)*win)
+        let dv = vecmax(abs(v(xc.xxor.$nd)[i0,i1] - lv[k]*vdd0))
         if dv gt dmax
           let dmax = dv
           let dcycle = k
