@@ -127,6 +127,8 @@ foreach kind 0 1
         alterparam t3=35n
       end
       reset
+      * reset drops the save list
+      save v(vdd) v(d) v(ck) v(q)
       echo "trial kind $kind dir $dir it $it offset $x"
       * the maximum step stays off the sources' round breakpoints, where
       * ngspice's breakpoint control fails with a timestep too small

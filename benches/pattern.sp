@@ -88,14 +88,11 @@ RB3 cb3 rb3 1k
 CB3 rb3 b3 1f
 
 .control
-save v(vddp) v(imbp) v(clk) v(raw) v(a0) v(b0) v(a1) v(b1) v(a2) v(b2) v(a3) v(b3) v(xc.ph1) v(xc.ph2) v(xc.ph2b) v(xc.ph2d) v(xc.x) i(vddc)
-+ i(vmes) i(vmng) i(vmxor) i(vmff)
-+ v(xc.q0) v(xc.qb0) v(xc.q1) v(xc.qb1) v(xc.q2) v(xc.qb2) v(xc.q3) v(xc.qb3)
-+ v(xc.xxor.sel0b) v(xc.xxor.sel0) v(xc.xxor.n1) v(xc.xxor.p1) v(xc.xxor.d1) v(xc.xxor.d1b)
-+ v(xc.xxor.m01) v(xc.xxor.a) v(xc.xxor.ab) v(xc.xxor.sel2b) v(xc.xxor.sel2) v(xc.xxor.n3)
-+ v(xc.xxor.p3) v(xc.xxor.d3) v(xc.xxor.d3b) v(xc.xxor.m23) v(xc.xxor.n23) v(xc.xxor.b)
 * ---- run 1: PH1 falling at the cells in cycle 4
 * (values cross from one run's plot to the next as variables: set ... = $&x)
+* Each run names what it saves: reset drops the save list, and a run
+* without one keeps all of the core's nodes, about 1070 vectors.
+save v(vddp) v(xc.ph1)
 tran 10p 100n 0 100p
 let vdd0 = v(vddp)[0]
 let vh = vdd0/2
@@ -109,6 +106,7 @@ alterparam acal = $acal_s
 reset
 
 * ---- run 2: calibration step in cycle 5; the swing that gives imb_mv
+save v(imbp) v(a0) v(b0) v(a1) v(b1) v(a2) v(b2) v(a3) v(b3)
 tran 10p 115n 0 100p
 let tc = 100e-9 + $tph1f_s
 let t_pre = tc - 10e-12
@@ -130,6 +128,12 @@ alterparam acal = 0
 reset
 
 * ---- run 3: the 64-cycle pattern
+save v(vddp) v(imbp) v(clk) v(raw) v(a0) v(b0) v(a1) v(b1) v(a2) v(b2) v(a3) v(b3) v(xc.ph1) v(xc.ph2) v(xc.ph2b) v(xc.ph2d) v(xc.x) i(vddc)
++ i(vmes) i(vmng) i(vmxor) i(vmff)
++ v(xc.q0) v(xc.qb0) v(xc.q1) v(xc.qb1) v(xc.q2) v(xc.qb2) v(xc.q3) v(xc.qb3)
++ v(xc.xxor.sel0b) v(xc.xxor.sel0) v(xc.xxor.n1) v(xc.xxor.p1) v(xc.xxor.d1) v(xc.xxor.d1b)
++ v(xc.xxor.m01) v(xc.xxor.a) v(xc.xxor.ab) v(xc.xxor.sel2b) v(xc.xxor.sel2) v(xc.xxor.n3)
++ v(xc.xxor.p3) v(xc.xxor.d3) v(xc.xxor.d3b) v(xc.xxor.m23) v(xc.xxor.n23) v(xc.xxor.b)
 tran 10p 1408n 0 100p
 let tper0 = 20e-9
 let tpat0 = 120e-9
