@@ -99,7 +99,10 @@ CRAW raw 0 5f
 save v(vdd) v(x) v(q0) v(qb0) v(q1) v(qb1) v(q2) v(qb2) v(q3) v(qb3) i(vxor)
 + v(xdut.sel0b) v(xdut.sel0) v(xdut.n1) v(xdut.p1) v(xdut.d1) v(xdut.d1b) v(xdut.m01) v(xdut.a) v(xdut.ab)
 + v(xdut.sel2b) v(xdut.sel2) v(xdut.n3) v(xdut.p3) v(xdut.d3) v(xdut.d3b) v(xdut.m23) v(xdut.n23) v(xdut.b)
-tran 10p 662n
+* the truncation-error tolerance, not the maximum step, keeps the edges to
+* about a picosecond, so the quiet part of each code takes long steps
+option trtol=1
+tran 10p 662n 0 200p
 let vd = v(vdd)[0]
 let vh = vd/2
 
@@ -151,9 +154,11 @@ while k < ncode
       if tqb lt tref
         let tref = tqb
       end
-      let both = (v(q$n) gt vh)*(v(qb$n) gt vh)
-      let ov = 1
-      meas tran ov integ both from=$&ta to=$&tb
+      if cn[k] eq 1
+        let ov = tqb - tq
+      else
+        let ov = tq - tqb
+      end
       if ov gt ovmax
         let ovmax = ov
       end
@@ -258,7 +263,8 @@ let k = 1
 while k < ncode
   let t0 = 20e-9*k + 0.5e-9
   let t1 = t0 + 20e-9
-  let win = (time gt t0)*(time lt t1)
+  let i0 = floor(length(time)*mean(time le t0) + 0.5)
+  let i1 = floor(length(time)*mean(time lt t1) + 0.5) - 1
   let f0 = c0[k] ne c0[k-1]
   let f1 = c1[k] ne c1[k-1]
   let f2 = c2[k] ne c2[k-1]
@@ -267,7 +273,7 @@ while k < ncode
     let lv = lv_$nd
     let dep = dep_$nd
     if (f0*dep[0] + f1*dep[1] + f2*dep[2] + f3*dep[3]) eq 0
-      let dv = vecmax(abs(v($nd) - lv[k]*vd)*win)
+      let dv = vecmax(abs(v($nd)[i0,i1] - lv[k]*vd))
       if dv gt dmax
         let dmax = dv
         let dcode = k
@@ -279,7 +285,7 @@ while k < ncode
     let lv = lv_$nd
     let dep = dep_$nd
     if (f0*dep[0] + f1*dep[1] + f2*dep[2] + f3*dep[3]) eq 0
-      let dv = vecmax(abs(v(xdut.$nd) - lv[k]*vd)*win)
+      let dv = vecmax(abs(v(xdut.$nd)[i0,i1] - lv[k]*vd))
       if dv gt dmax
         let dmax = dv
         let dcode = k
