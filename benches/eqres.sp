@@ -8,6 +8,7 @@ alterparam s3 = 0
 alterparam s4 = 0
 alterparam s5 = 0
 reset
+save v(vddp) v(a) v(b) v(q) v(xd.dl) v(xd.dr)
 tran 10p 75n 0 100p
 let vh = v(vddp)[0]/2
 let dab = v(a) - v(b)

@@ -12,6 +12,8 @@ let tph1f_new = tph1 - 20e-9
 set tph1f_s = $&tph1f_new
 alterparam tph1f = $tph1f_s
 reset
+* reset drops the save list
+save v(vddp) v(a) v(b) v(q) v(ph1) v(ph2) v(xd.dl) v(xd.dr)
 * run 2: a step of nominally 8 mV in cycle 1 (kc = 0.08 per volt)
 tran 10p 35n 0 100p
 let tc = 20e-9 + $tph1f_s

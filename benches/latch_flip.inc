@@ -36,7 +36,8 @@ while runs lt 16
   alterparam s3 = $xp_s
   alterparam s5 = $xm_s
   reset
-  tran 10p 120n 0 100p
+  save v(vddp) v(a) v(b) v(q)
+  tran 10p 122n 0 100p
   let vh = v(vddp)[0]/2
   let vab = v(a) - v(b)
   let t3 = 3*20e-9 + $tph1f_s
