@@ -674,6 +674,33 @@ note says otherwise; each names the bench or scratch run that gave it.
    with every expected RAW bit set to 0: errors = 25, the number of ones in
    the expected stream.
 
+45. **The block benches ran a minute a run (R38).** In run J blk_xor4
+    took about 120 s a run for a four-input tree, blk_dff 68 s and a
+    pattern run up to 306 s. Causes: `reset` drops ngspice's save list, so
+    the pattern's second and third runs, every flip-flop trial and the
+    latch benches' trials kept every node of the core; `tran 10p 662n`
+    without a ceiling held blk_xor4 to 10 ps steps, about 66,000 on a
+    mostly quiet circuit; the flip-flop's setup and hold searches bisected
+    ten trials from -1 to 2 ns each. Fix: each run names its vectors after
+    every reset; blk_xor4 and blk_dff run with `trtol=1` under a 200 ps
+    ceiling (20 ps in the flip-flop's trials), and blk_xor4's overlap comes
+    from the output crossings that it already times, because an integrated
+    0/1 vector moved about 10 ps with the step; the flip-flop's searches
+    step out from 0 by doubling and bisect to the same 2.93 ps bracket, in
+    6 to 8 trials. Runs R (`signoff sim signoff/hual.toml BENCH --corner C
+    -j 2` before and after, every corner and end): blk_xor4 13.5 to 14.7 s
+    a run against 63 to 67 s, blk_dff 12.0 to 15.5 s against 46 to 51 s,
+    with every figure within 4 ps or 0.3% and the pattern's 555 printed
+    values unchanged at 84 to 94 s a run against 104 to 109 s. A 400 ps
+    ceiling on the pattern moved setup_margin by 15 ps and was not taken.
+
+46. **The drawn generator put the offset bench's last decision past its
+    transient.** With hual_ngen extracted, PH1 falls at the latch 11.04 ns
+    into the cycle at ss, about 0.5 ns later than on its schematic, so the
+    cycle 5 decision, read 9 ns after the step, fell at 120.04 ns of a
+    120 ns run: q5 was not found in 6 of 8 samples. Fix: the trials run to
+    122 ns, as tres does.
+
 ## Entropy latch layout
 
 16. **A shared routing channel put every latch node across it.** The first
@@ -892,3 +919,6 @@ at tt and 1 mV (note 39).
 Run M: `signoff sim signoff/hual.toml model --corner CORNER -j 2` on the
 working tree of the model's secant search, two samples a corner, with the
 generator and flip-flop as schematics.
+Run R: `signoff sim signoff/hual.toml BENCH --corner CORNER -j 2` on
+blk_xor4, blk_dff and pattern, before (a copy of commit f2d683d) and after
+the changes of note 45, with the generator and flip-flop as schematics.
