@@ -1,25 +1,7 @@
-* Hual pattern bench: the whole core (hual_core, every block as transistors)
-* reproduces the 64-cycle sign pattern of tests/cases/pattern64.txt.
-*
-* A 50 MHz clock from a pulse source through 1 kohm and a two-inverter driver
-* of kit devices; core and driver supplies ramp from 0 at the start. Each latch
-* node gets its imbalance through a 1 fF bench capacitor from a 1 kohm source
-* (benches/pattern_sources.inc, generated). Every imbalance is referred to
-* A-B at the instant SE opens: run 1 finds PH1 falling at the cells, run 2
-* finds the source swing that gives the wanted A-B step there, run 3 is the
-* pattern. RAW is loaded by 5 fF (the post-processor's input and wire).
-*
-* Prints: errors (wrong RAW bits, plus cycles whose measured applied step is
-* off its target by more than 10%), power_uw (core supply alone over the 64
-* cycles), and the figures that explain them: step_min_mv, gap_ns, ph2d_ns,
-* clk_raw_min_ns, clk_raw_max_ns, setup_margin_ns, hold_margin_ns, ca_ff,
-* overlap_max_ns (longest time that a latch's Q and QB are both above half
-* the supply) and disturb_max_mv, disturb_max_pct (largest excursion from its
-* rail of a latch output or XOR node that none of its latches moved in that
-* cycle, in mV and in % of the supply). A margin
-* that saw no RAW transition prints -1. The power split gives each block's
-* mean supply current over each phase (i_BLOCK_PHASE_ua), its power
-* (p_BLOCK_uw) and one latch's mean current in equalization (i_eq_latch_ua).
+* Hual pattern bench: hual_core reproduces the 64-cycle sign pattern of tests/cases/pattern64.txt
+* Every imbalance is referred to A-B at the instant SE opens: run 1 finds PH1
+* falling at the cells, run 2 the source swing that gives the wanted step,
+* run 3 is the pattern. A margin that saw no RAW transition prints -1.
 
 .param imb_mv=1
 .param tper=20n
@@ -88,7 +70,7 @@ RB3 cb3 rb3 1k
 CB3 rb3 b3 1f
 
 .control
-* ---- run 1: PH1 falling at the cells in cycle 4
+* run 1: PH1 falling at the cells in cycle 4
 * (values cross from one run's plot to the next as variables: set ... = $&x)
 * Each run names what it saves: reset drops the save list, and a run
 * without one keeps all of the core's nodes, about 1070 vectors.
@@ -105,7 +87,7 @@ set acal_s = $&acal_new
 alterparam acal = $acal_s
 reset
 
-* ---- run 2: calibration step in cycle 5; the swing that gives imb_mv
+* run 2: calibration step in cycle 5; the swing that gives imb_mv
 save v(imbp) v(a0) v(b0) v(a1) v(b1) v(a2) v(b2) v(a3) v(b3)
 tran 10p 115n 0 100p
 let tc = 100e-9 + $tph1f_s
@@ -127,7 +109,7 @@ alterparam amp = $amp_s
 alterparam acal = 0
 reset
 
-* ---- run 3: the 64-cycle pattern
+* run 3: the 64-cycle pattern
 save v(vddp) v(imbp) v(clk) v(raw) v(a0) v(b0) v(a1) v(b1) v(a2) v(b2) v(a3) v(b3) v(xc.ph1) v(xc.ph2) v(xc.ph2b) v(xc.ph2d) v(xc.x) i(vddc)
 + i(vmes) i(vmng) i(vmxor) i(vmff)
 + v(xc.q0) v(xc.qb0) v(xc.q1) v(xc.qb1) v(xc.q2) v(xc.qb2) v(xc.q3) v(xc.qb3)
@@ -342,7 +324,7 @@ while k lt 64
   let k = k + 1
 end
 
-* ---- phases at the cells and supply power over the 64 cycles
+* phases at the cells and supply power over the 64 cycles
 let t5 = tpat0 + 5*tper0
 meas tran tp1f when v(xc.ph1)=$&vh fall=1 from=$&t5
 meas tran tp2r when v(xc.ph2)=$&vh rise=1 from=$&t5
@@ -360,7 +342,7 @@ meas tran iavg avg i(vddc) from=$&tpat0 to=$&tpe
 
 let power_uw = -iavg*vdd0*1e6
 
-* ---- each block's mean supply current over each phase: PH1 (equalization),
+* each block's mean supply current over each phase: PH1 (equalization),
 * PH2 before PH2D (the decision on the bias legs), PH2D (the footer on) and
 * the gaps, and each block's power
 let in1 = v(xc.ph1) gt vh
