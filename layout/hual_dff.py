@@ -28,17 +28,18 @@ def inv(name, net_in, net_out, wn, wp):
 
 
 # the halves of a transmission gate take opposite clocks, so each shares
-# its column with the keeper switch of the other type on the same clock
+# its column with the keeper switch of the other type on the same clock.
+# Columns on one clock stand together and the two clock tracks apart, which
+# keeps them short and uncoupled; CKB's inverter sits between them.
 COLUMNS = [
-    inv("CKB", "CK", "CKB", 0.42, 0.84),
-    inv("CKP", "CKB", "CKP", 0.42, 0.84),
-    ("TG1P", "CKP", ("M1", "KMN", 0.42), ("M1", "D", 0.42)),
-    ("TG1N", "CKB", ("M1", "D", 0.42), ("M1", "KMP", 0.42)),
+    ("TG1N", "CKB", ("D", "M1", 0.42), ("KMP", "M1", 0.42)),
+    ("TG1P", "CK", ("M1", "KMN", 0.42), ("M1", "D", 0.84)),
     ("KM1", "M2", ("KMN", "VSS", 0.42), ("KMP", "VDD", 0.42)),
-    inv("I1", "M1", "M2", 0.42, 0.84),
-    ("TG2N", "CKP", ("M2", "S1", 0.42), ("KSP", "S1", 0.42)),
+    inv("CKB", "CK", "CKB", 0.42, 0.42),
+    ("TG2N", "CK", ("M2", "S1", 0.42), ("KSP", "S1", 0.42)),
     ("TG2P", "CKB", ("S1", "KSN", 0.42), ("S1", "M2", 0.42)),
     ("KS1", "S2", ("KSN", "VSS", 0.42), ("KSP", "VDD", 0.42)),
+    ("I1", "M1", ("M2", "VSS", 0.42), ("M2", "VDD", 0.42)),
     ("I2", "S1", ("S2", "VSS", 0.42), ("S2", "VDD", 0.42)),
     ("Q", "S1", ("Q", "VSS", 0.42), ("Q", "VDD", 0.84)),
 ]
