@@ -1,9 +1,9 @@
 .subckt hual_dff VDD VSS D CK Q
 
 * local clock phase
-* The CK-side devices take CK itself: a second local inverter would carry
-* about a microwatt of its own and of the clock track that it drives. The
-* master then closes its PMOS on the edge, so that device is twice as wide
+* The CK-side devices take CK itself, because a second local inverter would
+* cost about a microwatt in its own charge and that of the clock track it
+* drives. The master's PMOS then closes on the edge, so it is twice as wide
 * to hold setup at ss, 1.5 V, -40 C.
 XMP_ckb CKB CK VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN_ckb CKB CK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -29,8 +29,8 @@ def inv(name, net_in, net_out, wn, wp):
 
 # the halves of a transmission gate take opposite clocks, so each shares
 # its column with the keeper switch of the other type on the same clock.
-# Columns on one clock stand together and the two clock tracks apart, which
-# keeps them short and uncoupled; CKB's inverter sits between them.
+# Columns on one clock stand together, with CKB's inverter between the two
+# groups, so that the clock tracks are short and lie apart.
 COLUMNS = [
     ("TG1N", "CKB", ("D", "M1", 0.42), ("KMP", "M1", 0.42)),
     ("TG1P", "CK", ("M1", "KMN", 0.42), ("M1", "D", 0.84)),
