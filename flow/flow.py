@@ -108,6 +108,20 @@ def check_setup(report):
         raise ReportError(f"check_setup: {report.strip().splitlines()[0]}")
 
 
+def design_area(report):
+    match = re.search(rf"^Design area ({NUMBER}) u\^2 ", report, re.MULTILINE)
+    if not match:
+        raise ReportError("no design area in the area report")
+    return float(match.group(1))
+
+
+def total_power(report):
+    match = re.search(rf"^Total\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s", report, re.MULTILINE)
+    if not match:
+        raise ReportError("no total power in the power report")
+    return float(match.group(4))
+
+
 def corner_figures(reports):
     reports = Path(reports)
     check_setup(read(reports / "check_setup.rpt"))
@@ -117,6 +131,8 @@ def corner_figures(reports):
         "derate": derate_pct(read(reports / "constraints.sdc")),
         "setup": worst_slack(read(reports / "setup.rpt")),
         "hold": worst_slack(read(reports / "hold.rpt")),
+        "area": design_area(read(reports / "area.rpt")),
+        "power": total_power(read(reports / "power.rpt")),
     }
 
 
@@ -129,6 +145,11 @@ def summary(corners, route_log):
     for corner in CORNERS:
         lines.append(f"setup_slack_{corner}_ns = {corners[corner]['setup']:.4f}")
         lines.append(f"hold_slack_{corner}_ns = {corners[corner]['hold']:.4f}")
+        lines.append(f"power_{corner}_uw = {corners[corner]['power'] * 1e6:.3f}")
+    areas = {figures["area"] for figures in corners.values()}
+    if len(areas) != 1:
+        raise ReportError(f"the corners disagree on the area: {sorted(areas)}")
+    lines.append(f"cell_area_um2 = {areas.pop():g}")
     lines.append(f"route_violations = {route_violations(route_log)}")
     lines.append(f"antenna_violations = {antenna_violations(route_log)}")
     return lines

@@ -13,7 +13,7 @@ set_load 0.005 [all_outputs]
 # RAW is launched by the analog core on the rising edge of clk (the pattern
 # bench's CLK to RAW over every corner) and taken on the falling edge
 set_input_delay -clock clk -min 0.37 [get_ports raw]
-set_input_delay -clock clk -max 1.22 [get_ports raw]
+set_input_delay -clock clk -max 1.75 [get_ports raw]
 
 # rst_n must be released by a register on clk, so its clock-to-Q is the earliest arrival
 set_input_delay -clock clk -min 0.3 [get_ports rst_n]
