@@ -1,12 +1,14 @@
 * latch bench flip-point search, after latch_cal.inc
 .control
 * Trials after a forced 1 (cycle 3) and a forced 0 (cycle 5), each bracket
-* closed to 19.5 uV within +-10 mV. A-B is linear in the imbalance below
+* closed to 19.5 uV within +-10 mV. A-B is nearly linear in the imbalance below
 * about 100 mV while it grows, so after two trials a secant on the latest
 * reading both hold under 100 mV places the next one, 0.45 of the width
 * past the zero. At ss Q's flip point lies past the pair's (a late decision
 * leaves Q at the previous value), so a zero beyond the bracket steps on from
-* the nearer end, doubling. After six secant steps the search bisects.
+* the nearer end, doubling, and a step that fell short of the flip point
+* goes twice as far past the next zero. After six secant steps the search
+* bisects.
 * flip_on_pair = 1 reads the decision on the sign of A-B instead of Q.
 alterparam s1 = 20
 alterparam s2 = 20
@@ -22,6 +24,8 @@ let hi = vector(2)*0 + 10
 let trial = vector(2)*0
 let last = vector(2)*0
 let reach = vector(2)*0 + 2*near
+let push = vector(2)*0 + near
+let aim = vector(2)*0 - 1
 let prev = vector(48)*0
 let now = vector(48)*0
 let runs = 0
@@ -81,6 +85,8 @@ while runs lt 16
     else
       let lo[d] = trial[d]
     end
+    let missed = (aim[d] ge 0) * (u ne aim[d])
+    let aim[d] = -1
     let next = (lo[d] + hi[d])/2
     if runs eq 0
       let next = trial[d] + 1 - 2*u
@@ -103,9 +109,19 @@ while runs lt 16
         let va = now[found]
         let vb = prev[found]
         let xhat = trial[d] - va*(trial[d] - last[d])/(va - vb)
-        let t = xhat + near
+        let p = near
+        if missed
+          let p = 2*push[d]
+        end
+        let push[d] = p
+        if p gt (hi[d] - lo[d])/2
+          let p = (hi[d] - lo[d])/2
+        end
+        let t = xhat + p
+        let side = 1
         if (xhat - lo[d]) gt (hi[d] - xhat)
-          let t = xhat - near
+          let t = xhat - p
+          let side = 0
         end
         let r = reach[d]
         if r gt (hi[d] - lo[d])/2
@@ -122,6 +138,9 @@ while runs lt 16
         if (t gt lo[d]) * (t lt hi[d])
           let next = t
           let step = 1
+          if (xhat gt lo[d]) * (xhat lt hi[d])
+            let aim[d] = side
+          end
         end
       end
     end

@@ -109,9 +109,9 @@ def check_setup(report):
 
 
 def design_area(report):
-    match = re.search(rf"^Design area ({NUMBER}) u\^2 ", report, re.MULTILINE)
+    match = re.search(rf"^Design area ({NUMBER}) um\^2 ", report, re.MULTILINE)
     if not match:
-        raise ReportError("no design area in the area report")
+        raise ReportError("no design area in the timing log")
     return float(match.group(1))
 
 
@@ -131,7 +131,7 @@ def corner_figures(reports):
         "derate": derate_pct(read(reports / "constraints.sdc")),
         "setup": worst_slack(read(reports / "setup.rpt")),
         "hold": worst_slack(read(reports / "hold.rpt")),
-        "area": design_area(read(reports / "area.rpt")),
+        "area": design_area(read(reports / "timing.log")),
         "power": total_power(read(reports / "power.rpt")),
     }
 

@@ -27,7 +27,7 @@ close $out
 report_checks -path_delay max -group_path_count 10 -digits 4 > $reports/setup.rpt
 report_checks -path_delay min -group_path_count 10 -digits 4 > $reports/hold.rpt
 
-# RAW toggles about every other cycle, so the inputs' default activity stands
-report_design_area > $reports/area.rpt
+# area goes to the log; power at the tool's default input activity
+report_design_area
 report_power -digits 6 > $reports/power.rpt
 puts "timing reports written"

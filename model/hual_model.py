@@ -358,7 +358,8 @@ def search(latches, run, read):
     for name, value in (("lq", -BOUND_MV), ("hq", BOUND_MV), ("ly", -BOUND_MV), ("hy", BOUND_MV),
                         ("trial", 0), ("last", 0), ("dq", 0), ("dy", 0), ("moves", 0)):
         c.append(f"let {name} = vector({slots})*0 + {value:g}")
-    c += [f"let reach = vector({slots})*0 + 2*near", f"let now = vector({slots * READS})*0",
+    c += [f"let reach = vector({slots})*0 + 2*near", f"let push = vector({slots})*0 + near",
+          f"let aim = vector({slots})*0 - 1", f"let now = vector({slots * READS})*0",
           f"let prev = vector({slots * READS})*0", "let runs = 0", f"let goal = vector({slots})*0", "setplot"]
 
     c.append(f"while runs lt {SEARCH_RUNS}")
@@ -377,7 +378,9 @@ def search(latches, run, read):
           "let lo = ly[j]", "let hi = hy[j]", "let u = dy[j]", "let on_q = 0",
           "if (hi - lo) le width", "let lo = lq[j]", "let hi = hq[j]", "let u = dq[j]", "let on_q = 1", "end",
           # a new bracket to close starts its steps afresh
-          "if on_q ne goal[j]", "let moves[j] = 0", "let reach[j] = 2*near", "end", "let goal[j] = on_q",
+          "if on_q ne goal[j]", "let moves[j] = 0", "let reach[j] = 2*near", "let aim[j] = -1", "end",
+          "let goal[j] = on_q",
+          "let missed = (aim[j] ge 0) * (u ne aim[j])", "let aim[j] = -1",
           "let next = t", "if (hi - lo) gt width", "let open = open + 1", "let next = (lo + hi)/2",
           "if runs eq 0", "let next = t + 1 - 2*u", "end",
           "if (runs gt 0) * (moves[j] lt " + str(SECANT_STEPS) + ") * (abs(t - last[j]) gt 0)",
@@ -387,11 +390,17 @@ def search(latches, run, read):
           "let found = kd", "break", "end", "let k = k - 1", "end",
           "if found ge 0", "let va = now[found]", "let vb = prev[found]",
           "let zero = t - va*(t - last[j])/(va - vb)",
-          "let step = zero + near", "if (zero - lo) gt (hi - zero)", "let step = zero - near", "end",
+          # a step that fell short of the flip point goes twice as far past
+          # the next zero
+          "let p = near", "if missed", "let p = 2*push[j]", "end", "let push[j] = p",
+          "if p gt (hi - lo)/2", "let p = (hi - lo)/2", "end",
+          "let step = zero + p", "let side = 1", "if (zero - lo) gt (hi - zero)", "let step = zero - p",
+          "let side = 0", "end",
           "let r = reach[j]", "if r gt (hi - lo)/2", "let r = (hi - lo)/2", "end",
           "if zero ge hi", "let step = hi - r", "let reach[j] = 2*reach[j]", "end",
           "if zero le lo", "let step = lo + r", "let reach[j] = 2*reach[j]", "end",
-          "if (step gt lo) * (step lt hi)", "let next = step", "let moves[j] = moves[j] + 1", "end",
+          "if (step gt lo) * (step lt hi)", "let next = step", "let moves[j] = moves[j] + 1",
+          "if (zero gt lo) * (zero lt hi)", "let aim[j] = side", "end", "end",
           "end", "end", "end",
           "let last[j] = t", "let trial[j] = next", "let j = j + 1", "end",
           "let prev = now", "let runs = runs + 1", "if open eq 0", "break", "end", "end"]

@@ -111,6 +111,14 @@ class Constraints(unittest.TestCase):
             with self.assertRaises(flow.ReportError):
                 flow.check_annotation(text)
 
+    def test_area_and_power(self):
+        self.assertEqual(flow.design_area(case("timing.log")), 1064)
+        self.assertAlmostEqual(flow.total_power(case("power.rpt")), 4.214788e-05, places=12)
+        with self.assertRaises(flow.ReportError):
+            flow.design_area("timing reports written\n")
+        with self.assertRaises(flow.ReportError):
+            flow.total_power(case("power.rpt").replace("Total  ", "Sum  "))
+
     def test_check_setup(self):
         flow.check_setup(case("check_setup.rpt"))
         with self.assertRaises(flow.ReportError):
@@ -137,8 +145,11 @@ class Summary(unittest.TestCase):
             "derate_pct = 5",
             "setup_slack_slow_ns = 2.0191",
             "hold_slack_slow_ns = 1.2998",
+            "power_slow_uw = 42.148",
             "setup_slack_fast_ns = 2.6540",
             "hold_slack_fast_ns = 0.2620",
+            "power_fast_uw = 42.148",
+            "cell_area_um2 = 1064",
             "route_violations = 0",
             "antenna_violations = 0",
         ])
@@ -147,6 +158,13 @@ class Summary(unittest.TestCase):
         (self.folder / "fast" / "hold.rpt").unlink()
         with self.assertRaises(flow.ReportError):
             flow.corner_figures(self.folder / "fast")
+
+    def test_corners_disagree_on_area(self):
+        log = self.folder / "fast" / "timing.log"
+        log.write_text(log.read_text().replace("1064", "1100"))
+        corners = {corner: flow.corner_figures(self.folder / corner) for corner in flow.CORNERS}
+        with self.assertRaises(flow.ReportError):
+            flow.summary(corners, case("5_2_route.log"))
 
     def test_corners_disagree_on_period(self):
         clocks = self.folder / "fast" / "clocks.rpt"

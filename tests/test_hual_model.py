@@ -267,16 +267,17 @@ FLIPS = {
 }
 
 
-def run_search(flips, gain=0.05):
+def run_search(flips, gain=0.05, lead=0.0):
     """The search's control lines on a stand-in for the group deck: each latch
     decides 1 when its trial is above the flip point that belongs to it, and
-    its A-B grows in proportion to the trial's distance from the pair's."""
+    its A-B grows in proportion to the trial's distance from the pair's
+    flip point less lead, the amount by which A-B's zero falls short."""
     def read(n, j):
         qp, qm, yp, ym = flips[n]
         lines = []
         for slot, flip in ((j, yp), (j + 1, ym)):
             lines += ["let k = 0", f"while k lt {model.READS}", f"let kd = k + {slot * model.READS}",
-                      f"let now[kd] = {gain}*(1 + k)*(trial[{slot}] - ({flip}))", "let k = k + 1", "end"]
+                      f"let now[kd] = {gain}*(1 + k)*(trial[{slot}] - ({flip}) + ({lead}))", "let k = k + 1", "end"]
         return lines + [f"let dq[{j}] = $tp{n} gt {qp}", f"let dq[{j + 1}] = $tm{n} gt {qm}",
                         f"let dy[{j}] = $tp{n} gt {yp}", f"let dy[{j + 1}] = $tm{n} gt {ym}"]
     lines = ["* search", "V1 a 0 1", "R1 a 0 1k", ".param " + " ".join(f"p{n}=0 m{n}=0" for n in flips),
@@ -319,6 +320,15 @@ class Search(unittest.TestCase):
         self.assertEqual(wide, 0)
         self.assertLessEqual(runs, 4)
         self.assertAlmostEqual(found[1][2], -0.77, delta=model.SEARCH_WIDTH_MV / 2)
+
+    def test_a_zero_that_falls_short_still_closes(self):
+        # A-B's zero 0.1 mV short of each flip point, as far from the
+        # flip point the secant on the growth lands short of it
+        (runs, wide), found = run_search({0: (-2.65,) * 4, 1: (0.4,) * 4}, lead=0.1)
+        self.assertEqual(wide, 0)
+        self.assertLessEqual(runs, 8)
+        self.assertAlmostEqual(found[0][2], -2.65, delta=model.SEARCH_WIDTH_MV / 2)
+        self.assertAlmostEqual(found[1][3], 0.4, delta=model.SEARCH_WIDTH_MV / 2)
 
     def test_q_past_the_pair_costs_few_runs(self):
         # Q's flip point 0.2 to 0.3 mV past the pair's, as at ss
