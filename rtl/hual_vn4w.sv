@@ -2,6 +2,8 @@ module hual_vn4w (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       raw,
+  input  logic       hold,
+  output logic       sample,
   output logic [3:0] bits,
   output logic [2:0] nbits,
   output logic       valid
@@ -13,6 +15,7 @@ module hual_vn4w (
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) raw_q <= 1'b0;
     else        raw_q <= raw;
+  assign sample = raw_q;
 
   // block framing, first bit received is x3
   logic [1:0] count;
@@ -85,6 +88,15 @@ module hual_vn4w (
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
+      count <= 2'd0;
+      head  <= 3'b000;
+      held  <= 1'b0;
+      w1    <= 2'd0;
+      bits  <= 4'b0000;
+      nbits <= 3'd0;
+      valid <= 1'b0;
+    end else if (hold) begin
+      // held bits are dropped, and framing starts again with the next one
       count <= 2'd0;
       head  <= 3'b000;
       held  <= 1'b0;

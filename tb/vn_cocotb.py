@@ -37,6 +37,7 @@ async def reset(dut):
     Clock(dut.clk, PERIOD_NS, unit="ns").start()
     dut.rst_n.value = 0
     dut.raw.value = 0
+    dut.hold.value = 0
     failed = 0
     for _ in range(RESET_CYCLES):
         await FallingEdge(dut.clk)

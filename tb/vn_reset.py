@@ -9,6 +9,7 @@ import sys
 TB = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(TB)
 BENCH = os.path.join(TB, "hual_vn4w_reset_tb.sv")
+RTL = ["hual_vn4w.sv", "hual_health.sv", "hual_logic.sv"]
 
 
 class ResetError(Exception):
@@ -29,8 +30,8 @@ def read_counts(text):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description="Icarus reset test of hual_vn4w")
-    parser.add_argument("--rtl", default=os.path.join(ROOT, "rtl", "hual_vn4w.sv"))
+    parser = argparse.ArgumentParser(description="Icarus reset test of hual_vn4w and hual_logic")
+    parser.add_argument("--rtl", nargs="+", default=[os.path.join(ROOT, "rtl", name) for name in RTL])
     args = parser.parse_args(argv[1:])
 
     work = os.environ.get("SIGNOFF_DIR")
@@ -46,7 +47,7 @@ def main(argv):
             return 2
 
     try:
-        subprocess.run(["iverilog", "-g2012", "-o", image, BENCH, args.rtl], check=True)
+        subprocess.run(["iverilog", "-g2012", "-o", image, BENCH, *args.rtl], check=True)
         run = subprocess.run(["vvp", "-n", image], capture_output=True, text=True)
         with open(log, "w") as out:
             out.write(run.stdout + run.stderr)

@@ -7,6 +7,8 @@ import unittest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "tb", "vn_reset.py")
 STUB = os.path.join(ROOT, "tests", "cases", "vn_noreset_stub.sv")
+HEALTH_STUB = os.path.join(ROOT, "tests", "cases", "health_noreset_stub.sv")
+RTL = {name: os.path.join(ROOT, "rtl", name + ".sv") for name in ("hual_vn4w", "hual_health", "hual_logic")}
 sys.path.insert(0, os.path.join(ROOT, "tb"))
 
 import vn_reset
@@ -27,26 +29,35 @@ class Counts(unittest.TestCase):
 
 
 class Command(unittest.TestCase):
-    def run_script(self, rtl):
+    def run_script(self, *rtl):
         with tempfile.TemporaryDirectory() as work:
             env = dict(os.environ, SIGNOFF_DIR=work)
-            return subprocess.run([sys.executable, SCRIPT, "--rtl", rtl], env=env,
+            return subprocess.run([sys.executable, SCRIPT, "--rtl", *rtl], env=env,
                                   capture_output=True, text=True)
 
-    def test_flops_without_reset_count(self):
-        run = self.run_script(STUB)
+    def unknown(self, *rtl):
+        run = self.run_script(*rtl)
         self.assertEqual(run.returncode, 0, run.stderr)
         lines = run.stdout.splitlines()
         self.assertEqual(len(lines), 1)
         name, count = lines[0].split(" = ")
         self.assertEqual(name, "unknown_outputs")
-        self.assertGreater(int(count), 0)
+        return int(count)
+
+    def test_flops_without_reset_count(self):
+        self.assertGreater(self.unknown(STUB, RTL["hual_health"], RTL["hual_logic"]), 0)
+
+    def test_health_counts_without_reset_count(self):
+        self.assertGreater(self.unknown(RTL["hual_vn4w"], HEALTH_STUB, RTL["hual_logic"]), 0)
+
+    def test_the_design_has_none(self):
+        self.assertEqual(self.unknown(*RTL.values()), 0)
 
     def test_a_design_that_does_not_compile_fails(self):
         with tempfile.NamedTemporaryFile("w", suffix=".sv", delete=False) as broken:
             broken.write("module hual_vn4w (input logic clk;\nendmodule\n")
         self.addCleanup(os.remove, broken.name)
-        run = self.run_script(broken.name)
+        run = self.run_script(broken.name, RTL["hual_health"], RTL["hual_logic"])
         self.assertNotEqual(run.returncode, 0)
         self.assertNotIn("unknown_outputs", run.stdout)
 
