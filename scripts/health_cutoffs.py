@@ -151,35 +151,38 @@ def markov_law(p01, p11):
     return [1 - one, one]
 
 
-def rct_rate(cutoff, p01, p11, tolerance=1e-16, steps=200000):
+def rct_rate(cutoff, p01, p11, tolerance=1e-13, steps=1000000):
     """Repetition failures per sample: a run counter that starts at 1 on
-    a change and at 0 after a failure, failing when it reaches the cutoff."""
+    a change and at 0 after a failure, failing when it reaches the cutoff.
+
+    The counter's law is iterated on the lazy chain (stay with probability
+    1/2), whose stationary law is the same, because a stuck source makes
+    the plain chain periodic."""
     if cutoff <= 1:
         return 1.0
     step = markov_step(p01, p11)
     law = markov_law(p01, p11)
     # state (last bit, run length 0 .. cutoff - 1)
     dist = [[law[x] if run == 1 else 0.0 for run in range(cutoff)] for x in (0, 1)]
-    rate = 0.0
-    for _ in range(steps):
-        new = [[0.0] * cutoff for _ in (0, 1)]
+    for count in range(steps):
+        new = [[value / 2 for value in row] for row in dist]
         failed = 0.0
         for x in (0, 1):
             for run, weight in enumerate(dist[x]):
                 if not weight:
                     continue
                 same = weight * step[x][x]
-                new[1 - x][1] += weight * step[x][1 - x]
+                new[1 - x][1] += weight * step[x][1 - x] / 2
                 if run + 1 >= cutoff:
                     failed += same
-                    new[x][0] += same
+                    new[x][0] += same / 2
                 else:
-                    new[x][run + 1] += same
-        if abs(failed - rate) <= tolerance * max(failed, 1e-300) and _ > cutoff:
-            return failed
-        rate = failed
+                    new[x][run + 1] += same / 2
+        change = max(abs(a - b) / b for old, now in zip(dist, new) for a, b in zip(now, old) if b)
         dist = new
-    return rate
+        if count > 2 * cutoff and change <= tolerance:
+            return failed
+    raise CutoffError(f"the repetition counter's law did not settle at cutoff {cutoff}")
 
 
 def apt_window(cutoff, p01, p11, window=WINDOW):
