@@ -48,19 +48,22 @@ module hual_health (
       apt_index <= apt_fail ? 10'd0 : apt_index + 10'd1;
     end
 
-  // start-up: the first whole window in which neither test failed; a
-  // proportion failure opens a fresh window, a repetition failure spoils this one
+  // start-up: the first whole window in which neither test failed. A window
+  // ends after 1024 samples or at a proportion failure, and the next one
+  // starts clean even when a repetition failure came with its last sample.
   logic clean;
+  logic window_end;
+  assign window_end = apt_fail || apt_index == 10'd1023;
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       ready <= 1'b0;
       clean <= 1'b1;
-    end else begin
-      if (fail) clean <= apt_fail;
-      else if (apt_index == 10'd1023) begin
-        clean <= 1'b1;
-        if (clean) ready <= 1'b1;
-      end
+    end else if (window_end) begin
+      clean <= 1'b1;
+      if (clean && !fail) ready <= 1'b1;
+    end else if (fail) begin
+      clean <= 1'b0;
     end
 
   // failure counts, saturating

@@ -22,7 +22,10 @@ LOWERED_APT = 522
 SAMPLES = {"startup": 4096, "startup_stuck": 2048, "stuck": 1024, "biased": 8192,
            "clean": 20000, "counting": 300000}
 LEAD_SAMPLES = 1536
-SEEDS = {"startup": 101, "stuck0": 102, "stuck1": 103, "biased": 104, "biased_source": 105,
+# a run of zeros inside the first window, a little longer than the repetition cutoff
+BURST_AT = 500
+BURST_OVER = 8
+SEEDS = {"startup": 101, "startup_retry": 110, "stuck0": 102, "stuck1": 103, "biased": 104, "biased_source": 105,
          "markov": 106, "worst": 107, "unbiased": 108, "counting": 109}
 
 
@@ -53,6 +56,7 @@ def plan():
     settings = {
         "defaults": cutoffs, "lowered": lowered, "samples": SAMPLES,
         "lead_samples": LEAD_SAMPLES, "seeds": SEEDS,
+        "burst": {"at": BURST_AT, "samples": found["rct_cutoff"] + BURST_OVER},
         "p_biased": found["detect_p_sure"],
         "p_worst": max(found["figures"]["p_one"], 1 - found["figures"]["p_one"]),
         "markov_p01": slow["p01"], "markov_p11": slow["p11"],

@@ -4,12 +4,13 @@ import xml.etree.ElementTree as ElementTree
 
 WINDOW = 1024
 
-TESTS = ["startup", "startup_stuck", "stuck0", "stuck1", "biased", "markov", "worst",
+TESTS = ["startup", "startup_retry", "startup_stuck", "stuck0", "stuck1", "biased", "markov", "worst",
          "unbiased", "counting"]
 
 # every test writes these; -1 stands for an event that never came
 FIELDS = {
     "startup": ("samples", "ready_at", "held_words", "mismatched", "failures"),
+    "startup_retry": ("samples", "ready_at", "rct_failures", "held_words"),
     "startup_stuck": ("samples", "ready_at", "held_words", "alarm_at", "words"),
     "stuck0": ("samples", "fault_at", "fail_at", "second_fail_at", "alarm_at", "held_words"),
     "stuck1": ("samples", "fault_at", "fail_at", "second_fail_at", "alarm_at", "held_words"),
@@ -145,7 +146,9 @@ def figures(results, limits, predicted):
     if stuck["ready_at"] >= 0 or stuck["words"] or stuck["alarm_at"] < 0:
         misses.append("startup_stuck")
     out["detection_misses"] = len(misses)
-    out["startup_samples"] = results["startup"]["ready_at"] + 1 if results["startup"]["ready_at"] >= 0 else -1
+    for name in ("startup", "startup_retry"):
+        ready_at = results[name]["ready_at"]
+        out[f"{name}_samples"] = ready_at + 1 if ready_at >= 0 else -1
     out["held_words"] = sum(found.get("held_words", 0) for found in results.values())
     out["word_mismatches"] = sum(results[name]["mismatched"]
                                  for name in ("startup", "markov", "worst", "unbiased"))

@@ -108,6 +108,18 @@ async def test_startup(dut):
           failures=len(monitor.rct_at) + len(monitor.apt_at))
 
 
+# a stuck burst in the first window: start-up passes at the end of the second
+@cocotb.test()
+async def test_startup_retry(dut):
+    config = settings()
+    bits = iid(config["seeds"]["startup_retry"], 0.5, config["samples"]["startup"])
+    burst = config["burst"]
+    bits[burst["at"]:burst["at"] + burst["samples"]] = [0] * burst["samples"]
+    monitor = await run(dut, config["defaults"], bits)
+    write("startup_retry", samples=len(bits), ready_at=monitor.ready_at,
+          rct_failures=len(monitor.rct_at), held_words=monitor.held_words)
+
+
 @cocotb.test()
 async def test_startup_stuck(dut):
     config = settings()

@@ -12,6 +12,7 @@ import health_check
 from hual_model import Processor
 
 RESULTS = """result startup samples=4096 ready_at=1023 held_words=0 mismatched=0 failures=0
+result startup_retry samples=4096 ready_at=2047 rct_failures=1 held_words=0
 result startup_stuck samples=2048 ready_at=-1 held_words=0 alarm_at=203 words=0
 result stuck0 samples=2560 fault_at=1536 fail_at=1569 second_fail_at=1603 alarm_at=1739 held_words=0
 result stuck1 samples=2560 fault_at=1536 fail_at=1560 second_fail_at=1594 alarm_at=1730 held_words=1
@@ -91,6 +92,7 @@ class Results(Files):
         self.assertEqual(found["detection_misses"], 0)
         self.assertEqual(misses, [])
         self.assertEqual(found["startup_samples"], 1024)
+        self.assertEqual(found["startup_retry_samples"], 2048)
         self.assertEqual(found["held_words"], 1)
         self.assertEqual(found["word_mismatches"], 2)
         self.assertEqual(found["false_failures"], 1)
