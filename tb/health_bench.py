@@ -101,26 +101,27 @@ def main(argv):
         predicted = {"rct": health_cutoffs.rct_rate(lowered["rct_cutoff"], 0.5, 0.5) * samples,
                      "apt": health_cutoffs.apt_rate(lowered["apt_cutoff"], 0.5, 0.5) * samples}
         figures, misses = health_check.figures(counts, settings["defaults"], predicted)
+
+        # computed rather than measured, because at the default cutoffs a failure
+        # is far too rare to count in a bench of a minute
+        hz = health_cutoffs.RATE_HZ
+        sources = {"unbiased": (0.5, 0.5),
+                   "worst": (settings["p_worst"], settings["p_worst"]),
+                   "markov": (settings["markov_p01"], settings["markov_p11"])}
+        for name, (p01, p11) in sources.items():
+            rct, apt, alarm = rates(settings["defaults"], p01, p11)
+            figures[f"{name}_failure_rate_computed_per_s"] = (rct + apt) * hz
+            figures[f"{name}_alarm_rate_computed_per_s"] = alarm * hz
+        bound = found["failure_bound"]
+        figures["bound_alarm_rate_computed_per_s"] = health_cutoffs.alarm_rate(
+            bound, settings["defaults"]["alarm_window"], settings["defaults"]["alarm_count"]) * hz
+        for name in ("rct", "apt"):
+            figures[f"{name}_rate_lowered_measured_per_s"] = figures[f"{name}_count"] / samples * hz
+            figures[f"{name}_rate_lowered_computed_per_s"] = predicted[name] / samples * hz
     except (health_check.CheckError, health_cutoffs.CutoffError, OSError, ValueError) as error:
         print(f"health_bench: {error}", file=sys.stderr)
         print(f"health_bench: logs in {work}", file=sys.stderr)
         return 1
-
-    # computed, not measured: at the default cutoffs a failure is far too rare
-    # to count in a bench of a minute
-    hz = health_cutoffs.RATE_HZ
-    sources = {"unbiased": (0.5, 0.5),
-               "worst": (settings["p_worst"], settings["p_worst"]),
-               "markov": (settings["markov_p01"], settings["markov_p11"])}
-    for name, (p01, p11) in sources.items():
-        rct, apt, alarm = rates(settings["defaults"], p01, p11)
-        figures[f"{name}_failure_rate_computed_per_s"] = (rct + apt) * hz
-        figures[f"{name}_alarm_rate_computed_per_s"] = alarm * hz
-    bound = found["failure_bound"]
-    figures["bound_alarm_rate_computed_per_s"] = health_cutoffs.alarm_rate(
-        bound, settings["defaults"]["alarm_window"], settings["defaults"]["alarm_count"]) * hz
-    for name, rate in (("rct", "rct_count"), ("apt", "apt_count")):
-        figures[f"{name}_rate_measured_per_s"] = figures[rate] / samples * hz
 
     print(f"# cutoffs {settings['defaults']}, lowered {lowered}")
     print(f"# sources: biased P(1) {settings['p_biased']:.4f}, worst P(1) {settings['p_worst']:.4f},"

@@ -17,7 +17,6 @@ from hual_model import Processor
 PERIOD_NS = 20
 RAW_DELAY_NS = 1
 RESET_CYCLES = 4
-WINDOW = health_check.WINDOW
 
 
 def settings():
