@@ -134,6 +134,16 @@ class Defaults(unittest.TestCase):
         self.assertEqual(found["alarm_window"], 16 * 1024)
         self.assertLess(found["entropy"], 1)
 
+    def test_the_logic_and_the_reset_test_state_the_same_defaults(self):
+        found = health.defaults()
+        values = [found[key] for key in ("rct_cutoff", "apt_cutoff", "alarm_window", "alarm_count")]
+        with open(os.path.join(ROOT, "rtl", "hual_logic.sv")) as source:
+            self.assertIn("defaults {}, {}, {} and {},".format(*values), source.read())
+        with open(os.path.join(ROOT, "tb", "hual_vn4w_reset_tb.sv")) as source:
+            text = source.read()
+        for port, value in zip(("rct_cutoff", "apt_cutoff", "alarm_window", "alarm_count"), values):
+            self.assertRegex(text, rf"\.{port}\s+\(\d+'d{value}\)")
+
     def test_the_worst_group_is_worse_than_the_one_at_ss(self):
         worst = health.stream_figures(health.group_latches(health.WORST))
         slow = health.stream_figures(health.group_latches(health.WORST_SS))
