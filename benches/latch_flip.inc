@@ -7,8 +7,9 @@
 * past the zero. At ss Q's flip point lies past the pair's (a late decision
 * leaves Q at the previous value), so a zero beyond the bracket steps on from
 * the nearer end, doubling, and a step that fell short of the flip point
-* goes twice as far past the next zero. After six secant steps the search
-* bisects.
+* goes twice as far past the next zero. A zero past the bound, or two first
+* trials on one side with no reading under 100 mV, is tried at the bound.
+* After six secant steps the search bisects.
 * flip_on_pair = 1 reads the decision on the sign of A-B instead of Q.
 alterparam s1 = 20
 alterparam s2 = 20
@@ -26,6 +27,7 @@ let last = vector(2)*0
 let reach = vector(2)*0 + 2*near
 let push = vector(2)*0 + near
 let aim = vector(2)*0 - 1
+let was = vector(2)*0 - 1
 let prev = vector(48)*0
 let now = vector(48)*0
 let runs = 0
@@ -105,6 +107,12 @@ while runs lt 16
         end
         let k = k - 1
       end
+      if (found lt 0) * (u eq was[d]) * (runs eq 1)
+        let next = lo[d] + near
+        if u eq 0
+          let next = hi[d] - near
+        end
+      end
       if found ge 0
         let va = now[found]
         let vb = prev[found]
@@ -127,6 +135,9 @@ while runs lt 16
         if r gt (hi[d] - lo[d])/2
           let r = (hi[d] - lo[d])/2
         end
+        if abs(xhat) ge 10
+          let r = near
+        end
         if xhat ge hi[d]
           let t = hi[d] - r
           let reach[d] = 2*reach[d]
@@ -144,6 +155,7 @@ while runs lt 16
         end
       end
     end
+    let was[d] = u
     let last[d] = trial[d]
     let trial[d] = next
     let d = d + 1

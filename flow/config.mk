@@ -1,12 +1,12 @@
 HUAL_FLOW := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 HUAL_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
-export DESIGN_NAME = hual_vn4w
+export DESIGN_NAME = hual_logic
 export PLATFORM = sky130hd
 
-export VERILOG_FILES = $(HUAL_FLOW)/../rtl/hual_vn4w.sv
+export VERILOG_FILES = $(addprefix $(HUAL_FLOW)/../rtl/,hual_vn4w.sv hual_health.sv hual_logic.sv)
 export SYNTH_HDL_FRONTEND = slang
-export SDC_FILE = $(HUAL_FLOW)/hual_vn4w.sdc
+export SDC_FILE = $(HUAL_FLOW)/hual_logic.sdc
 
 # ORFS unsets SDC_FILE after synthesis, so the post-CTS hook reads this copy
 export HUAL_SDC = $(SDC_FILE)

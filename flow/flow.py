@@ -213,7 +213,7 @@ def main():
                        HUAL_ODB=str(results / "6_final.odb"),
                        HUAL_SPEF=str(results / "6_final.spef"),
                        HUAL_LIB=libs[0],
-                       HUAL_SDC=str(HERE / "hual_vn4w.sdc"),
+                       HUAL_SDC=str(HERE / "hual_logic.sdc"),
                        HUAL_REPORT_DIR=str(reports))
             log = reports / "timing.log"
             run(["openroad", "-no_init", "-no_splash", "-threads", "2", "-exit", str(HERE / "timing.tcl")], log, env)

@@ -359,7 +359,7 @@ def search(latches, run, read):
                         ("trial", 0), ("last", 0), ("dq", 0), ("dy", 0), ("moves", 0)):
         c.append(f"let {name} = vector({slots})*0 + {value:g}")
     c += [f"let reach = vector({slots})*0 + 2*near", f"let push = vector({slots})*0 + near",
-          f"let aim = vector({slots})*0 - 1", f"let now = vector({slots * READS})*0",
+          f"let aim = vector({slots})*0 - 1", f"let was = vector({slots})*0 - 1", f"let now = vector({slots * READS})*0",
           f"let prev = vector({slots * READS})*0", "let runs = 0", f"let goal = vector({slots})*0", "setplot"]
 
     c.append(f"while runs lt {SEARCH_RUNS}")
@@ -378,7 +378,7 @@ def search(latches, run, read):
           "let lo = ly[j]", "let hi = hy[j]", "let u = dy[j]", "let on_q = 0",
           "if (hi - lo) le width", "let lo = lq[j]", "let hi = hq[j]", "let u = dq[j]", "let on_q = 1", "end",
           # a new bracket to close starts its steps afresh
-          "if on_q ne goal[j]", "let moves[j] = 0", "let reach[j] = 2*near", "let aim[j] = -1", "end",
+          "if on_q ne goal[j]", "let moves[j] = 0", "let reach[j] = 2*near", "let aim[j] = -1", "let was[j] = -1", "end",
           "let goal[j] = on_q",
           "let missed = (aim[j] ge 0) * (u ne aim[j])", "let aim[j] = -1",
           "let next = t", "if (hi - lo) gt width", "let open = open + 1", "let next = (lo + hi)/2",
@@ -388,6 +388,9 @@ def search(latches, run, read):
           f"let kd = k + j*{READS}", "let va = now[kd]", "let vb = prev[kd]",
           "if (abs(va) lt 0.1) * (abs(vb) lt 0.1) * (abs(va - vb) gt 1e-6)",
           "let found = kd", "break", "end", "let k = k - 1", "end",
+          # the first two trials on one side with no reading small enough: a
+          # flip point far out, tried next to the bracket's end
+          "if (found lt 0) * (u eq was[j]) * (runs eq 1)", "let next = lo + near", "if u eq 0", "let next = hi - near", "end", "end",
           "if found ge 0", "let va = now[found]", "let vb = prev[found]",
           "let zero = t - va*(t - last[j])/(va - vb)",
           # a step that fell short of the flip point goes twice as far past
@@ -397,12 +400,15 @@ def search(latches, run, read):
           "let step = zero + p", "let side = 1", "if (zero - lo) gt (hi - zero)", "let step = zero - p",
           "let side = 0", "end",
           "let r = reach[j]", "if r gt (hi - lo)/2", "let r = (hi - lo)/2", "end",
+          # a zero past the bound is tried at the bound, where the bracket
+          # then closes on a latch that always decides one way
+          f"if zero ge {BOUND_MV:g}", "let r = near", "end", f"if zero le {-BOUND_MV:g}", "let r = near", "end",
           "if zero ge hi", "let step = hi - r", "let reach[j] = 2*reach[j]", "end",
           "if zero le lo", "let step = lo + r", "let reach[j] = 2*reach[j]", "end",
           "if (step gt lo) * (step lt hi)", "let next = step", "let moves[j] = moves[j] + 1",
           "if (zero gt lo) * (zero lt hi)", "let aim[j] = side", "end", "end",
           "end", "end", "end",
-          "let last[j] = t", "let trial[j] = next", "let j = j + 1", "end",
+          "let was[j] = u", "let last[j] = t", "let trial[j] = next", "let j = j + 1", "end",
           "let prev = now", "let runs = runs + 1", "if open eq 0", "break", "end", "end"]
 
     # a flip point beyond the bound keeps one end of its bracket, and a

@@ -12,22 +12,32 @@ module hual_health (
   output logic [15:0] apt_failures
 );
 
+  // The sample comes from a falling-edge register, so it has half a cycle.
+  // Every compare is made on the registers alone and the sample only
+  // selects among the results.
+
   // repetition count
   logic       rct_last;
   logic [7:0] rct_run;
-  logic [7:0] rct_next;
+  logic [7:0] rct_up;
+  logic       rct_same;
   logic       rct_fail;
-  assign rct_next = (sample == rct_last) ? rct_run + 8'd1 : 8'd1;
-  assign rct_fail = (rct_next >= rct_cutoff);
+  assign rct_up   = rct_run + 8'd1;
+  assign rct_same = (sample == rct_last);
+  assign rct_fail = rct_same ? (rct_up >= rct_cutoff) : (8'd1 >= rct_cutoff);
 
   // adaptive proportion, 1024-sample window from its first sample
   logic [9:0]  apt_index;
   logic        apt_ref;
   logic [10:0] apt_count;
+  logic [10:0] apt_up;
   logic [10:0] apt_next;
   logic        apt_fail;
-  assign apt_next = (apt_index == 10'd0) ? 11'd1 : apt_count + {10'd0, sample == apt_ref};
-  assign apt_fail = (apt_next >= apt_cutoff);
+  assign apt_up   = apt_count + 11'd1;
+  assign apt_next = (apt_index == 10'd0) ? 11'd1 : (sample == apt_ref) ? apt_up : apt_count;
+  assign apt_fail = (apt_index == 10'd0) ? (11'd1 >= apt_cutoff)
+                  : (sample == apt_ref)  ? (apt_up >= apt_cutoff)
+                  :                        (apt_count >= apt_cutoff);
 
   logic fail;
   assign fail = rct_fail || apt_fail;
@@ -42,7 +52,7 @@ module hual_health (
       apt_count <= 11'd0;
     end else begin
       rct_last <= sample;
-      rct_run  <= rct_fail ? 8'd0 : rct_next;
+      rct_run  <= rct_fail ? 8'd0 : rct_same ? rct_up : 8'd1;
       if (apt_index == 10'd0) apt_ref <= sample;
       apt_count <= apt_next;
       apt_index <= apt_fail ? 10'd0 : apt_index + 10'd1;

@@ -330,6 +330,11 @@ class Search(unittest.TestCase):
         self.assertAlmostEqual(found[0][2], -2.65, delta=model.SEARCH_WIDTH_MV / 2)
         self.assertAlmostEqual(found[1][3], 0.4, delta=model.SEARCH_WIDTH_MV / 2)
 
+    def test_a_flip_point_past_the_bound_is_tried_there(self):
+        (runs, wide), found = run_search({0: (12.0,) * 4, 1: (-15.0,) * 4})
+        self.assertEqual((runs, wide), (3, 2))
+        self.assertEqual(found[0], [1e6] * 4 + [0])
+
     def test_q_past_the_pair_costs_few_runs(self):
         # Q's flip point 0.2 to 0.3 mV past the pair's, as at ss
         (runs, wide), found = run_search({0: (0.21, 0.77, 0.01, 0.50), 1: (-0.12, 0.37, -0.4, 0.12)})

@@ -19,6 +19,12 @@ set_input_delay -clock clk -max 1.75 [get_ports raw]
 set_input_delay -clock clk -min 0.3 [get_ports rst_n]
 set_input_delay -clock clk -max [expr {$period / 4}] [get_ports rst_n]
 
+# the health tests' settings are static, timed as outputs of registers on clk
+set settings [get_ports {rct_cutoff* apt_cutoff* alarm_window* alarm_count*}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $settings
+set_input_delay -clock clk -min 0.3 $settings
+set_input_delay -clock clk -max [expr {$period / 4}] $settings
+
 # a register downstream with no hold requirement of its own
 set_output_delay -clock clk -min 0.0 [all_outputs]
 set_output_delay -clock clk -max [expr {$period / 4}] [all_outputs]
