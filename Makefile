@@ -64,7 +64,7 @@ datasheet-plots: venv
 	$(VENV)/bin/python scripts/plot_datasheet.py build/signoff/hual/spec
 	$(VENV)/bin/python scripts/plot_study.py
 
-# The post-processor through the stock flow by hand (signoff runs flow/flow.py itself)
+# The logic (post-processor and health tests) through the stock flow by hand (signoff runs flow/flow.py itself)
 flow:
 	flow/run_flow.sh build/flow
 

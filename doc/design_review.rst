@@ -346,8 +346,14 @@ they follow the circuit. A row that is not met yet stands in
      - Each latch bench also holds the undrawn phase generator, so signoff
        prints "on the schematic" for offset, noise, tres and eqres.
      - medium
-     - Pending: the generator and the flip-flop are drawn in later work.
-     - The status column of ``build/signoff/hual/spec/table.md``.
+     - The generator and the flip-flop are drawn (``layout/hual_ngen.py``,
+       ``layout/hual_dff.py``), each signed off in its own configuration,
+       and every bench simulates all four blocks extracted, so no row is
+       reported on the schematic (run K). Their wire-load estimates are out
+       of the schematics (design-log notes 47 and 48).
+     - The status column of ``build/signoff/hual/spec/table.md``;
+       ``signoff run`` of ``signoff/hual_ngen.toml`` and
+       ``signoff/hual_dff.toml``.
    * - R30 The model's tres agreement misses for a bench reason
      - 22.9% at ss in one sample, because the group deck searched each
        pair's flip point after an unforced decision.
@@ -394,14 +400,24 @@ they follow the circuit. A row that is not met yet stands in
      - SP 800-90B's alpha is per sample and RAW runs at 50 Msample/s, so at
        H = 1 about 24 repetition-count alarms a second are expected.
      - high
-     - Pending: the health tests are later work.
-     - None yet.
+     - A failed test restarts with the next sample and is counted
+       (``rct_failures``, ``apt_failures``), and the alarm sticks only when
+       ``alarm_count`` failures fall within ``alarm_window`` samples of the
+       first (defaults 6 and 16384). Computed at the defaults, an unbiased
+       source fails once in about 340 s and the worst model group 8.2 times
+       a second, with false alarms at 1.9e-35 and 9.1e-15 a second.
+     - ``health_bench`` rows ``health_detection``, ``health_false_failures``
+       and ``health_alarm_rate``.
    * - R35 Cutoffs from the median H are wrong for a quarter of the parts
      - Cutoffs from the median group give a 75th-percentile part 763
        repetition and 3.4e4 proportion alarms a second.
      - high
-     - Pending: the health tests are later work.
-     - None yet.
+     - The cutoffs are inputs of ``hual_logic``. Their defaults (34 and
+       739) come from H = 0.618, the worst of the model's 18 groups over its
+       six runs, with the XOR stream's memory included
+       (``scripts/health_cutoffs.py``); the README gives the derivation and
+       the detection limit (a window fails at P(1) of 0.72 with even odds).
+     - ``tests/test_health_cutoffs.py``; the README's derivation.
    * - R36 The compact-core budget leaves ff at the offset limit
      - With 1 fF of wiring on DL and DR the slope at ff is about 0.16 and
        the offset 1.13 to 1.23 mV.
@@ -426,9 +442,14 @@ they follow the circuit. A row that is not met yet stands in
        the model's runs take most of the CPU time, and the fault that
        moves a model figure reruns six model runs.
      - high
-     - Pending: the generator and flip-flop are still to be drawn and the
-       benches and the model made faster, in the work that follows.
-     - The README's bench times; none yet as a gate.
+     - The latch and model searches close their brackets by secant steps
+       on the growth of A-B (5 to 9 runs a sample), the block benches save
+       only what they measure and step by truncation error, and a model run
+       takes 150 to 200 s (design-log notes 44 to 46 and 50). Run K took
+       KTIME minutes on 8 cores with all four blocks extracted and five
+       faults.
+     - The README's bench times, per bench and fault, from run K; not a
+       gate.
    * - R39 The XOR tree's second level is static
      - The specification names a transmission-gate XOR tree; a
        transmission-gate second level moved a held node 12.7% of the
@@ -491,5 +512,9 @@ they follow the circuit. A row that is not met yet stands in
      - A false repetition-count failure comes once in about 2.1 million
        samples at H = 1, beyond a one-minute Icarus bench.
      - medium
-     - Pending: the health tests are later work.
-     - None yet.
+     - The counting is measured at lowered cutoffs (repetition 9,
+       proportion 522) on 300,000 unbiased samples: 594 repetition failures
+       against 587.1 computed and 77 proportion failures against 84.5. The
+       rates at the default cutoffs are printed as computed, and named so.
+     - ``health_bench`` rows ``health_rct_count_ratio`` and
+       ``health_apt_count_ratio``.

@@ -11,7 +11,9 @@ each latch's residual offset near its noise. A resolution detector on each
 gate node sets the latch's output SR latch only once the pair has decided,
 and then turns on a pull-up that completes the winning node's swing. A
 4-bit von Neumann post-processor with waiting follows in logic
-(`rtl/hual_vn4w.sv`). A Python model (`model/hual_model.py`) takes its
+(`rtl/hual_vn4w.sv`), behind the repetition count, adaptive proportion and
+start-up tests of NIST SP 800-90B (`rtl/hual_health.sv`), which hold it
+while RAW fails them persistently. A Python model (`model/hual_model.py`) takes its
 parameters from block runs of the extracted latch at each corner and turns
 them into the raw XOR bias, the post-processor's min-entropy and a predicted
 resolution time. The datasheet is `doc/datasheet.md`.
@@ -25,24 +27,29 @@ CLK ─►[hual_ngen]─ PH1 PH1B PH2 PH2B PH2D ─┬────────�
                                            └────────────┴─────┬──────┴────────────┘
                                                          [hual_xor4]─X─►[hual_dff]─► RAW
                                                                  CK = PH2B ┘
-RAW, CLK ─► hual_vn4w (SystemVerilog) ─► bits[3:0], nbits[2:0], valid
+RAW, CLK ─► hual_logic (SystemVerilog): hual_health ─ hold ─► hual_vn4w ─► bits[3:0], nbits[2:0], valid
+                                         └─► ready, alarm, rct_failures, apt_failures
 ```
 
-The entropy latch (`hual_es`) and the XOR tree (`hual_xor4`) are drawn by
-klayout.db scripts. The latch is a compact core: its inverters, switches and
-compensation capacitors sit in two rows at the axis of mirror symmetry, with
-the latch nodes on short lines between the rows. Every bench of `signoff/hual.toml` simulates their
-capacitance-only extraction. The generator (`hual_ngen`) and the flip-flop
-(`hual_dff`) are not drawn and are simulated as schematics, with wire loads
-estimated from the kit's per-micron capacitance.
+Every analog block is drawn by a klayout.db script in `layout/`, checked in
+its own configuration (`signoff/hual_es.toml`, `hual_ngen.toml`,
+`hual_xor4.toml`, `hual_dff.toml`) and simulated as its capacitance-only
+extraction in every bench of `signoff/hual.toml`. The latch is a compact
+core: its inverters, switches and compensation capacitors sit in two rows at
+the axis of mirror symmetry, with the latch nodes on short lines between the
+rows. The generator's PH1 and PH2 drivers are mirrored about a shared supply
+rail, so that each phase line and its twin carry alike. The flip-flop keeps
+the columns on each clock together, so its clock tracks are short.
 
 | Layout | Area | DRC (Magic, KLayout) | LVS (netgen) | Picture |
 |---|---|---|---|---|
-| `hual_es` | 638.8 um2 | clean | match | `doc/hual_es_layout.png` |
+| `hual_es` | 635.6 um2 | clean | match | `doc/hual_es_layout.png` |
+| `hual_ngen` | 268.3 um2 | clean | match | `doc/hual_ngen_layout.png` |
 | `hual_xor4` | 300.0 um2 | clean | match | `doc/hual_xor4_layout.png` |
+| `hual_dff` | 60.7 um2 | clean | match | `doc/hual_dff_layout.png` |
 
-(`signoff run signoff/hual_es.toml` and `signoff/hual_xor4.toml`, run J:
-SIGNOFF PASS on both.)
+(`signoff run` on each block configuration, run K: SIGNOFF PASS on all
+four. Areas are the cells' bounding boxes.)
 
 ## Results
 
@@ -198,12 +205,13 @@ direction (design-log note 28).
 Each is a patch that signoff applies to a copy of the project; its first lines
 say that it is a deliberate test bug.
 
-| Fault | Patch | Row that must fail | Run J |
+| Fault | Patch | Row that must fail | Run K |
 |---|---|---|---|
 | 1, SE and SX NMOS phases swapped in the latch | `tests/faults/se_sx_swap.patch` | eq_residual | caught |
 | 2, the SE dummy drawn in one half of the latch only | `tests/faults/one_sided_slip.patch` | xor_bias_median | caught |
 | 3, a PH1B line routed over node A only in the latch's layout | `tests/faults/phase_over_a.patch` | offset_mean (extracted) | caught |
 | 4, two waiting-table entries swapped in the post-processor | `tests/faults/vn_table_swap.patch` | vn_bench | caught |
+| 5, the repetition count not cleared when RAW changes | `tests/faults/rct_not_cleared.patch` | health_false_failures | caught |
 
 Fault 2 is drawn rather than written in the schematic, because the layout
 script refuses a schematic whose halves are not mirror images. Faults 2 and
@@ -238,40 +246,49 @@ blocks' own benches at each corner, `make crossings` each block's shortest
 bench at the crossings of the operating ranges (outside CI, results in
 `doc/crossings.md`), `make plots` the layout pictures, `make
 datasheet-plots` the datasheet's curves from the last run, and `make flow`
-the post-processor through the stock flow by hand (in `build/flow`).
+the logic (post-processor and health tests) through the stock flow by hand (in `build/flow`).
 
 `make venv` installs cocotb 2.0.1 and matplotlib 3.10.8 from PyPI
 (`requirements.txt`) into `build/venv`. The logic's bench runs by hand as
-`SIGNOFF_DIR=build/vn build/venv/bin/python tb/vn_bench.py`, and the reset
-test as `SIGNOFF_DIR=build/vn python3 tb/vn_reset.py`.
+`SIGNOFF_DIR=build/vn build/venv/bin/python tb/vn_bench.py`, the health
+tests' bench as `SIGNOFF_DIR=build/health build/venv/bin/python
+tb/health_bench.py`, and the reset test as `SIGNOFF_DIR=build/vn python3
+tb/vn_reset.py`. `python3 scripts/health_cutoffs.py` prints the cutoffs'
+derivation.
 
 ## Layout of the repository
 
 - `cells/`: one block a file, hand-written SPICE (`hual_es`, `hual_ngen`,
   `hual_xor4`, `hual_dff`, and the wiring-only top `hual_core`).
-- `layout/`: the klayout.db scripts of the latch and the XOR tree (the
-  latch's reads its device sizes from `cells/hual_es.spice`), and the
-  picture script.
-- `benches/`: plain ngspice decks, one for each transistor row (`pattern`,
-  `offset`, `noise`, `tres`, `eqres`), the stability bench (`stability.py`,
-  a loop break in a copy of the simulated netlist), the latch benches' shared
-  fixture and searches (`latch_*.inc`), the leaf blocks' benches
-  (`blk_*.sp`), the crossings configuration, the summary scripts, the
-  datasheet's plot script and the latch's design-space plot script
-  (`plot_study.py`). `pattern_sources.inc` is generated from
-  `tests/cases/pattern64.txt` by `gen_pattern.py`.
+- `layout/`: the klayout.db scripts of the four analog blocks (those of the
+  latch and the generator read their device sizes from the schematics), and
+  the picture script.
+- `benches/`: plain ngspice decks and their includes, one deck for each
+  transistor row (`pattern`, `offset`, `noise`, `tres`, `eqres`), the latch
+  benches' shared fixture and searches (`latch_*.inc`) and the leaf blocks'
+  benches (`blk_*.sp`). `pattern_sources.inc` is generated from
+  `tests/cases/pattern64.txt` by `scripts/gen_pattern.py`.
+- `scripts/`: the stability bench (`stability.py`, a loop break in a copy
+  of the simulated netlist), the summary and timing scripts, the
+  datasheet's plot script, the latch's design-space plot script
+  (`plot_study.py`), the pattern generator and the health cutoffs'
+  derivation (`health_cutoffs.py`).
 - `model/`: the Python model (`hual_model.py`, standard library only), which
   is also the `model` bench and writes the post-processor's mapping table.
-- `rtl/`: the post-processor `hual_vn4w.sv`.
-- `tb/`: its cocotb bench (`vn_bench.py`, `vn_cocotb.py`, `vn_check.py`) and
-  the Icarus reset test (`hual_vn4w_reset_tb.sv`, `vn_reset.py`).
-- `flow/`: the post-processor's OpenROAD flow on sky130hd (`run_flow.sh`,
+- `rtl/`: the post-processor `hual_vn4w.sv`, the health tests
+  `hual_health.sv` and the logic's top `hual_logic.sv`.
+- `tb/`: the post-processor's cocotb bench (`vn_bench.py`, `vn_cocotb.py`,
+  `vn_check.py`), the health tests' cocotb bench (`health_bench.py`,
+  `health_cocotb.py`, `health_check.py`) and the Icarus reset test of both
+  (`hual_vn4w_reset_tb.sv`, `vn_reset.py`).
+- `flow/`: the logic's OpenROAD flow on sky130hd (`run_flow.sh`,
   `config.mk`, the SDC and hooks) and its bench (`flow.py`).
 - `tests/`: tests of the project's own scripts, the project's test inputs
   (`tests/cases/`), files typed in from a reference (`tests/fixtures/`,
   the thesis's Figure 3.7 sequence) and the planted faults (`tests/faults/`).
-- `signoff/`: configurations (`hual.toml`, and `hual_es.toml`,
-  `hual_xor4.toml` for the drawn blocks), the locked limits, the pending list.
+- `signoff/`: configurations (`hual.toml`, one for each drawn block, and
+  `crossings.toml`, which `make test` leaves out), the locked limits, the
+  pending list.
 - `doc/`: the datasheet, the design log, the design review table
   (`design_review.rst`), the crossings table and the PNG plots.
 

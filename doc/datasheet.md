@@ -166,10 +166,21 @@ core of inverters, switches and compensation capacitors in two rows at the
 axis with the latch nodes on short lines between them, supplies and phases
 on the outside.
 
+![Phase generator layout](hual_ngen_layout.png)
+
+The phase generator, 268.3 um2: the PH1 and PH2 drivers in two rows mirrored
+about a shared supply rail, each PH1 column with its PH2 twin in the same
+place, and the phase outputs on the right.
+
 ![XOR tree layout](hual_xor4_layout.png)
 
 The XOR tree, 300.0 um2: transmission gates in the first level, a static
 AOI22 in the second.
+
+![Capture flip-flop layout](hual_dff_layout.png)
+
+The capture flip-flop, 60.7 um2: one local clock inverter between the
+columns on CK and the columns on CKB, so both clock tracks are short.
 
 ## Post-processor interface and timing
 

@@ -582,6 +582,21 @@ note says otherwise; each names the bench or scratch run that gave it.
     their biases, so it moves with each flip point's place within its
     bracket.
 
+50. **A flip point 2.6 mV out ran the search out of runs.** In the first
+    whole run on the drawn blocks (run K0), ff sample 26 of the offset bench
+    (d -14.4 mV, flip point -2.64 mV) used all 16 runs and printed 1e6 mV,
+    so offset_sigma read 141421 mV at ff. Cause: far from the flip point
+    the latest reading under 100 mV comes where A-B already bends over, so
+    each secant zero fell about 0.1 mV short of the flip point, every step
+    landed on the same side, and after six of them the bisection from
+    -10 mV had too few runs left. Fix: a secant step that lands short sends
+    the next one twice as far past its zero (benches/latch_flip.inc and
+    the model alike); the sample closes in 9 runs at -2.645 mV. The model's
+    planted fault 2 spent 14 runs on latches whose flip points lie past the
+    bound, so two first trials on one side with no small reading, or a
+    zero past the bound, are now tried at the bound, where such a bracket
+    closes at once (3 runs in the stand-in test).
+
 ## Phase generator (hual_ngen)
 
 13. **The gap fell under 0.3 ns in the core at ff, 1.95 V, -40 C.** The
@@ -674,6 +689,63 @@ note says otherwise; each names the bench or scratch run that gave it.
     reads gaps of 0.329 to 0.858 ns, phases of 8.10 ns or more and PH2D
     0.899 ns after PH2 at ss, 1.5 V, -40 C (run N, extracted).
 
+## Flip-flop (hual_dff)
+
+48. **The drawn flip-flop took the core over the power row.** Drawn in the
+    XOR tree's column style, its local clock nets carried 4.0 fF (CKB) and
+    3.1 fF (CKP) of wiring against 0.5 fF estimated, because both clock
+    tracks ran nearly the whole cell, and the core read 251.07 uW at tt
+    against 250 uW (flip-flop 3.91 uW against 2.16 uW as a schematic, run
+    N). Fix: one local clock inverter, CKB at 0.42/0.42 um, the devices
+    that took CKP now on CK itself, and the columns on each clock side by
+    side with the CKB inverter between them, so the clock tracks are short.
+    With one inverter the master's pass PMOS switches on the CK edge
+    itself and setup read 0.549 ns at ss, 1.5 V, -40 C, so that PMOS is
+    0.84 um and I1's PMOS 0.42 um: setup 0.431 ns and hold 0.114 ns there,
+    and the core reads 249.97 uW (flip-flop 2.19 uW, generator 56.76 uW,
+    whose PH2B line now carries the CK gates). A 0.63 um I1 NMOS merged
+    with its neighbours' diffusion under the gate contacts and had no
+    model bin, so it stays at 0.42 um. The generator's drivers at 0.85 of
+    their width would save 1.2 uW more but slow the phase edges by about
+    13%, with ngen_ph1_width at 8.10 ns against 8 ns, and were not taken.
+
+49. **RAW left the flow's input window at ss.** With the generator and
+    flip-flop drawn, CLK to RAW reads 1.25 to 1.69 ns at ss, 1.5 V, -40 C
+    and 2 mV (1.51 to 1.63 ns with the first flip-flop drawing), against
+    the 1.22 ns upper end of the window that the flow's constraints gave
+    RAW. Fix: the window's upper end is 1.75 ns, and the flow reruns on it.
+
+## Health tests (hual_health)
+
+51. **The health tests missed setup at the slow corner by 2.7 ns.** The
+    first flow on hual_logic read -2.71 ns of setup slack at ss, 1.44 V,
+    -40 C, from the post-processor's falling-edge sample through the
+    proportion count's increment and compare into apt_failures. Cause: the
+    sample has half a cycle, and every compare was made on the count that
+    the sample had just moved. Fix: each compare is made on the registers
+    alone (the count, the count plus one, the first sample of a window),
+    and the sample only selects among the results; the bench's figures are
+    unchanged to the count, and the slack is 1.10 ns (run K1).
+
+52. **The flow on hual_vn4w alone lost its constraints.** The new hold
+    input of hual_vn4w had no input delay, so check_setup stopped the flow.
+    Fix: the flow takes hual_logic, in which hold is internal, and the
+    health tests' settings are timed as outputs of registers on clk.
+
+53. **The repetition rate stopped on a stuck source's period.** The first
+    derivation of the long-run repeat rate compared one step's failure rate
+    with the last, and a stuck source's chain repeats with the cutoff's
+    period, so it stopped at once (0.0 and 0.336 where one over the cutoff
+    is right) and gave 585.9 against the exact 587.08 at a cutoff of 9.
+    Fix: the chain is lazy (stays put with probability 1/2, which keeps the
+    long-run law and removes the period) and iterated until the whole
+    distribution stops changing.
+
+54. **A repetition failure on a window's last sample spoiled the next
+    window.** Start-up then came one window late. Fix: the window ends
+    first and the next starts clean; a start-up retry test after a stuck
+    burst and its row (2048 samples) cover it.
+
 ## Benches
 
 8. **The pattern bench's checks did nothing at first.** The first run printed
@@ -714,32 +786,6 @@ note says otherwise; each names the bench or scratch run that gave it.
     cycle 5 decision, read 9 ns after the step, fell at 120.04 ns of a
     120 ns run: q5 was not found in 6 of 8 samples. Fix: the trials run to
     122 ns, as tres does.
-
-## Flip-flop (hual_dff)
-
-48. **The drawn flip-flop took the core over the power row.** Drawn in the
-    XOR tree's column style, its local clock nets carried 4.0 fF (CKB) and
-    3.1 fF (CKP) of wiring against 0.5 fF estimated, because both clock
-    tracks ran nearly the whole cell, and the core read 251.07 uW at tt
-    against 250 uW (flip-flop 3.91 uW against 2.16 uW as a schematic, run
-    N). Fix: one local clock inverter, CKB at 0.42/0.42 um, the devices
-    that took CKP now on CK itself, and the columns on each clock side by
-    side with the CKB inverter between them, so the clock tracks are short.
-    With one inverter the master's pass PMOS switches on the CK edge
-    itself and setup read 0.549 ns at ss, 1.5 V, -40 C, so that PMOS is
-    0.84 um and I1's PMOS 0.42 um: setup 0.431 ns and hold 0.114 ns there,
-    and the core reads 249.97 uW (flip-flop 2.19 uW, generator 56.76 uW,
-    whose PH2B line now carries the CK gates). A 0.63 um I1 NMOS merged
-    with its neighbours' diffusion under the gate contacts and had no
-    model bin, so it stays at 0.42 um. The generator's drivers at 0.85 of
-    their width would save 1.2 uW more but slow the phase edges by about
-    13%, with ngen_ph1_width at 8.10 ns against 8 ns, and were not taken.
-
-49. **RAW left the flow's input window at ss.** With the generator and
-    flip-flop drawn, CLK to RAW reads 1.25 to 1.69 ns at ss, 1.5 V, -40 C
-    and 2 mV (1.51 to 1.63 ns with the first flip-flop drawing), against
-    the 1.22 ns upper end of the window that the flow's constraints gave
-    RAW. Fix: the window's upper end is 1.75 ns, and the flow reruns on it.
 
 ## Entropy latch layout
 
@@ -967,3 +1013,10 @@ Run N: `signoff sim signoff/hual.toml BENCH --corner CORNER -j 3` and
 `signoff run` of the block configurations on the generator and flip-flop
 drawings before and after notes 47 and 48, every block extracted once both
 were drawn; pattern at tt, 1.8 V, 27 C and 1 mV for the power.
+Run K0: `signoff run signoff/hual.toml` on the working tree with every block
+drawn, before notes 50 and 51.
+Run K1: `signoff sim signoff/hual.toml flow` and `health_bench` on the
+working tree of note 51.
+Run K: `.ci/run` on a clean clone of the commit that the README's results
+name, with an empty HOME (every block drawn and extracted, the health tests
+in the flow).
