@@ -23,12 +23,12 @@ YEAR_S = 365.25 * 24 * 3600
 # The model's worst group over the three corners (lowest H, memory included)
 # and the worst at ss, where the memory is: flip point d and memory r of Q
 # for each latch and the noise sigma, in mV. They come from the model bench
-# on the extracted latch at commit 0f1c29e, two samples at each of tt, ss
-# and ff; --runs finds them again in the run folders of such a run.
-WORST = {"run": "tt_sample_2 group 1", "sigma": 0.6972,
-         "latches": [(-0.4939, -0.0019), (1.4304, -0.0009), (0.8473, -0.0011), (0.8607, -0.0018)]}
-WORST_SS = {"run": "ss_sample_1 group 2", "sigma": 0.6331,
-            "latches": [(1.2534, 0.0828), (0.4662, 0.0933), (-0.5729, 0.1334), (0.2659, 0.1193)]}
+# on the extracted latch at commit 7c3d7ec (run L0), two samples at each of
+# tt, ss and ff; --runs finds them again in the run folders of such a run.
+# Here the worst group is at ss, so the two are one group.
+WORST = {"run": "ss_sample_1 group 1", "sigma": 0.6331,
+         "latches": [(-0.8997, 0.1355), (-0.3677, 0.1574), (0.9169, 0.1959), (-0.6181, 0.2056)]}
+WORST_SS = WORST
 
 
 class CutoffError(Exception):
@@ -297,7 +297,7 @@ def read_run(folder):
             if latch["inside"] != 1:
                 raise CutoffError(f"{folder}: group {g} has a latch without a flip point")
             members.append(((latch["xp"] + latch["xm"]) / 2, (latch["xm"] - latch["xp"]) / 2))
-        found.append({"run": f"{os.path.basename(folder)} group {g}", "sigma": sigma,
+        found.append({"run": f"{os.path.basename(os.path.normpath(folder))} group {g}", "sigma": sigma,
                       "latches": members})
     return found
 
@@ -325,13 +325,14 @@ def main(argv):
             for group in groups:
                 show_group(group)
             print("worst:", worst_of(groups)["run"])
-            slow = [group for folder in args.runs if "ss_" in os.path.basename(folder)
+            slow = [group for folder in args.runs if "ss_" in os.path.basename(os.path.normpath(folder))
                     for group in read_run(folder)]
             if slow:
                 print("worst at ss:", worst_of(slow)["run"])
             return 0
         show_group(WORST)
-        show_group(WORST_SS)
+        if WORST_SS is not WORST:
+            show_group(WORST_SS)
         found = defaults()
         for key in ("entropy", "rct_cutoff", "apt_cutoff", "alarm_window", "alarm_count",
                     "failure_bound", "detect_p_half", "detect_p_sure"):
