@@ -403,20 +403,27 @@ they follow the circuit. A row that is not met yet stands in
      - A failed test restarts with the next sample and is counted
        (``rct_failures``, ``apt_failures``), and the alarm sticks only when
        ``alarm_count`` failures fall within ``alarm_window`` samples of the
-       first (defaults 6 and 16384). Computed at the defaults, an unbiased
-       source fails once in about 340 s and the worst model group 8.2 times
-       a second, with false alarms at 1.9e-35 and 9.1e-15 a second.
+       first (defaults 6 and 16384). Computed at the defaults (run L's
+       health bench), an unbiased source fails once in about three hours
+       (9.1e-5 a second) and the worst model group with its memory 6.6
+       times a second, with false alarms at 1.8e-44 and 2.2e-15 a second;
+       a source failing at the cutoffs' bound of 2^-20 a sample sets the
+       alarm 3.7e-10 times a second, under once in ten years. The counting
+       is measured at lowered cutoffs: 594 repetition failures against
+       587.1 computed and 77 proportion failures against 84.5.
      - ``health_bench`` rows ``health_detection``, ``health_false_failures``
        and ``health_alarm_rate``.
    * - R35 Cutoffs from the median H are wrong for a quarter of the parts
      - Cutoffs from the median group give a 75th-percentile part 763
        repetition and 3.4e4 proportion alarms a second.
      - high
-     - The cutoffs are inputs of ``hual_logic``. Their defaults (34 and
-       739) come from H = 0.618, the worst of the model's 18 groups over its
-       six runs, with the XOR stream's memory included
-       (``scripts/health_cutoffs.py``); the README gives the derivation and
-       the detection limit (a window fails at P(1) of 0.72 with even odds).
+     - The cutoffs are inputs of ``hual_logic``. Their defaults (39 and
+       776) come from H = 0.537, the worst of the model's 18 groups over its
+       six runs on the drawn core (run L0 of the design log, ss sample 1
+       group 1), with the XOR stream's memory included
+       (``scripts/health_cutoffs.py``, design-log note 55); the README gives
+       the derivation and the detection limit (a window fails at P(1) of
+       0.757 with even odds).
      - ``tests/test_health_cutoffs.py``; the README's derivation.
    * - R36 The compact-core budget leaves ff at the offset limit
      - With 1 fF of wiring on DL and DR the slope at ff is about 0.16 and

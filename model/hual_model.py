@@ -350,7 +350,8 @@ def search(latches, run, read):
     now for slots j (after a 1) and j + 1 (after a 0), and its decisions, 0
     or 1, in dq (Q) and dy (the pair). Leaves xp<n>, xm<n> (Q), yp<n>, ym<n>
     (the pair) and in<n>, which is 0, with all four at 1e6 mV, when a
-    bracket is on the bound or still wide after SEARCH_RUNS runs."""
+    bracket is on the bound or still wide after SEARCH_RUNS runs, or when
+    the latch's k<n>_s is not positive."""
     latches = list(latches)
     slots = 2 * len(latches)
     width = f"{SEARCH_WIDTH_MV:g}"
@@ -361,6 +362,12 @@ def search(latches, run, read):
     c += [f"let reach = vector({slots})*0 + 2*near", f"let push = vector({slots})*0 + near",
           f"let aim = vector({slots})*0 - 1", f"let was = vector({slots})*0 - 1", f"let now = vector({slots * READS})*0",
           f"let prev = vector({slots * READS})*0", "let runs = 0", f"let goal = vector({slots})*0", "setplot"]
+    # A-B moved against the calibration step (k not positive): no flip point
+    # to search, so both brackets start closed on the bound
+    for j, n in enumerate(latches):
+        c += [f"let kk = $k{n}_s", "if kk le 0"]
+        c += [f"let {name}[{2 * j + d}] = {BOUND_MV:g}" for name in ("lq", "hq", "ly", "hy") for d in (0, 1)]
+        c.append("end")
 
     c.append(f"while runs lt {SEARCH_RUNS}")
     for j, n in enumerate(latches):

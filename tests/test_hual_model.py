@@ -267,11 +267,12 @@ FLIPS = {
 }
 
 
-def run_search(flips, gain=0.05, lead=0.0):
+def run_search(flips, gain=0.05, lead=0.0, k=None):
     """The search's control lines on a stand-in for the group deck: each latch
     decides 1 when its trial is above the flip point that belongs to it, and
     its A-B grows in proportion to the trial's distance from the pair's
-    flip point less lead, the amount by which A-B's zero falls short."""
+    flip point less lead, the amount by which A-B's zero falls short; k
+    gives a latch's volts per mV of the calibration step (0.05 otherwise)."""
     def read(n, j):
         qp, qm, yp, ym = flips[n]
         lines = []
@@ -282,6 +283,7 @@ def run_search(flips, gain=0.05, lead=0.0):
                         f"let dy[{j}] = $tp{n} gt {yp}", f"let dy[{j + 1}] = $tm{n} gt {ym}"]
     lines = ["* search", "V1 a 0 1", "R1 a 0 1k", ".param " + " ".join(f"p{n}=0 m{n}=0" for n in flips),
              ".control"]
+    lines += [f"set k{n}_s = {(k or {}).get(n, 0.05)}" for n in flips]
     lines += model.search(list(flips), ["op"], read)
     lines += [f'echo "found {n} $xp{n} $xm{n} $yp{n} $ym{n} $in{n}"' for n in flips]
     lines += [".endc", ".end"]
@@ -334,6 +336,16 @@ class Search(unittest.TestCase):
         (runs, wide), found = run_search({0: (12.0,) * 4, 1: (-15.0,) * 4})
         self.assertEqual((runs, wide), (3, 2))
         self.assertEqual(found[0], [1e6] * 4 + [0])
+
+    def test_a_latch_against_its_step_is_not_searched(self):
+        # a broken latch whose A-B moves against the calibration step keeps
+        # no runs going; the other latch is searched as before
+        (runs, wide), found = run_search({0: (0.3,) * 4, 1: (-0.77,) * 4}, k={0: -0.02})
+        self.assertEqual(found[0], [1e6] * 4 + [0])
+        self.assertEqual(wide, 1)
+        self.assertAlmostEqual(found[1][2], -0.77, delta=model.SEARCH_WIDTH_MV / 2)
+        (runs, wide), found = run_search({0: (0.3,) * 4, 1: (-0.77,) * 4}, k={0: -0.02, 1: -0.01})
+        self.assertEqual((runs, wide), (1, 2))
 
     def test_q_past_the_pair_costs_few_runs(self):
         # Q's flip point 0.2 to 0.3 mV past the pair's, as at ss

@@ -200,6 +200,89 @@ group deck searches each pair's flip point after a forced 1 and after a
 forced 0, and each 0.2 mV trial starts past the flip point of its own
 direction (design-log note 28).
 
+## Health tests
+
+`rtl/hual_health.sv` runs the repetition count test and the adaptive
+proportion test of NIST SP 800-90B (section 4.4, window of 1024 samples for
+a binary source) on RAW, ahead of the post-processor, and the start-up test
+of section 4.3: no bit is used before a whole first window has passed both
+tests. SP 800-90B's false-positive rate alpha is per sample, and RAW runs at
+50 Msample/s, so a failure does not stop the macro by itself: the failed
+test restarts with the next sample and the failure is counted. The alarm
+sets, and holds until reset, when `alarm_count` failures fall within
+`alarm_window` samples of the first. While `ready` is low or `alarm` is
+high, `hual_vn4w` takes no bit: it drops its partial block and gives no
+word, and after the hold it starts a new block with the next bit.
+
+| Port of `hual_logic` | Direction | Default | Description |
+|---|---|---|---|
+| clk, rst_n, raw | input | | the post-processor's clock, asynchronous reset (active low) and RAW |
+| rct_cutoff[7:0] | input | 39 | a run of this many equal samples is a repetition failure |
+| apt_cutoff[10:0] | input | 776 | this many samples equal to a window's first is a proportion failure |
+| alarm_window[15:0] | input | 16384 | samples from a first failure within which the failures are counted |
+| alarm_count[3:0] | input | 6 | failures within the window that set the alarm |
+| bits[3:0], nbits[2:0], valid | output | | the post-processor's word, as in `hual_vn4w` |
+| ready | output | | high from the end of the first window that passed both tests |
+| alarm | output | | persistent failure; holds the post-processor until reset |
+| rct_failures[15:0], apt_failures[15:0] | output | | failures of each test since reset, saturating |
+
+The four settings are timed as outputs of registers on clk (the flow's
+constraints); tie them to the defaults or set them from registers.
+
+How the defaults follow (`python3 scripts/health_cutoffs.py`). The
+min-entropy H must be a lower bound for each part, so the cutoffs come from
+the worst of the model's 18 groups of four latches (six model runs, two
+samples at each corner, run L0 of the design log, extracted latch), with
+the XOR stream's memory included: each latch's flip point d and its memory
+r (the shift of its flip point with its last decision) make a chain of the
+four latches' joint state, and H is -log2 of the largest of P(1), P(0) and
+the long-run chance of repeating a bit. The worst group, ss sample 1 group
+1, has P(1) 0.660, P(1|0) 0.608, P(1|1) 0.687 and H 0.537. With alpha =
+2^-20:
+
+- repetition cutoff 1 + ceil(20 / H) = 1 + ceil(37.26) = 39;
+- proportion cutoff 776, the smallest count whose chance under
+  Binomial(1024, 2^-H = 0.689) is at most 2^-20;
+- alarm window 16 windows, 16384 samples, and alarm count 6, the least
+  count at which a source that fails at the cutoffs' own bound (2^-20 per
+  sample for each test's samples) sets the alarm less than once in ten
+  years: 3.7e-10 a second, computed.
+
+The detection limit that results: a proportion window fails with even odds
+at P(1) of 0.757 and with all but 2^-20 certainty at 0.817 (or the same
+below 0.5). A stuck source fails the repetition test every 39 samples and
+sets the alarm in 234; a part whose H is below 0.537 fails more often than
+alpha, and a part well above it is tested more loosely than a cutoff of its
+own would test it. A designer who knows a part's H can set its own
+cutoffs with the same formulas.
+
+The health bench (`tb/health_bench.py`, cocotb on Icarus, project rows in
+`signoff/hual.toml`, run L) at the default cutoffs:
+
+| Source | First failure | Alarm | Failures |
+|---|---|---|---|
+| stuck at 0, stuck at 1 | 39 samples, then every 39 | 234 samples | |
+| biased, P(1) 0.817 | 1437 samples (within two windows) | 5629 samples | |
+| stuck in the first window (a run of 47 zeros at sample 500) | | | ready at 2048 samples, one window late |
+| unbiased, the model's worst group (P(1) 0.660), its Markov source (P(1|0) 0.608, P(1|1) 0.687) | | | 0 in 20,000 samples each |
+| start-up on an unbiased source | | | ready at 1024 samples |
+
+At the default cutoffs a false failure comes once in millions of samples,
+far beyond what Icarus runs in CI, so these rates are computed from the
+formulas of `scripts/health_cutoffs.py` and not measured: an unbiased
+source fails 9.1e-5 times a second (once in about three hours), the
+worst group as an independent source 1.6 times a second and with its memory
+6.6 times a second, and their false alarms come 1.8e-44, 5.2e-19 and
+2.2e-15 times a second. The counting itself is measured at cutoffs lowered
+to 9 and 522 on 300,000 unbiased samples: 594 repetition failures against
+587.1 computed (ratio 1.012) and 77 proportion failures against 84.5 (ratio
+0.912), within the rows' bounds of about 3.4 standard deviations.
+
+The stock OpenROAD flow takes the post-processor and the health tests as
+one top, `hual_logic` (run L, flow bench): 7527 um2 of cells on sky130hd,
+and a total power of 348.2 uW at the slow corner and 732.4 uW at the fast,
+at the flow's default switching activity, with the rows below met.
+
 ## Planted faults
 
 Each is a patch that signoff applies to a copy of the project; its first lines

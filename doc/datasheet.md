@@ -60,7 +60,8 @@ against the 1.5 ns delay budget. The static stage holds every node within
 
 ## Pins
 
-`hual_core` is the analog macro; `hual_vn4w` is the logic that follows it.
+`hual_core` is the analog macro; `hual_logic` is the logic that follows it:
+the health tests `hual_health` and the post-processor `hual_vn4w`.
 
 | Block | Pin | Direction | Description |
 |---|---|---|---|
@@ -72,12 +73,19 @@ against the 1.5 ns delay budget. The static stage holds every node within
 | `hual_core` | CLK | input | 50 MHz sampling clock |
 | `hual_core` | RAW | output | raw bit, the XOR of the four latches; moves 0.407 to 1.218 ns after CLK rises (run J, extracted) |
 | `hual_core` | A0 to A3, B0 to B3 | analog | latch gate nodes, for bench access only; left open in the product |
-| `hual_vn4w` | clk | input | the same clock as CLK |
-| `hual_vn4w` | rst_n | input | asynchronous reset, active low |
-| `hual_vn4w` | raw | input | RAW from `hual_core` |
-| `hual_vn4w` | bits[3:0] | output | output word; the valid bits are bits[nbits-1:0], the first bit of the stream in bits[nbits-1], and unused bits are zero |
-| `hual_vn4w` | nbits[2:0] | output | number of valid bits, 1 to 4 while valid is high, 0 otherwise |
-| `hual_vn4w` | valid | output | high for one clock per block that gives bits |
+| `hual_logic` | clk | input | the same clock as CLK |
+| `hual_logic` | rst_n | input | asynchronous reset, active low |
+| `hual_logic` | raw | input | RAW from `hual_core` |
+| `hual_logic` | rct_cutoff[7:0] | input | repetition cutoff, default 39 |
+| `hual_logic` | apt_cutoff[10:0] | input | proportion cutoff in a window of 1024, default 776 |
+| `hual_logic` | alarm_window[15:0] | input | samples from a first failure in which failures are counted, default 16384 |
+| `hual_logic` | alarm_count[3:0] | input | failures within the alarm window that set the alarm, default 6 |
+| `hual_logic` | bits[3:0] | output | output word; the valid bits are bits[nbits-1:0], the first bit of the stream in bits[nbits-1], and unused bits are zero |
+| `hual_logic` | nbits[2:0] | output | number of valid bits, 1 to 4 while valid is high, 0 otherwise |
+| `hual_logic` | valid | output | high for one clock per block that gives bits |
+| `hual_logic` | ready | output | high once a whole first window has passed both health tests |
+| `hual_logic` | alarm | output | persistent health failure; holds the post-processor until reset |
+| `hual_logic` | rct_failures[15:0], apt_failures[15:0] | output | failures of each health test since reset, saturating |
 
 The four supply pins are joined at the macro's boundary. They are separate so
 that each block's current can be measured.
@@ -220,6 +228,42 @@ a time, with a 5% derate early and late.
 
 Detailed routing and the antenna check leave no violation. The slow
 Liberty is at 1.44 V, the nearest view under the macro's 1.5 V.
+
+## Health tests
+
+The repetition count and adaptive proportion tests of NIST SP 800-90B
+(section 4.4, window 1024) watch RAW ahead of the post-processor, with the
+start-up test of section 4.3: `ready` rises at the end of the first window
+in which neither test failed, 1024 samples after reset on a healthy source.
+A failed test restarts with the next sample and is counted; `alarm` sets
+when 6 failures (alarm_count) fall within 16384 samples (alarm_window) of
+the first, and holds until reset. While `ready` is low or `alarm` is high
+the post-processor takes no bit and drops its partial block.
+
+The default cutoffs hold alpha = 2^-20 per sample for the worst of the
+model's 18 groups of four latches, memory included (H = 0.537 bits per
+sample, ss; run L0 of the design log, model on the extracted latch). A part
+known to have more entropy may take tighter cutoffs: repetition cutoff
+1 + ceil(20 / H), and proportion cutoff the least count whose chance under
+Binomial(1024, 2^-H) is at most 2^-20 (`scripts/health_cutoffs.py`). The
+settings must be static or come from registers on clk.
+
+| Figure (run L, health bench, cocotb on Icarus) | Default cutoffs |
+|---|---|
+| Stuck source: first failure, alarm | 39 samples, 234 samples |
+| Source biased to P(1) 0.817: first failure, alarm | 1437 samples, 5629 samples |
+| P(1) at which a window fails with even odds | 0.757 (computed) |
+| Start-up, healthy source; after a stuck run in the first window | 1024 samples; 2048 samples |
+| Failures of an unbiased source | 9.1e-5 a second (computed) |
+| Failures of the model's worst group with its memory | 6.6 a second (computed) |
+| False alarms, unbiased source; worst group with its memory | 1.8e-44 and 2.2e-15 a second (computed) |
+| False alarms, a source failing 2^-20 a sample | 3.7e-10 a second, under one in ten years (computed) |
+| Repetition failures at cutoff 9, 300,000 unbiased samples | 594 measured, 587.1 computed |
+| Proportion failures at cutoff 522, 300,000 unbiased samples | 77 measured, 84.5 computed |
+
+The rates at the default cutoffs are computed, not measured: a false
+failure there comes once in millions of samples, beyond what the bench
+runs. The bench measures the counting at the lowered cutoffs instead.
 
 ## Not met
 

@@ -597,6 +597,19 @@ note says otherwise; each names the bench or scratch run that gave it.
     zero past the bound, are now tried at the bound, where such a bracket
     closes at once (3 runs in the stand-in test).
 
+56. **Planted fault 2 still took 22 minutes and put CI over 30.** In run L
+    the fault's model runs, which signoff runs one at a time, took 154 to
+    240 s each, and each spent 15 of its 16 search runs with all 12 latches
+    still wide. Cause: with the dummy in one half only, every latch's A-B
+    moves against the calibration step (k of -0.017 to -0.022 V per mV,
+    against 0.038 to 0.049 on healthy latches), so the trials, scaled by
+    1/k, run the wrong way and no bracket closes; the bound trial of note
+    50 never comes into play. Fix: a latch whose k is not positive has no
+    flip point to search, and its brackets start closed on the bound; the
+    fault's model run at tt takes 43 s with one search run, still reading a
+    bias of 0.5, and the healthy runs give the same figures to the digit
+    (tt, both samples, against run L).
+
 ## Phase generator (hual_ngen)
 
 13. **The gap fell under 0.3 ns in the core at ff, 1.95 V, -40 C.** The
@@ -745,6 +758,17 @@ note says otherwise; each names the bench or scratch run that gave it.
     window.** Start-up then came one window late. Fix: the window ends
     first and the next starts clean; a start-up retry test after a stuck
     burst and its row (2048 samples) cover it.
+
+55. **The health tests' defaults came from an older model run.** The
+    defaults 34 and 739 were derived from the worst group of a model run
+    with the generator and flip-flop still schematics (H 0.618); on the
+    model bench of the drawn core the worst group, ss_sample_1 group 1, has
+    P(1) 0.660 and a memory of 0.14 to 0.21 mV on each latch, H 0.537
+    (run L0). Cause: the worst group was typed into the cutoff script
+    once and not read again when the blocks were drawn. Fix: the script's
+    group is the one that `scripts/health_cutoffs.py --runs` finds in
+    run L0, and the defaults are 39 and 776, in the logic's comment and the
+    reset test alike (a unit test checks both against the script).
 
 ## Benches
 
@@ -1017,6 +1041,9 @@ Run K0: `signoff run signoff/hual.toml` on the working tree with every block
 drawn, before notes 50 and 51.
 Run K1: `signoff sim signoff/hual.toml flow` and `health_bench` on the
 working tree of note 51.
-Run K: `.ci/run` on a clean clone of the commit that the README's results
+Run L0: `signoff sim signoff/hual.toml model -j 6` on commit 7c3d7ec, the
+six model runs of the drawn core, read by `scripts/health_cutoffs.py
+--runs` for note 55.
+Run L: `.ci/run` on a clean clone of the commit that the README's results
 name, with an empty HOME (every block drawn and extracted, the health tests
 in the flow).
