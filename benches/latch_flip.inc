@@ -155,6 +155,18 @@ while runs lt 16
         end
       end
     end
+    * past the secant steps a bracket still on the bound steps on from its
+    * other end, doubling, instead of halving from the bound
+    if (runs gt 0) * (secants ge 6) * ((hi[d] - lo[d]) gt 2*reach[d])
+      if (u eq 0) * (hi[d] ge 10)
+        let next = lo[d] + reach[d]
+        let reach[d] = 2*reach[d]
+      end
+      if (u eq 1) * (lo[d] le -10)
+        let next = hi[d] - reach[d]
+        let reach[d] = 2*reach[d]
+      end
+    end
     let was[d] = u
     let last[d] = trial[d]
     let trial[d] = next

@@ -13,10 +13,11 @@ XMLL SL VDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.75 ad=0.122 as=0.122 pd=1
 XMFL SL PH2D VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ^ footer, lvt: the kit scales the standard device's threshold mismatch
 *   2.4 times at this size
-XSENL A PH1 DL VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSENL A PH1 DL VSS sky130_fd_pr__nfet_01v8_lvt W=0.63 L=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
 * ^ SE: lone lvt NMOS, it only passes the trip point. Its threshold-dependent
-*   channel charge is most of the offset that does not follow d, but at 0.42
-*   and 0.63 um the drawn latch left 80 and 53 uV of equalize residual at ss
+*   channel charge is most of the offset that does not follow d: at 0.84 um
+*   the offset read 1.35 mV at ff, and at 0.42 um (latch J) the equalize
+*   residual 80 uV at ss
 XSDL PH1B A PH1B VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * ^ SE dummy, gate on A and both ends on PH1B. Without it the common-mode
 *   charge that SE leaves runs the free drains off in the gap at ss. Turned
@@ -38,7 +39,7 @@ XMPR DR B VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2.4 L=0.9 ad=0.348 as=0.696 pd=2
 XMNR DR B SR VSS sky130_fd_pr__nfet_01v8_lvt W=1.2 L=0.9 ad=0.174 as=0.348 pd=1.49 ps=2.98
 XMLR SR VDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.75 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMFR SR PH2D VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSENR B PH1 DR VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSENR B PH1 DR VSS sky130_fd_pr__nfet_01v8_lvt W=0.63 L=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
 XSDR PH1B B PH1B VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSXNR B PH2 DL VSS sky130_fd_pr__nfet_01v8_lvt W=1.26 L=0.15 ad=0.3654 as=0.1827 pd=3.1 ps=1.55
 XSXPR B PH2DB DL VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71

@@ -23,11 +23,11 @@ YEAR_S = 365.25 * 24 * 3600
 # The model's worst group over the three corners (lowest H, memory included)
 # and the worst at ss, where the memory is: flip point d and memory r of Q
 # for each latch and the noise sigma, in mV. They come from the model bench
-# on the extracted latch at commit 7c3d7ec (run L0), two samples at each of
+# on the extracted latch (run O1 of the design log), two samples at each of
 # tt, ss and ff; --runs finds them again in the run folders of such a run.
 # Here the worst group is at ss, so the two are one group.
-WORST = {"run": "ss_sample_1 group 1", "sigma": 0.6331,
-         "latches": [(-0.8997, 0.1355), (-0.3677, 0.1574), (0.9169, 0.1959), (-0.6181, 0.2056)]}
+WORST = {"run": "ss_sample_2 group 0", "sigma": 0.6171,
+         "latches": [(0.3251, 0.1055), (2.2534, 0.2097), (1.5373, 0.1521), (0.7568, 0.0935)]}
 WORST_SS = WORST
 
 
