@@ -500,6 +500,34 @@ note says otherwise; each names the bench or scratch run that gave it.
     is 0.614 / 0.636 / 0.611 mV at tt / ss / ff, under the 0.62 mV budget at
     tt and ff (run J).
 
+57. **Offset at ff 1.35 mV once every block was drawn; SE back to 0.63 um.**
+    Run L, with the generator and flip-flop drawn, read 1.348 mV at ff
+    for J2 (1.31 mV in run J). Attempt O1 took SE to 0.63 um on J2 as it
+    stands (inverter NMOS 1.2 um, bias leg 0.75 um), where latch J with
+    its 1.5 um NMOS had read 53 uV of equalize residual: 0.891 / 0.796 /
+    1.123 mV at tt / ss / ff, 34.6 uV of equalize residual at ss, noise
+    0.617 mV or more at -40 C, 5.34 ns at ss and 249.4 uW at tt (run O1,
+    extracted, offset at each corner, eqres, noise, tres, pattern at tt).
+    On the way the offset bench's ff sample 15 (d 15.4 mV, flip point
+    3.17 mV) printed 1e6 mV: Q's flip point lay about 0.3 mV past the
+    pair's, so every secant zero fell short, the six secant steps ended
+    at 3.14 mV with the bracket's other end still on the 10 mV bound, and
+    bisection from there ran out of runs. Fix: once the secant steps are
+    spent, a bracket still on the bound steps on from its crossed end by
+    a doubling reach (benches/latch_flip.inc); the sample closes in 11
+    runs. SE at 0.63 um is the design; offset_sigma leaves the pending
+    list.
+
+58. **tres_slow on the drawn core: three more attempts (R26, R42).** On
+    the latch of note 57 (5.34 ns at ss), tres bench at ss, extracted:
+    T1, PH2D 0.19 ns earlier (H2's PMOS in the generator at 1 um), 5.31 ns;
+    T2, the footers at 2 um, 5.28 ns; T3, the bias leg at 0.5 um, 5.27 ns
+    with 258.6 uW at tt against 250 uW. Cause: the pair's own loop sets
+    the time, C_A of about 20 fF on inverters 0.9 um long, which the
+    compensation's gain needs (note 39), and neither the footer's moment
+    nor its strength reaches it. None is kept; tres_slow stays in
+    signoff/pending with 5.11 ns (latch J, note 43) as its best figure.
+
 ## Model (model/hual_model.py)
 
 24. **The model's runs did not fit the CI budget.** With five groups of
@@ -768,7 +796,10 @@ note says otherwise; each names the bench or scratch run that gave it.
     once and not read again when the blocks were drawn. Fix: the script's
     group is the one that `scripts/health_cutoffs.py --runs` finds in
     run L0, and the defaults are 39 and 776, in the logic's comment and the
-    reset test alike (a unit test checks both against the script).
+    reset test alike (a unit test checks both against the script). With SE
+    at 0.63 um (note 57) the same reading of run O1 finds ss_sample_2
+    group 0, P(1) 0.316 with 0.09 to 0.21 mV of memory, H 0.496, and the
+    defaults are 42 and 795.
 
 ## Benches
 
@@ -1044,6 +1075,13 @@ working tree of note 51.
 Run L0: `signoff sim signoff/hual.toml model -j 6` on commit 7c3d7ec, the
 six model runs of the drawn core, read by `scripts/health_cutoffs.py
 --runs` for note 55.
-Run L: `.ci/run` on a clean clone of the commit that the README's results
-name, with an empty HOME (every block drawn and extracted, the health tests
-in the flow).
+Run L: `.ci/run` on a clean clone of commit c0dac09, with an empty HOME
+(every block drawn and extracted, the health tests in the flow); 31.6
+minutes, over the 30-minute aim (note 56).
+Run O1: `signoff sim signoff/hual.toml BENCH -j 8` (offset at each corner,
+eqres, noise, tres, pattern at tt, model, health_bench) and `signoff run
+signoff/hual_es.toml` on the latch with SE at 0.63 um (note 57); runs T1 to
+T3, the tres bench at ss and the pattern bench at tt on copies of it (note
+58).
+Run W: `.ci/run` on a clean clone of the commit that the README's results
+name, with an empty HOME.
