@@ -349,7 +349,7 @@ they follow the circuit. A row that is not met yet stands in
      - The generator and the flip-flop are drawn (``layout/hual_ngen.py``,
        ``layout/hual_dff.py``), each signed off in its own configuration,
        and every bench simulates all four blocks extracted, so no row is
-       reported on the schematic (run K). Their wire-load estimates are out
+       reported on the schematic (run W). Their wire-load estimates are out
        of the schematics (design-log notes 47 and 48).
      - The status column of ``build/signoff/hual/spec/table.md``;
        ``signoff run`` of ``signoff/hual_ngen.toml`` and
@@ -403,10 +403,10 @@ they follow the circuit. A row that is not met yet stands in
      - A failed test restarts with the next sample and is counted
        (``rct_failures``, ``apt_failures``), and the alarm sticks only when
        ``alarm_count`` failures fall within ``alarm_window`` samples of the
-       first (defaults 6 and 16384). Computed at the defaults (run L's
-       health bench), an unbiased source fails once in about three hours
-       (9.1e-5 a second) and the worst model group with its memory 6.6
-       times a second, with false alarms at 1.8e-44 and 2.2e-15 a second;
+       first (defaults 6 and 16384). Computed at the defaults (run W's
+       health bench), an unbiased source fails once in about 24 hours
+       (1.1e-5 a second) and the worst model group with its memory 7.3
+       times a second, with false alarms at 6.8e-50 and 4.9e-15 a second;
        a source failing at the cutoffs' bound of 2^-20 a sample sets the
        alarm 3.7e-10 times a second, under once in ten years. The counting
        is measured at lowered cutoffs: 594 repetition failures against
@@ -417,20 +417,21 @@ they follow the circuit. A row that is not met yet stands in
      - Cutoffs from the median group give a 75th-percentile part 763
        repetition and 3.4e4 proportion alarms a second.
      - high
-     - The cutoffs are inputs of ``hual_logic``. Their defaults (39 and
-       776) come from H = 0.537, the worst of the model's 18 groups over its
-       six runs on the drawn core (run L0 of the design log, ss sample 1
-       group 1), with the XOR stream's memory included
+     - The cutoffs are inputs of ``hual_logic``. Their defaults (42 and
+       795) come from H = 0.496, the worst of the model's 18 groups over its
+       six runs on the drawn core (run O1 of the design log, the same model
+       runs as run W's, ss sample 2 group 0), with the XOR stream's memory
+       included
        (``scripts/health_cutoffs.py``, design-log note 55); the README gives
        the derivation and the detection limit (a window fails at P(1) of
-       0.757 with even odds).
+       0.776 with even odds).
      - ``tests/test_health_cutoffs.py``; the README's derivation.
    * - R36 The compact-core budget leaves ff at the offset limit
      - With 1 fF of wiring on DL and DR the slope at ff is about 0.16 and
        the offset 1.13 to 1.23 mV.
      - medium
      - The switch charge is cut first (R41) and the latch drawn compact
-       (R27). Drawn, latch J2 reads slopes of 0.135 / 0.118 / 0.162 at tt / ss / ff and 1.14 / 0.90 / 1.31 mV (run J); ``offset_sigma`` stays in ``signoff/pending`` for ff.
+       (R27). Drawn, latch J2 read slopes of 0.135 / 0.118 / 0.162 at tt / ss / ff and 1.14 / 0.90 / 1.31 mV (run J), 1.35 mV at ff once every block was drawn (run L); with SE at 0.63 um it reads 0.129 / 0.106 / 0.168 and 0.891 / 0.796 / 1.123 mV (run W, design-log note 57), and ``offset_sigma`` is met at every corner.
      - ``offset_sigma``, ``make offset-summary``.
    * - R37 The design-space verdict belongs to the channel-track template
      - Latch A read 4.36 ns at ss and 0.679 mV of noise at ff on its
@@ -441,7 +442,7 @@ they follow the circuit. A row that is not met yet stands in
      - The compact core was drawn first and latch A run on it (5.46 ns,
        0.630 mV, extracted). The candidates were then screened on their
        schematics (design-log note 39), and the chosen latch J drawn by the
-       compact script: J read 5.11 ns but 80 uV of equalize residual and, with SE at 0.63 um, 259 uW (design-log note 43). J2 meets both, at 5.39 ns against 6.69 ns in run I. A scratch rerun of J's extracted deck without wiring reads 3.97 ns, so ``tres_slow`` stays in ``signoff/pending`` after these attempts.
+       compact script: J read 5.11 ns but 80 uV of equalize residual and, with SE at 0.63 um, 259 uW (design-log note 43). J2 meets both, at 5.39 ns against 6.69 ns in run I, and 5.34 ns with SE at 0.63 um (run W). A scratch rerun of J's extracted deck without wiring reads 3.97 ns, and three attempts on the drawn core gained 0.03 to 0.07 ns (design-log note 58), so ``tres_slow`` stays in ``signoff/pending``.
      - Rows ``tres_slow`` and ``noise_rms``; the study table of design-log
        note 39 and ``doc/latch_design_space.png``.
    * - R38 CI has outgrown its 30-minute aim
@@ -452,10 +453,12 @@ they follow the circuit. A row that is not met yet stands in
      - The latch and model searches close their brackets by secant steps
        on the growth of A-B (5 to 9 runs a sample), the block benches save
        only what they measure and step by truncation error, and a model run
-       takes 150 to 200 s (design-log notes 44 to 46 and 50). Run K took
-       KTIME minutes on 8 cores with all four blocks extracted and five
-       faults.
-     - The README's bench times, per bench and fault, from run K; not a
+       takes 150 to 200 s (design-log notes 44 to 46 and 50). Run W took
+       19.97 minutes on 8 cores with all four blocks extracted and five
+       faults (about 90 CPU minutes); run L took 31.6 minutes until planted
+       fault 2's model runs stopped searching latches that move against
+       their step (design-log note 56).
+     - The README's bench times, per bench and fault, from run W; not a
        gate.
    * - R39 The XOR tree's second level is static
      - The specification names a transmission-gate XOR tree; a
@@ -470,7 +473,7 @@ they follow the circuit. A row that is not met yet stands in
    * - R40 The noise row has no margin left for any added capacitance
      - Noise at ff, -40 C was 0.603 mV extracted against 0.6 mV.
      - medium
-     - The compact core's smaller C_A: 0.614 / 0.636 / 0.611 mV at tt / ss / ff (run J), against 0.603 mV at ff in run I. The 0.62 mV budget is missed at tt and ff, because J2's bias leg and SE trade noise for power and residual.
+     - The compact core's smaller C_A: 0.614 / 0.636 / 0.611 mV at tt / ss / ff (run J), against 0.603 mV at ff in run I, and 0.620 / 0.626 / 0.617 mV with SE at 0.63 um (run W). The 0.62 mV budget is missed at ff by 3 uV, because J2's bias leg trades noise for power.
      - Row ``noise_rms`` at every corner.
    * - R41 No C_A meets both the noise and the offset budget while the
        switch charge stays
@@ -484,7 +487,7 @@ they follow the circuit. A row that is not met yet stands in
        (design-log note 38). The kit scales a small standard NMOS's
        threshold mismatch about four times, which ruled out a
        standard-threshold dummy (note 36); a slower PH1 fall did not help
-       (note 37). J2 takes SE back to 0.84 um for the drawn latch's equalize residual, and reads 19.4 / 11.9 / 22.3 aC at tt / ss / ff (run J), so the budget is met at ss alone.
+       (note 37). J2 took SE back to 0.84 um for the drawn latch's equalize residual and read 19.4 / 11.9 / 22.3 aC at tt / ss / ff (run J); with SE at 0.63 um, which J2's equalize residual allows (34.6 uV at ss), it reads 14.3 / 11.4 / 18.1 aC (run W), so the budget is met at ss alone and missed at tt by 0.3 aC.
      - ``make offset-summary`` prints C_A and the charge per corner
        against 14 aC; row ``offset_sigma``.
    * - R42 Latch A cannot reach the tres budget, and the short-channel
@@ -498,7 +501,7 @@ they follow the circuit. A row that is not met yet stands in
        schematic to 3.86 ns (J). No candidate read a slope of 0.12 or less
        at ff on the fixed draws, A included (0.191); J reads 0.142 there
        and 0.108 and 0.094 at tt and ss, and was drawn as the best of the
-       study. Drawn, J needed more power than the row allows, and J2 gives its speed back (5.39 ns).
+       study. Drawn, J needed more power than the row allows, and J2 gives its speed back (5.39 ns; 5.34 ns with SE at 0.63 um, run W).
      - Row ``tres_slow`` and ``tres.grow_ns``, ``tres.full_ns``.
    * - R43 A faster decision gives no crowbar credit
      - B of the earlier study resolved 1.58 times faster at ss and still
@@ -506,13 +509,13 @@ they follow the circuit. A row that is not met yet stands in
      - medium
      - Each candidate's tt cost is its equalization current at about
        4.0 uW per uA a latch: J draws 2.3 uA more than A and costs 10.1 uW
-       on the schematic. Drawn, J read 259.3 uW; J2 243.8 uW (run J).
+       on the schematic. Drawn, J read 259.3 uW; J2 243.8 uW (run J), and 249.38 uW with every block drawn and SE at 0.63 um (run W).
      - Row ``power_tt``, ``pattern.i_eq_latch_ua``.
    * - R44 An offset budget of 1.1 mV breaks offset_mean's arithmetic
      - At 1.1 mV a 50-sample sigma reads over 1.2 mV at one corner about
        one run in six.
      - medium
-     - The design budget stays at 1.0 mV at every corner. J2 reads 1.14 / 0.90 / 1.31 mV (run J), so the 1.0 mV budget is missed at tt and ff and the row at ff.
+     - The design budget stays at 1.0 mV at every corner. J2 read 1.14 / 0.90 / 1.31 mV (run J); with SE at 0.63 um it reads 0.891 / 0.796 / 1.123 mV (run W), so the 1.0 mV budget is missed at ff and the 1.2 mV row is met at every corner.
      - Rows ``offset_sigma`` and ``offset_mean``.
    * - R45 The false-alarm rate at the default cutoffs cannot be measured
        in CI

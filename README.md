@@ -48,73 +48,73 @@ the columns on each clock together, so its clock tracks are short.
 | `hual_xor4` | 300.0 um2 | clean | match | `doc/hual_xor4_layout.png` |
 | `hual_dff` | 60.7 um2 | clean | match | `doc/hual_dff_layout.png` |
 
-(`signoff run` on each block configuration, run K: SIGNOFF PASS on all
+(`signoff run` on each block configuration, run W: SIGNOFF PASS on all
 four. Areas are the cells' bounding boxes.)
 
 ## Results
 
-The figures are from run J, `.ci/run` on a clean clone of commit 962d44f
+The figures are from run W, `.ci/run` on a clean clone of commit 3c7154a
 (2026-12-24, 8 cores, empty HOME), which runs `signoff run` whole on every
-configuration. The latch and the XOR tree are extracted, and the generator
-and the flip-flop are schematics, so signoff prints "on the schematic" for
-every row whose bench also holds one of them. Model figures come from the
-model's equations on the block runs of the extracted latch that the model
-bench makes at each corner and sample. Everything that is missed stands in
-`signoff/pending`. Run I, named for comparison, is the sign-off run of the
-circuits before this work (the latch on its channel-track layout, design-log
-run list).
+configuration. All four analog blocks are simulated as their extracted
+layouts in every bench, and signoff reports no row "on the schematic".
+Model figures come from the model's equations on the block runs of the
+extracted latch that the model bench makes at each corner and sample.
+Everything that is missed stands in `signoff/pending`. Run J, named for
+comparison, is the run before the generator and the flip-flop were drawn
+(the design log's run list).
 
-| Row (locked limit) | Limit | Figure (run J) | Where | Source | Status |
+| Row (locked limit) | Limit | Figure (run W) | Where | Source | Status |
 |---|---|---|---|---|---|
-| pattern_1mv_tt: errors at ±1 mV | 0 | 0 | tt | transistors | met |
-| pattern_2mv: errors at ±2 mV | 0 | 0 in all 12 runs | tt, ss, ff × 1.5/1.95 V × -40/105 C | transistors | met |
-| power_tt | ≤ 250 uW | 243.8 uW | tt, 1.8 V, 27 C | transistors | met |
-| offset_sigma (50 samples a corner) | ≤ 1.2 mV | 1.14 / 0.90 / 1.31 mV | tt / ss / ff | extracted | missed at ff (pending) |
-| offset_sigma_stretch | ≤ 0.8 mV | 1.31 mV | ff | extracted | missed (stretch, gates nothing) |
-| noise_rms (.noise estimate) | ≥ 0.6 mV | 0.614 / 0.636 / 0.611 mV | tt / ss / ff at -40 C | extracted | met |
-| tres_slow | ≤ 4 ns | 5.39 ns | ss, 1.5 V, -40 C | extracted | missed (pending) |
-| eq_residual | ≤ 60 uV | 33.5 uV | ss, 1.5 V, -40 C | extracted | met |
-| eq_loop_stability | ≥ 45 deg | 76.0 / 64.1 / 78.0 deg | tt / ss / ff | extracted | met |
-| xor_bias_median (2 samples a corner) | ≤ 0.3 | 0.008 / 0.070, 0.047 / 0.015, 0.004 / 0.061 | tt, ss, ff | model | met |
-| model_tres_agreement | ≤ 20% | 2.6 / 3.5%, 3.2 / 15.5%, 2.0 / 2.7% | tt, ss, ff | model against extracted | met |
-| hmin_post_stretch | ≥ 0.997 | 1.000 / 1.000, 0.952 / 0.958, 1.000 / 1.000 | tt, ss, ff | model | missed at ss (stretch, gates nothing) |
+| pattern_1mv_tt: errors at ±1 mV | 0 | 0 | tt | extracted | met |
+| pattern_2mv: errors at ±2 mV | 0 | 0 in all 12 runs | tt, ss, ff × 1.5/1.95 V × -40/105 C | extracted | met |
+| power_tt | ≤ 250 uW | 249.38 uW | tt, 1.8 V, 27 C | extracted | met |
+| offset_sigma (50 samples a corner) | ≤ 1.2 mV | 0.891 / 0.796 / 1.123 mV | tt / ss / ff | extracted | met |
+| offset_sigma_stretch | ≤ 0.8 mV | 1.123 mV | ff | extracted | missed at tt and ff (stretch, gates nothing) |
+| noise_rms (.noise estimate) | ≥ 0.6 mV | 0.620 / 0.626 / 0.617 mV | tt / ss / ff at -40 C | extracted | met |
+| tres_slow | ≤ 4 ns | 5.34 ns | ss, 1.5 V, -40 C | extracted | missed (pending) |
+| eq_residual | ≤ 60 uV | 34.6 uV | ss, 1.5 V, -40 C | extracted | met |
+| eq_loop_stability | ≥ 45 deg | 74.4 / 59.1 / 76.8 deg | tt / ss / ff | extracted | met |
+| xor_bias_median (2 samples a corner) | ≤ 0.3 | 0.026 / 0.039, 0.010 / 0.116, 0.033 / 0.087 | tt, ss, ff | model | met |
+| model_tres_agreement | ≤ 20% | 2.6 / 2.7%, 3.3 / 13.6%, 3.5 / 2.7% | tt, ss, ff | model against extracted | met |
+| hmin_post_stretch | ≥ 0.997 | 1.000 / 1.000, 0.983 / 0.969, 1.000 / 1.000 | tt, ss, ff | model | missed at ss (stretch, gates nothing) |
 | vn_bench: failures | 0 | 0 | every block and flag pair, Figure 3.7, 2^18 bits | cocotb on Icarus | met |
 | vn_exe: efficiency error | ≤ 1% | 0.124% | 2^18 unbiased bits | cocotb on Icarus | met |
-| vn_reset: unknown outputs | 0 | 0 | after reset | Icarus | met |
+| vn_reset: unknown outputs | 0 | 0 | after reset, post-processor and health tests | Icarus | met |
 | flow_period, flow_derate | ≤ 20 ns, ≥ 5% | 20 ns, 5% early and late | sky130hd | OpenROAD flow | met |
-| flow_setup_slow, flow_hold_slow | ≥ 0 | 2.02 ns, 1.30 ns | ss, 1.44 V, -40 C Liberty | routed, extracted RC | met |
-| flow_setup_fast, flow_hold_fast | ≥ 0 | 4.46 ns, 0.26 ns | ff, 1.95 V, -40 C Liberty | routed, extracted RC | met |
+| flow_setup_slow, flow_hold_slow | ≥ 0 | 1.10 ns, 0.92 ns | ss, 1.44 V, -40 C Liberty | routed, extracted RC | met |
+| flow_setup_fast, flow_hold_fast | ≥ 0 | 5.33 ns, 0.30 ns | ff, 1.95 V, -40 C Liberty | routed, extracted RC | met |
 | flow_route_drc, flow_antenna | 0 | 0, 0 | after detailed routing | OpenROAD flow | met |
 
-Project rows (`signoff/hual.toml`), run J: offset_mean (flip point without
-mismatch, ±0.66 mV) 0.05 / 0.05 / 0.07 mV at tt / ss / ff;
+Project rows (`signoff/hual.toml`), run W: offset_mean (flip point without
+mismatch, ±0.66 mV) 0.053 / 0.046 / 0.064 mV at tt / ss / ff;
 offset_within_noise (the rms flip point of the model's 12 latches against
-twice their noise, at most 1) 0.48 / 0.63 at tt, 0.49 / 0.68 at ss and
-0.51 / 0.72 at ff, met at every corner; eq_residual_ends 33.5 uV worst
-over every corner and end; ph2e_resolved 1153 mV at ss; the generator's
-gaps 0.331 to 0.895 ns, phases 8.11 ns or more at 45% and 55% duty, PH2D
-0.94 ns after PH2 at ss, 1.5 V, -40 C and falling 0.025 ns or more ahead
-of PH2; XOR tree without error, 1.339 ns at ss, 1.5 V, -40 C;
-xor4_disturbance 6.03% at worst; flip-flop without error, setup 0.040 ns and
-hold 0.096 ns at worst.
+twice their noise, at most 1) 0.50 / 0.71 at tt, 0.51 / 0.82 at ss and
+0.57 / 0.87 at ff, met at every corner; eq_residual_ends 34.6 uV worst
+over every corner and end; ph2e_resolved 799 mV or more (1154 mV at ss);
+the generator's gaps 0.327 to 0.852 ns, phases 8.11 ns or more at 45% and
+55% duty, PH2D 0.899 ns after PH2 at ss, 1.5 V, -40 C, rising 0.357 ns or
+more after PH2 and falling 0.042 ns or more ahead of it; XOR tree without
+error, 1.368 ns at ss, 1.5 V, -40 C; xor4_disturbance 6.07% at worst;
+flip-flop without error, setup 0.432 ns and hold 0.114 ns at worst. The
+ten health-test rows are met (section "Health tests").
 
 ### The latch
 
-The latch that is drawn, J2, comes out of a study of the switch charge and
-of the sizes at the same gain (design-log notes 36 to 43, the table in
-note 39 and `doc/latch_design_space.png`). Against run I's latch its SE
-dummy is a low-threshold device turned round onto PH1B, the SX PMOS closes
-with the footer on PH2DB and is at minimum width, the SX NMOS is 1.26 um
-wide, the footer is a low-threshold device, the bias leg is 0.75 um long,
-and a 0.84 um PMOS on each gate node, gated by the other half's set or
-reset line, pulls the winning node up once the other node's detector has
+The latch that is drawn, J2 with SE at 0.63 um, comes out of a study of
+the switch charge and of the sizes at the same gain (design-log notes 36 to
+43, the table in note 39 and `doc/latch_design_space.png`) and of attempt
+O1 on the drawn core (note 57). Against run I's latch its SE dummy is a
+low-threshold device turned round onto PH1B, the SX PMOS closes with the
+footer on PH2DB and is at minimum width, the SX NMOS is 1.26 um wide, the
+footer is a low-threshold device, the bias leg is 0.75 um long, and a
+0.84 um PMOS on each gate node, gated by the other half's set or reset
+line, pulls the winning node up once the other node's detector has
 tripped.
 
 Extracted wiring capacitance of the latch's nodes (`signoff extract
-signoff/hual_es.toml hual_es` on commit 962d44f, the layout of run J, and on
-run I's layout; the sum of each net's capacitors; device
-junctions are in the device parameters), against run I's channel-track
-layout:
+signoff/hual_es.toml hual_es` on commit 3c7154a, the layout of run W, and
+on run I's layout; the sum of each net's capacitors; device junctions are
+in the device parameters), against run I's channel-track layout:
 
 | Node | J2, compact core | Run I |
 |---|---|---|
@@ -125,71 +125,77 @@ layout:
 | ALOW, BLOW | 5.05, 5.05 fF | 4.96, 4.95 fF |
 | Q, QB | 12.0, 12.1 fF | 14.0, 14.2 fF |
 | SN, RN | 15.4, 15.5 fF | |
-| PH1, PH1B | 1.51, 2.85 fF | 3.88, 3.97 fF |
+| PH1, PH1B | 1.56, 2.85 fF | 3.88, 3.97 fF |
 | PH2, PH2B | 1.61, 6.13 fF | 3.60, 2.49 fF |
-| PH2D | 14.4 fF | 6.74 fF |
+| PH2D, PH2DB | 14.4, 16.3 fF | 6.74 fF |
 
-The whole gate node C_A (noise bench at -40 C, run J) is 21.1 / 19.0 / 20.7 fF at tt / ss / ff, against 17.1 fF for latch A on its schematic at ff. The
-drawn cell is 635.6 um2. Against the plan's budgets the core misses two:
-C_A is about 3 fF over the schematic's (budget 1.5 fF) and DL and DR carry
-about 1.5 fF of wiring (budget 0.3 fF), because the SX PMOS holds the place
-beside the axis, so the inverter drains do not line up (design-log note 41).
-A and B are within 0.01 fF of each other and DL and DR within 0.01 fF. SN
-and RN cross the axis to the pull-ups, and PH2B, which no device of the
-latch uses any more, passes through the cell as a labelled line for the
-flip-flop. The latch benches' fixture (`benches/latch_fixture.inc`) still
-loads the phase lines with what three of run I's latches put on them; it
-was not extracted again for J2, whose PH1, PH1B and PH2 lines are lighter
-and whose PH2D line is heavier.
+The whole gate node C_A (noise bench at -40 C, run W) is 21.0 / 18.8 /
+20.4 fF at tt / ss / ff, against 17.1 fF for latch A on its schematic at
+ff. The drawn cell is 635.6 um2. Against the plan's budgets the core misses
+two: C_A is about 3 fF over the schematic's (budget 1.5 fF) and DL and DR
+carry about 1.5 fF of wiring (budget 0.3 fF), because the SX PMOS holds
+the place beside the axis, so the inverter drains do not line up
+(design-log note 41). A and B are within 0.01 fF of each other and DL and
+DR within 0.01 fF. SN and RN cross the axis to the pull-ups, and PH2B,
+which no device of the latch uses any more, passes through the cell as a
+labelled line for the flip-flop. The latch benches' fixture
+(`benches/latch_fixture.inc`) still loads the phase lines with what three
+of run I's latches put on them; it was not extracted again for J2, whose
+PH1, PH1B and PH2 lines are lighter and whose PH2D line is heavier.
 
-The compensation at work (run J, `make offset-summary`, extracted latch;
+The compensation at work (run W, `make offset-summary`, extracted latch;
 charge is the part not following d times the mean C_A of the offset
 bench's calibration):
 
 | Corner | sigma of d | sigma of the residual | slope on d | part not following d | C_A | charge |
 |---|---|---|---|---|---|---|
-| tt | 5.62 mV | 1.14 mV | 0.135 | 0.85 mV | 22.8 fF | 19.4 aC |
-| ss | 5.69 mV | 0.90 mV | 0.118 | 0.60 mV | 19.6 fF | 11.9 aC |
-| ff | 5.48 mV | 1.31 mV | 0.162 | 0.98 mV | 22.8 fF | 22.3 aC |
+| tt | 4.92 mV | 0.891 mV | 0.129 | 0.631 mV | 22.7 fF | 14.3 aC |
+| ss | 5.13 mV | 0.796 mV | 0.106 | 0.588 mV | 19.4 fF | 11.4 aC |
+| ff | 4.77 mV | 1.123 mV | 0.168 | 0.797 mV | 22.8 fF | 18.1 aC |
 
-Which margins gave way. tres_slow's 4 ns is not reached: J read 3.86 ns
-on its schematic (run T) and 5.11 ns extracted (run J0, design-log note 43), and J2, which gives back J's wider
-inverter NMOS for the power row, reads 5.39 ns at ss (PH2 to PH2D 0.90 ns, to 30 mV 1.74 ns, to 90% of VDD 2.75 ns), against 6.69 ns in run I. The noise budget of
-0.62 mV is missed at tt and ff (the row's 0.6 mV is met), the offset
-budget of 1.0 mV is missed at tt and ff, and the 14 aC charge budget at tt and ff, because J2 takes SE back to 0.84 um for the equalize residual, and the 235 uW power aim gives way
-to the equalize residual and the pull-ups' wiring (243.8 uW).
+Which margins gave way. tres_slow's 4 ns is not reached: J read 3.86 ns on
+its schematic (run T) and 5.11 ns extracted (run J0, design-log note 43),
+and the latch as drawn reads 5.34 ns at ss (PH2 to PH2D 0.86 ns, to 30 mV
+1.74 ns, to 90% of VDD 2.73 ns), against 6.69 ns in run I; three more
+attempts on the drawn core (note 58) gained 0.03 to 0.07 ns. The offset
+budget of 1.0 mV is missed at ff (the row's 1.2 mV is met at every
+corner), the slope budget of 0.12 at tt and ff and the 14 aC charge budget
+at tt and ff, because SE stays at 0.63 um for the equalize residual; the
+noise budget of 0.62 mV is missed at ff by 3 uV (the row's 0.6 mV is met);
+and the 235 uW power aim gives way to the equalize residual, the pull-ups'
+wiring and the drawn generator (249.38 uW).
 
 ### Power split
 
 The four blocks of `hual_core` have supply pins of their own (VDDES,
 VDDNG, VDDXOR, VDDFF, joined at the macro's boundary), and the pattern bench
 prints each block's mean supply current over each phase of its 64 cycles,
-every latch decided. At tt, 1.8 V, 27 C and 1 mV (run J, extracted latch
-and XOR):
+every latch decided. At tt, 1.8 V, 27 C and 1 mV (run W, every block
+extracted):
 
 | Block | PH1 | PH2 before PH2D | PH2D | gaps | Power |
 |---|---|---|---|---|---|
-| four latches (`hual_es`) | 121.5 uA | 131.0 uA | 66.9 uA | 215.8 uA | 183.8 uW |
-| generator (`hual_ngen`) | 6.5 uA | 228.9 uA | 20.1 uA | 191.4 uA | 50.8 uW |
-| XOR tree (`hual_xor4`) | 0.02 uA | -0.15 uA | 8.7 uA | -0.05 uA | 7.0 uW |
-| flip-flop (`hual_dff`) | 0.01 uA | 13.5 uA | 0.25 uA | 13.9 uA | 2.2 uW |
-| core | | | | | 243.8 uW |
+| four latches (`hual_es`) | 121.0 uA | 137.4 uA | 66.8 uA | 216.1 uA | 183.2 uW |
+| generator (`hual_ngen`) | 8.5 uA | 281.6 uA | 19.6 uA | 211.7 uA | 56.5 uW |
+| XOR tree (`hual_xor4`) | 0.02 uA | -0.16 uA | 9.0 uA | -0.07 uA | 7.2 uW |
+| flip-flop (`hual_dff`) | 0.08 uA | 13.4 uA | 0.39 uA | 12.6 uA | 2.2 uW |
+| core | | | | | 249.4 uW |
 
 The equalization current of one latch, the pattern bench's mean over PH1
-(run J), is 30.4 uA at tt; 7.7 uA at ss, 1.5 V, -40 C;
-48.3 uA at ff, 1.95 V, 105 C (11.7 to 40.4 uA over the supply and
-temperature ends at tt, 7.7 to 32.4 uA at ss, 17.1 to 51.2 uA at ff). The noise bench at -40 C, output latch decided:
-26.8 / 5.8 / 49.1 uA, with VM 0.876 / 0.700 / 0.980 V
-and SE's resistance 4.0 / 48.9 / 2.1 kohm at tt / ss / ff. The generator's
-50.8 uW against run I's 45.0 uW is the heavier PH2D line (14.4 fF a latch)
-and PH2B's through line.
+(run W), is 30.2 uA at tt; 7.4 uA at ss, 1.5 V, -40 C; 48.4 uA at ff,
+1.95 V, 105 C (11.5 to 40.1 uA over the supply and temperature ends at tt,
+7.4 to 32.3 uA at ss, 16.8 to 51.0 uA at ff). The noise bench at -40 C,
+output latch decided: 26.8 / 5.8 / 49.1 uA, with VM 0.876 / 0.700 /
+0.980 V and SE's resistance 5.4 / 77.2 / 2.7 kohm at tt / ss / ff. The
+generator's 56.5 uW against run J's 50.8 uW is its drawn wiring, with the
+PH2D line (14.4 fF a latch) and PH2B's through line.
 
-Figures that explain them (pattern bench, run J): non-overlap gap 0.49 ns
-at tt, CLK to RAW 0.56 to 0.59 ns at tt and 0.407 to 1.218 ns over every
-corner and end, capture setup margin 6.54 ns and hold margin 13.00 ns at
-tt, and 2.71 ns of setup margin at ss, 1.5 V, -40 C and 2 mV, the thinnest
-of the 13 pattern runs. The flow's RAW input window, 0.37 to 1.22 ns,
-still holds these.
+Figures that explain them (pattern bench, run W): non-overlap gap 0.47 ns
+at tt, CLK to RAW 0.62 to 0.77 ns at tt and 0.449 to 1.687 ns over every
+corner and end, capture setup margin 6.56 ns and hold margin 12.97 ns at
+tt, and 2.72 ns of setup margin at ss, 1.5 V, -40 C and 2 mV, the thinnest
+of the 13 pattern runs. The flow's RAW input window, 0.37 to 1.75 ns,
+holds these.
 
 The model's prediction of the resolution time takes the growth before the
 footer at the small-signal time constant from PH2 to PH2D, then the footer's
@@ -217,8 +223,8 @@ word, and after the hold it starts a new block with the next bit.
 | Port of `hual_logic` | Direction | Default | Description |
 |---|---|---|---|
 | clk, rst_n, raw | input | | the post-processor's clock, asynchronous reset (active low) and RAW |
-| rct_cutoff[7:0] | input | 39 | a run of this many equal samples is a repetition failure |
-| apt_cutoff[10:0] | input | 776 | this many samples equal to a window's first is a proportion failure |
+| rct_cutoff[7:0] | input | 42 | a run of this many equal samples is a repetition failure |
+| apt_cutoff[10:0] | input | 795 | this many samples equal to a window's first is a proportion failure |
 | alarm_window[15:0] | input | 16384 | samples from a first failure within which the failures are counted |
 | alarm_count[3:0] | input | 6 | failures within the window that set the alarm |
 | bits[3:0], nbits[2:0], valid | output | | the post-processor's word, as in `hual_vn4w` |
@@ -232,54 +238,54 @@ constraints); tie them to the defaults or set them from registers.
 How the defaults follow (`python3 scripts/health_cutoffs.py`). The
 min-entropy H must be a lower bound for each part, so the cutoffs come from
 the worst of the model's 18 groups of four latches (six model runs, two
-samples at each corner, run L0 of the design log, extracted latch), with
+samples at each corner, run O1 of the design log, extracted latch), with
 the XOR stream's memory included: each latch's flip point d and its memory
 r (the shift of its flip point with its last decision) make a chain of the
 four latches' joint state, and H is -log2 of the largest of P(1), P(0) and
-the long-run chance of repeating a bit. The worst group, ss sample 1 group
-1, has P(1) 0.660, P(1|0) 0.608, P(1|1) 0.687 and H 0.537. With alpha =
-2^-20:
+the long-run chance of repeating a bit. The worst group, ss sample 2 group
+0, has P(1) 0.316, P(1|0) 0.291, P(1|1) 0.371, a long-run repeat chance of
+0.709 and H 0.496. With alpha = 2^-20:
 
-- repetition cutoff 1 + ceil(20 / H) = 1 + ceil(37.26) = 39;
-- proportion cutoff 776, the smallest count whose chance under
-  Binomial(1024, 2^-H = 0.689) is at most 2^-20;
+- repetition cutoff 1 + ceil(20 / H) = 1 + ceil(40.34) = 42;
+- proportion cutoff 795, the smallest count whose chance under
+  Binomial(1024, 2^-H = 0.709) is at most 2^-20;
 - alarm window 16 windows, 16384 samples, and alarm count 6, the least
   count at which a source that fails at the cutoffs' own bound (2^-20 per
   sample for each test's samples) sets the alarm less than once in ten
   years: 3.7e-10 a second, computed.
 
 The detection limit that results: a proportion window fails with even odds
-at P(1) of 0.757 and with all but 2^-20 certainty at 0.817 (or the same
-below 0.5). A stuck source fails the repetition test every 39 samples and
-sets the alarm in 234; a part whose H is below 0.537 fails more often than
+at P(1) of 0.776 and with all but 2^-20 certainty at 0.833 (or the same
+below 0.5). A stuck source fails the repetition test every 42 samples and
+sets the alarm in 252; a part whose H is below 0.496 fails more often than
 alpha, and a part well above it is tested more loosely than a cutoff of its
 own would test it. A designer who knows a part's H can set its own
 cutoffs with the same formulas.
 
 The health bench (`tb/health_bench.py`, cocotb on Icarus, project rows in
-`signoff/hual.toml`, run L) at the default cutoffs:
+`signoff/hual.toml`, run W) at the default cutoffs:
 
 | Source | First failure | Alarm | Failures |
 |---|---|---|---|
-| stuck at 0, stuck at 1 | 39 samples, then every 39 | 234 samples | |
-| biased, P(1) 0.817 | 1437 samples (within two windows) | 5629 samples | |
-| stuck in the first window (a run of 47 zeros at sample 500) | | | ready at 2048 samples, one window late |
-| unbiased, the model's worst group (P(1) 0.660), its Markov source (P(1|0) 0.608, P(1|1) 0.687) | | | 0 in 20,000 samples each |
+| stuck at 0, stuck at 1 | 42 samples, then every 42 | 252 samples | |
+| biased, P(1) 0.833 | 1441 samples (within two windows) | 6255 samples | |
+| stuck in the first window (a run of 50 zeros at sample 500) | | | ready at 2048 samples, one window late |
+| unbiased, the model's worst group (P(0) 0.684), its Markov source (P(1|0) 0.291, P(1|1) 0.371) | | | 0 in 20,000 samples each |
 | start-up on an unbiased source | | | ready at 1024 samples |
 
 At the default cutoffs a false failure comes once in millions of samples,
 far beyond what Icarus runs in CI, so these rates are computed from the
 formulas of `scripts/health_cutoffs.py` and not measured: an unbiased
-source fails 9.1e-5 times a second (once in about three hours), the
-worst group as an independent source 1.6 times a second and with its memory
-6.6 times a second, and their false alarms come 1.8e-44, 5.2e-19 and
-2.2e-15 times a second. The counting itself is measured at cutoffs lowered
+source fails 1.1e-5 times a second (once in about 24 hours), the
+worst group as an independent source 1.8 times a second and with its memory
+7.3 times a second, and their false alarms come 6.8e-50, 1.1e-18 and
+4.9e-15 times a second. The counting itself is measured at cutoffs lowered
 to 9 and 522 on 300,000 unbiased samples: 594 repetition failures against
 587.1 computed (ratio 1.012) and 77 proportion failures against 84.5 (ratio
 0.912), within the rows' bounds of about 3.4 standard deviations.
 
 The stock OpenROAD flow takes the post-processor and the health tests as
-one top, `hual_logic` (run L, flow bench): 7527 um2 of cells on sky130hd,
+one top, `hual_logic` (run W, flow bench): 7527 um2 of cells on sky130hd,
 and a total power of 348.2 uW at the slow corner and 732.4 uW at the fast,
 at the flow's default switching activity, with the rows below met.
 
@@ -288,7 +294,7 @@ at the flow's default switching activity, with the rows below met.
 Each is a patch that signoff applies to a copy of the project; its first lines
 say that it is a deliberate test bug.
 
-| Fault | Patch | Row that must fail | Run K |
+| Fault | Patch | Row that must fail | Run W |
 |---|---|---|---|
 | 1, SE and SX NMOS phases swapped in the latch | `tests/faults/se_sx_swap.patch` | eq_residual | caught |
 | 2, the SE dummy drawn in one half of the latch only | `tests/faults/one_sided_slip.patch` | xor_bias_median | caught |
@@ -377,15 +383,25 @@ derivation.
 
 ## Bench times
 
-Run J, `.ci/run` on a clean clone on 8 cores, one thread per ngspice run
-(R15): the `spec` check of `signoff run signoff/hual.toml` took 1867 s and
-the four faults 1007 s. Per bench, CPU time summed over its runs, with
-its longest run (`make bench-times`): model 6 runs, 2789 s (524 s);
-pattern 13 runs, 3569 s (306 s); offset 153 runs, 5057 s (49 s); tres 3
-runs, 116 s; eqres 13 runs, 64 s; noise 3 runs, 7 s; stability 3 s;
-vn_bench 68 s; vn_reset 0.2 s; flow 133 s; blk_ngen 24 runs, 469 s;
-blk_xor4 12 runs, 1545 s (178 s); blk_dff 12 runs, 812 s (93 s), about
-14,600 CPU seconds in all. Every bench ran 1.5 to 2.4 times longer than
-in the run of commit dfbc814 (blk_xor4, which holds no latch, 1545 s
-against 967 s), and the cause was not found in this run. `.ci/run` took
-50.4 minutes (282 CPU minutes) in all, over the 30-minute aim and over the run of dfbc814.
+Run W, `.ci/run` on a clean clone on 8 cores, one thread per ngspice run
+(R15): 19.97 minutes of wall time in all, 5329 s of user and 95 s of
+system CPU time (about 90 CPU minutes, so some 45 minutes on 2 cores). The
+`spec` check of `signoff run signoff/hual.toml` took 613 s and its five
+faults 516 s, the four block configurations about 40 s together. Per
+bench, CPU time summed over its runs, with its longest run (`make
+bench-times` on run W's folder): offset 153 runs, 1857 s (21 s); model 6
+runs, 1037 s (196 s); pattern 13 runs, 1031 s (91 s); blk_ngen 24 runs,
+174 s; blk_dff 12 runs, 143 s; flow 141 s; blk_xor4 12 runs, 140 s;
+eqres 13 runs, 46 s; tres 3 runs, 35 s; health_bench 31 s; vn_bench 31 s;
+noise 3 runs, 3 s; stability 1 s; vn_reset 0.2 s; 4670 CPU seconds in all.
+Each fault runs its checks with one job (`-j 1`), so its wall time, read
+from the times of its folder's files, is its CPU time: one_sided_slip 514 s
+(six model runs, two at ss searching 8 and 9 runs, the four at tt and ff
+stopping after one, design-log note 56), rct_not_cleared 35 s,
+vn_table_swap 29 s, phase_over_a 21 s and se_sx_swap 4 s, 603 s in all.
+The other 151 CPU seconds of the run are the unit tests, the layouts, the
+Python environment and the four block configurations.
+Against run J (50.4 minutes, about 14,600 CPU seconds) the block benches
+save only what they measure, and the latch and model searches close by
+secant steps (design-log notes 44 to 46, 50 and 56); run L, before note
+56, took 31.6 minutes, 1242 s of it in one_sided_slip.
