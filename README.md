@@ -59,7 +59,10 @@ configuration. All four analog blocks are simulated as their extracted
 layouts in every bench, and signoff reports no row "on the schematic".
 Model figures come from the model's equations on the block runs of the
 extracted latch that the model bench makes at each corner and sample.
-Everything that is missed stands in `signoff/pending`. Run J, named for
+Everything that is missed stands in `signoff/pending`. Run W2, the same
+on commit c302922 (the layout scripts' shared column template, shape for
+shape the same GDS), gave the same table and values to the digit in 21.1
+minutes (5796 s of user CPU time). Run J, named for
 comparison, is the run before the generator and the flip-flop were drawn
 (the design log's run list).
 

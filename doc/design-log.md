@@ -1085,3 +1085,4 @@ T3, the tres bench at ss and the pattern bench at tt on copies of it (note
 58).
 Run W: `.ci/run` on a clean clone of the commit that the README's results
 name, with an empty HOME.
+Run W2: the same on commit c302922, with the same table and values.
