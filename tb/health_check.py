@@ -1,6 +1,7 @@
 import json
-import re
-import xml.etree.ElementTree as ElementTree
+
+import vn_check
+from vn_check import CheckError, format_result
 
 WINDOW = 1024
 
@@ -20,10 +21,6 @@ FIELDS = {
     "unbiased": ("samples", "failures", "mismatched", "held_words"),
     "counting": ("samples", "rct_failures", "apt_failures"),
 }
-
-
-class CheckError(Exception):
-    pass
 
 
 class Monitor:
@@ -72,43 +69,15 @@ def mismatches(found, expected):
     return differ + abs(len(found) - len(expected))
 
 
-def format_result(name, **counts):
-    return "result " + name + "".join(f" {key}={value}" for key, value in counts.items())
-
-
 def read_results(path):
-    results = {}
-    with open(path) as source:
-        lines = source.read().splitlines()
-    for number, line in enumerate(lines, 1):
-        found = re.fullmatch(r"result (\w+)((?: \w+=-?\d+)+)", line.strip())
-        if not found:
-            raise CheckError(f"{path}:{number}: garbled result line: {line.strip()}")
-        name = found.group(1)
-        if name not in FIELDS or name in results:
-            raise CheckError(f"{path}:{number}: unexpected or repeated test {name}")
-        counts = dict(item.split("=") for item in found.group(2).split())
-        if sorted(counts) != sorted(FIELDS[name]):
-            raise CheckError(f"{path}:{number}: fields {sorted(counts)}, expected {sorted(FIELDS[name])}")
-        results[name] = {key: int(value) for key, value in counts.items()}
-    missing = [name for name in TESTS if name not in results]
-    if missing:
-        raise CheckError(f"{path}: no result for {', '.join(missing)}")
-    return results
+    return vn_check.read_result_lines(path, TESTS, lambda name, counts: FIELDS[name], signed=True)
 
 
 def read_verdicts(path, names=TESTS):
     """Whether each test ran to its end, from cocotb's results file. The tests
     assert nothing about the figures, so a failed test is a crash."""
-    try:
-        tree = ElementTree.parse(path)
-    except (OSError, ElementTree.ParseError) as error:
-        raise CheckError(f"{path}: {error}")
-    verdicts = {}
-    for case in tree.iter("testcase"):
-        name = case.get("name", "").split(".")[-1]
-        verdicts[name] = case.find("failure") is None and case.find("error") is None
-    broken = [name for name in names if not verdicts.get(f"test_{name}", False)]
+    verdicts = vn_check.read_verdicts(path, names)
+    broken = [name for name in names if not verdicts[name]]
     if broken:
         raise CheckError(f"{path}: tests did not finish: {', '.join(broken)}")
 

@@ -192,20 +192,22 @@ def format_result(name, **counts):
     return "result " + name + "".join(f" {key}={value}" for key, value in counts.items())
 
 
-def read_results(path, names):
-    """Counts of every test from the bench's result file; every name once."""
+def read_result_lines(path, names, fields, signed=False):
+    """Counts of every test from a bench's result file, every name once;
+    fields(name, counts) gives the fields that the name's line must hold."""
+    digits = r"-?\d+" if signed else r"\d+"
     results = {}
     with open(path) as source:
         lines = source.read().splitlines()
     for number, line in enumerate(lines, 1):
-        found = re.fullmatch(r"result (\w+)((?: \w+=\d+)+)", line.strip())
+        found = re.fullmatch(rf"result (\w+)((?: \w+={digits})+)", line.strip())
         if not found:
             raise CheckError(f"{path}:{number}: garbled result line: {line.strip()}")
         name = found.group(1)
         if name not in names or name in results:
             raise CheckError(f"{path}:{number}: unexpected or repeated test {name}")
         counts = dict(item.split("=") for item in found.group(2).split())
-        need = COUNTS + (RATE_COUNTS if "input_bits" in counts or "output_bits" in counts else ())
+        need = fields(name, counts)
         if sorted(counts) != sorted(need):
             raise CheckError(f"{path}:{number}: fields {sorted(counts)}, expected {sorted(need)}")
         results[name] = {key: int(value) for key, value in counts.items()}
@@ -213,6 +215,12 @@ def read_results(path, names):
     if missing:
         raise CheckError(f"{path}: no result for {', '.join(missing)}")
     return results
+
+
+def read_results(path, names):
+    """Counts of every test from the bench's result file; every name once."""
+    return read_result_lines(path, names, lambda name, counts: COUNTS + (
+        RATE_COUNTS if "input_bits" in counts or "output_bits" in counts else ()))
 
 
 def read_verdicts(path, names):

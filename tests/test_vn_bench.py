@@ -154,7 +154,8 @@ class Results(Files):
                                                 "random_stream")[1], 2.0, places=9)
 
     def test_garbled_or_missing_results_fail(self):
-        for old, new in [("mismatched=2", "mismatched=two"), ("result figure_3_7", "resalt figure_3_7"),
+        for old, new in [("mismatched=2", "mismatched=two"), ("mismatched=2", "mismatched=-2"),
+                         ("result figure_3_7", "resalt figure_3_7"),
                          ("malformed=0 failed_checks=1\n", "malformed=0\n"),
                          (" input_bits=3200", ""), ("result blocks", "result blocks2"),
                          ("result figure_3_7", "result blocks")]:
