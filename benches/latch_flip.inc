@@ -9,7 +9,8 @@
 * the nearer end, doubling, and a step that fell short of the flip point
 * goes twice as far past the next zero. A zero past the bound, or two first
 * trials on one side with no reading under 100 mV, is tried at the bound.
-* After six secant steps the search bisects.
+* After six secant steps the search bisects, or, while a bracket still
+* has one end on the bound, steps on from its other end, doubling.
 * flip_on_pair = 1 reads the decision on the sign of A-B instead of Q.
 alterparam s1 = 20
 alterparam s2 = 20

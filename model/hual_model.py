@@ -343,7 +343,9 @@ def search(latches, run, read):
     Each run takes one trial of every latch after a forced 1 (p) and one
     after a forced 0 (m), and each trial narrows the pair's bracket (sign of
     A-B) and Q's when it lies inside them. The pair's bracket is closed
-    first, then Q's, by the offset bench's secant steps (benches/latch_flip.inc).
+    first, then Q's, by the offset bench's secant steps (benches/latch_flip.inc),
+    but after its six steps a bracket here bisects even with one end on the
+    bound.
 
     run: lines that simulate the trials (p<n>, m<n> in mV, set from the vector
     trial); read(n, j): lines that leave latch n's READS readings of A-B in

@@ -134,7 +134,7 @@ in the device parameters), against run I's channel-track layout:
 
 The whole gate node C_A (noise bench at -40 C, run W) is 21.0 / 18.8 /
 20.4 fF at tt / ss / ff, against 17.1 fF for latch A on its schematic at
-ff. The drawn cell is 635.6 um2. Against the plan's budgets the core misses
+ff (noise bench on the schematic of commit dfbc814). The drawn cell is 635.6 um2 (run W's `hual_es` configuration). Against the plan's budgets the core misses
 two: C_A is about 3 fF over the schematic's (budget 1.5 fF) and DL and DR
 carry about 1.5 fF of wiring (budget 0.3 fF), because the SX PMOS holds
 the place beside the axis, so the inverter drains do not line up

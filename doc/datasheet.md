@@ -26,6 +26,9 @@ generator `hual_ngen`.
 | PH2 | second half | SX cross-couples the inverters (A to DR, B to DL); the pair regenerates on its bias leg |
 | PH2D | 0.36 to 0.90 ns after PH2 | the footer turns on and the resolution detectors are enabled |
 
+(Gap and PH2D delay over every corner, both duties and both supply and
+temperature ends: generator bench of run W, extracted.)
+
 A resolution detector on each gate node sets the latch's output SR latch once
 that node has fallen to about 0.4 of VDD, so an undecided pair is never
 kicked. Its set or reset line then turns on a PMOS on the other gate node,
@@ -165,30 +168,30 @@ the corner's sigma and the 1.2 mV limit.
 |A-B| after a 0.2 mV imbalance at ss, 1.5 V, -40 C, from PH2 rising at the
 cell, for a decision against a previous 0 (cycle 3) and against a previous
 1 (cycle 5). The footer turns on with PH2D 0.86 ns after PH2, and both
-decisions reach 90% of VDD within 5.34 ns of PH2 (tres bench), in the
+decisions reach 90% of VDD within 5.34 ns of PH2 (tres bench, run W, extracted), in the
 9 ns phase.
 
 ![Entropy latch layout](hual_es_layout.png)
 
-The entropy latch, 635.6 um2: mirror halves about the A/B axis, a compact
+The entropy latch, 635.6 um2 (bounding box of the drawn cell, run W): mirror halves about the A/B axis, a compact
 core of inverters, switches and compensation capacitors in two rows at the
 axis with the latch nodes on short lines between them, supplies and phases
 on the outside.
 
 ![Phase generator layout](hual_ngen_layout.png)
 
-The phase generator, 268.3 um2: the PH1 and PH2 drivers in two rows mirrored
+The phase generator, 268.3 um2 (drawn, run W): the PH1 and PH2 drivers in two rows mirrored
 about a shared supply rail, each PH1 column with its PH2 twin in the same
 place, and the phase outputs on the right.
 
 ![XOR tree layout](hual_xor4_layout.png)
 
-The XOR tree, 300.0 um2: transmission gates in the first level, a static
+The XOR tree, 300.0 um2 (drawn, run W): transmission gates in the first level, a static
 AOI22 in the second.
 
 ![Capture flip-flop layout](hual_dff_layout.png)
 
-The capture flip-flop, 60.7 um2: one local clock inverter between the
+The capture flip-flop, 60.7 um2 (drawn, run W): one local clock inverter between the
 columns on CK and the columns on CKB, so both clock tracks are short.
 
 ## Post-processor interface and timing
@@ -229,7 +232,7 @@ a time, with a 5% derate early and late.
 | Worst hold slack | 0.92 ns | 0.30 ns |
 | Total power, the flow's default activity | 348.2 uW | 732.4 uW |
 
-The cell area is 7527 um2. Detailed routing and the antenna check leave no
+The cell area is 7527 um2 (run W, flow bench). Detailed routing and the antenna check leave no
 violation. The slow Liberty is at 1.44 V, the nearest view under the
 macro's 1.5 V.
 
@@ -286,4 +289,5 @@ the project's list of open items, with its reason.
   1.123 mV at ff.
 
 The noise (0.617 mV at ff, -40 C, against 0.6 mV) is met with little
-margin. The analog power is 249.38 uW against 250 uW.
+margin, and the analog power is 249.38 uW against 250 uW (both run W,
+extracted).
