@@ -49,8 +49,8 @@ build/gds/%.gds: layout/%.py
 # the latch and the generator take their device sizes from the schematic
 build/gds/hual_es.gds: cells/hual_es.spice
 build/gds/hual_ngen.gds: cells/hual_ngen.spice
-# the flip-flop and the XOR tree share the column template
-build/gds/hual_xor4.gds build/gds/hual_dff.gds: layout/columns.py
+# the flip-flop and the XOR tree share the column template, the generator its rails
+build/gds/hual_xor4.gds build/gds/hual_dff.gds build/gds/hual_ngen.gds: layout/columns.py
 
 # One committed picture of each layout
 PNG := $(patsubst layout/%.py,doc/%_layout.png,$(wildcard layout/hual_*.py))

@@ -11,6 +11,22 @@ OVER = 0.1          # local interconnect past a diffusion end (li.5)
 END = 0.585         # gate centre to diffusion end
 
 
+def tap_rail(drawing, y, implant, net, width):
+    # a supply rail across the cell: tap under local interconnect and a
+    # metal 1 pin, contacted every 0.5 um
+    drawing.box(TAP, 0.2, y - 0.205, width - 0.2, y + 0.205)
+    drawing.box(implant, 0.075, y - 0.33, width - 0.075, y + 0.33)
+    drawing.box(LI, 0.2, y - 0.085, width - 0.2, y + 0.085)
+    drawing.box(MET1, 0, y - 0.3, width, y + 0.3)
+    drawing.box(MET1_PIN, 0, y - 0.3, width, y + 0.3)
+    drawing.label(MET1_LABEL, net, width / 2, y)
+    x = 0.4
+    while x < width - 0.4:
+        drawing.square(LICON, x, y, 0.17)
+        drawing.square(MCON, x, y, 0.17)
+        x += 0.5
+
+
 class Plan:
     """vertical plan (um): rails outside, nmos row, gate contacts, pmos row"""
 
@@ -128,17 +144,7 @@ class Drawing:
         self.box(NSDM, 0, plan.n_bottom - 0.125, width, plan.gate_y - 0.155)
         self.box(PSDM, 0, plan.p_bottom - 0.125, width, plan.top + 0.125)
         for y, implant, net in ((plan.vss_y, PSDM, "VSS"), (plan.vdd_y, NSDM, "VDD")):
-            self.box(TAP, 0.2, y - 0.205, width - 0.2, y + 0.205)
-            self.box(implant, 0.075, y - 0.33, width - 0.075, y + 0.33)
-            self.box(LI, 0.2, y - 0.085, width - 0.2, y + 0.085)
-            self.box(MET1, 0, y - 0.3, width, y + 0.3)
-            self.box(MET1_PIN, 0, y - 0.3, width, y + 0.3)
-            self.label(MET1_LABEL, net, width / 2, y)
-            x = 0.4
-            while x < width - 0.4:
-                self.square(LICON, x, y, 0.17)
-                self.square(MCON, x, y, 0.17)
-                x += 0.5
+            tap_rail(self, y, implant, net, width)
 
     def route(self, nets, rows):
         # nets: (number of allowed tracks, x1, x2, net, allowed tracks), the

@@ -3,11 +3,10 @@ import re
 
 import klayout.db as db
 
-NWELL, DIFF, TAP, POLY = (64, 20), (65, 20), (65, 44), (66, 20)
-LICON, NPC, NSDM, PSDM = (66, 44), (95, 20), (93, 44), (94, 20)
-LI, MCON, MET1, VIA, MET2 = (67, 20), (67, 44), (68, 20), (68, 44), (69, 20)
+from columns import (DIFF, LI, LICON, MCON, MET1, MET2, MET2_LABEL, MET2_PIN, NPC, NSDM, NWELL, POLY,
+                     PSDM, VIA, tap_rail)
+
 VIA2, MET3, LVTN = (69, 44), (70, 20), (125, 44)
-MET1_LABEL, MET1_PIN, MET2_LABEL, MET2_PIN = (68, 5), (68, 16), (69, 5), (69, 16)
 
 # vertical plan of a row (um): rails outside, nmos row, gate contacts, pmos
 # row. The PH2 row is the PH1 row mirrored about the shared VDD rail.
@@ -399,17 +398,7 @@ def draw(schematic, path):
         row.box(PSDM, 0, P_BOTTOM - 0.125, width, TOP + 0.125)
         rails.append((row, VSS_Y, PSDM, "VSS"))
     for row, y, implant, net in rails:
-        row.box(TAP, 0.2, y - 0.205, width - 0.2, y + 0.205)
-        row.box(implant, 0.075, y - 0.33, width - 0.075, y + 0.33)
-        row.box(LI, 0.2, y - 0.085, width - 0.2, y + 0.085)
-        row.box(MET1, 0, y - 0.3, width, y + 0.3)
-        row.box(MET1_PIN, 0, y - 0.3, width, y + 0.3)
-        row.label(MET1_LABEL, net, width / 2, y)
-        x = 0.4
-        while x < width - 0.4:
-            row.square(LICON, x, y, 0.17)
-            row.square(MCON, x, y, 0.17)
-            x += 0.5
+        tap_rail(row, y, implant, net, width)
 
     # the two VSS rails joined on metal 3 at the left edge
     for row in rows:

@@ -92,6 +92,18 @@ class Columns(unittest.TestCase):
                                               "C": [["strip", 2.78]]})
         self.assertEqual(found["rails"], [["VDD", 1.62, 3.7], ["VSS", 1.62, 0.3]])
 
+    def test_tap_rail(self):
+        found = answer(self, """
+            drawing = columns.Drawing(cell(), PLAN, [])
+            columns.tap_rail(drawing, 0.3, columns.PSDM, "VSS", 2.0)
+            print(json.dumps({"licon": boxes(drawing, columns.LICON), "pin": boxes(drawing, columns.MET1_PIN),
+                              "label": texts(drawing, columns.MET1_LABEL)}))
+            """)
+        # contacts every 0.5 um from 0.4 um while 0.4 um from the far edge
+        self.assertEqual([box[0] for box in found["licon"]], [0.315, 0.815, 1.315])
+        self.assertEqual(found["pin"], [[0.0, 0.0, 2.0, 0.6]])
+        self.assertEqual(found["label"], [["VSS", 1.0, 0.3]])
+
     def test_route_takes_nets_in_either_order(self):
         found = answer(self, """
             shapes = []
