@@ -354,7 +354,8 @@ derivation.
   `hual_xor4`, `hual_dff`, and the wiring-only top `hual_core`).
 - `layout/`: the klayout.db scripts of the four analog blocks (those of the
   latch and the generator read their device sizes from the schematics), the
-  column template that the XOR tree and the flip-flop share (`columns.py`),
+  column template that the XOR tree and the flip-flop share and whose
+  supply rails the generator takes (`columns.py`),
   and the picture script.
 - `benches/`: plain ngspice decks and their includes, one deck for each
   transistor row (`pattern`, `offset`, `noise`, `tres`, `eqres`), the latch
