@@ -62,7 +62,9 @@ extracted latch that the model bench makes at each corner and sample.
 Everything that is missed stands in `signoff/pending`. Run W2, the same
 on commit c302922 (the layout scripts' shared column template, shape for
 shape the same GDS), gave the same table and values to the digit in 21.1
-minutes (5796 s of user CPU time). Run J, named for
+minutes (5796 s of user CPU time), and run W3 on commit 76a48f7 (the
+generator's rails from the same module, checkers sharing their readers) gave
+it again in 22.5 minutes (5859 s). Run J, named for
 comparison, is the run before the generator and the flip-flop were drawn
 (the design log's run list).
 

@@ -1086,3 +1086,4 @@ T3, the tres bench at ss and the pattern bench at tt on copies of it (note
 Run W: `.ci/run` on a clean clone of the commit that the README's results
 name, with an empty HOME.
 Run W2: the same on commit c302922, with the same table and values.
+Run W3: the same on commit 76a48f7, in a temporary folder, with the same table.
