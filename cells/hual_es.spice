@@ -45,19 +45,19 @@ XSXNR B PH2 DL VSS sky130_fd_pr__nfet_01v8_lvt W=1.26 L=0.15 ad=0.3654 as=0.1827
 XSXPR B PH2DB DL VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XCGR VSS B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* resolution detectors, ALOW = NOR(A, PH2DB)
+* resolution detectors, ALOW high once A has fallen in evaluation
 * The SR latch is set only once a gate node has fallen to about 0.4 of
-* VDD, so its edges never reach an undecided pair. The series PMOS keeps the
-* trip point well under the latch's own, and PH2DB keeps the detectors
-* off, and without current, in equalization.
-XDAP1 ALX A VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XDAP2 ALOW PH2DB ALX VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* VDD, so its edges never reach an undecided pair. PH2D and PH2DB hold
+* the detectors off, and without current, in equalization.
+XDAP1 ALOW A PH2D VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ^ supplied from PH2D, so that no node beside A floats in equalization:
+*   a stacked PMOS's middle node would recharge there at a pace set by the
+*   last decision and move A through this gate
 XDAN1 ALOW A VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * ^ lvt pull-down for the low trip point; minimum width, to take back the
 *   gate-node capacitance that the wider SX added
 XDAN2 ALOW PH2DB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XDBP1 BLX B VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XDBP2 BLOW PH2DB BLX VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDBP1 BLOW B PH2D VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDBN1 BLOW B VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XDBN2 BLOW PH2DB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPBP PH2DB PH2D VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -13,12 +13,12 @@ LAYERS = {
 }
 
 # the right half is drawn; the left half is its mirror about x = 0
-MIRROR = {"B": "A", "DR": "DL", "DL": "DR", "SR": "SL", "BLOW": "ALOW", "BLX": "ALX",
+MIRROR = {"B": "A", "DR": "DL", "DL": "DR", "SR": "SL", "BLOW": "ALOW",
           "SN": "RN", "RN": "SN", "Q": "QB", "QB": "Q", "SQ": "SQB"}
 DEVICE_MIRROR = {
     "XMPR": "XMPL", "XMNR": "XMNL", "XMLR": "XMLL", "XMFR": "XMFL", "XSENR": "XSENL",
     "XSDR": "XSDL", "XSXNR": "XSXNL", "XSXPR": "XSXPL", "XCGR": "XCGL",
-    "XDBP1": "XDAP1", "XDBP2": "XDAP2", "XDBN1": "XDAN1", "XDBN2": "XDAN2",
+    "XDBP1": "XDAP1", "XDBN1": "XDAN1", "XDBN2": "XDAN2",
     "XSNP": "XRNP", "XSNN": "XRNN", "XSQP1": "XSBP1", "XSQP2": "XSBP2",
     "XSQN1": "XSBN1", "XSQN2": "XSBN2", "XRPR": "XRPL",
 }
@@ -41,7 +41,7 @@ CORE = {
     "pmos": [
         ["DL", "XSXPR", "B", "XRPR", "VDD~"],
         ["VDD", "XMPR:2", "DR", "XMPR:2", "VDD"],
-        ["VDD", "XDBP1", "BLX", "XDBP2", "BLOW"],
+        ["PH2D", "XDBP1", "BLOW"],
     ],
 }
 OUTER = {
