@@ -2,7 +2,7 @@ module hual_logic (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        raw,
-  // defaults 42, 795, 16384 and 6, from scripts/health_cutoffs.py
+  // defaults 57, 859, 16384 and 6, from scripts/health_cutoffs.py
   input  logic [7:0]  rct_cutoff,
   input  logic [10:0] apt_cutoff,
   input  logic [15:0] alarm_window,

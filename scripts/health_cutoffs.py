@@ -21,14 +21,14 @@ ALARM_YEARS = 10
 YEAR_S = 365.25 * 24 * 3600
 
 # The model's worst group over the three corners (lowest H, memory included)
-# and the worst at ss, where the memory is: flip point d and memory r of Q
-# for each latch and the noise sigma, in mV. They come from the model bench
-# on the extracted latch (run O1 of the design log), two samples at each of
-# tt, ss and ff; --runs finds them again in the run folders of such a run.
-# Here the worst group is at ss, so the two are one group.
-WORST = {"run": "ss_sample_2 group 0", "sigma": 0.6171,
-         "latches": [(0.3251, 0.1055), (2.2534, 0.2097), (1.5373, 0.1521), (0.7568, 0.0935)]}
-WORST_SS = WORST
+# and the worst at ss: flip point d and memory r of Q for each latch and the
+# noise sigma, in mV. They come from the model bench on the extracted latch
+# (run X1 of the design log), two samples at each of tt, ss and ff; --runs
+# finds them again in the run folders of such a run.
+WORST = {"run": "ff_sample_2 group 1", "sigma": 0.7922,
+         "latches": [(-0.7559, -0.0014), (-2.4351, -0.0008), (-1.1295, -0.0009), (-4.3847, -0.0012)]}
+WORST_SS = {"run": "ss_sample_1 group 2", "sigma": 0.6334,
+            "latches": [(0.8993, -0.0004), (0.3473, -0.0034), (0.8458, 0.0001), (-0.4033, -0.0037)]}
 
 
 class CutoffError(Exception):

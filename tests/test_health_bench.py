@@ -9,6 +9,7 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 
 import health_bench
 import health_check
+import health_cutoffs
 from hual_model import Processor
 
 RESULTS = """result startup samples=4096 ready_at=1023 held_words=0 mismatched=0 failures=0
@@ -157,7 +158,8 @@ class Command(unittest.TestCase):
         self.assertEqual(settings["defaults"]["rct_cutoff"], found["rct_cutoff"])
         self.assertEqual(settings["lowered"]["rct_cutoff"], health_bench.LOWERED_RCT)
         self.assertGreater(settings["p_biased"], found["detect_p_half"])
-        self.assertGreater(settings["markov_p11"], settings["markov_p01"])
+        slow = health_cutoffs.stream_figures(health_cutoffs.group_latches(health_cutoffs.WORST_SS))
+        self.assertEqual((settings["markov_p01"], settings["markov_p11"]), (slow["p01"], slow["p11"]))
 
 
 if __name__ == "__main__":

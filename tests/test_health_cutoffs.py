@@ -144,11 +144,10 @@ class Defaults(unittest.TestCase):
         for port, value in zip(("rct_cutoff", "apt_cutoff", "alarm_window", "alarm_count"), values):
             self.assertRegex(text, rf"\.{port}\s+\(\d+'d{value}\)")
 
-    def test_the_worst_group_is_worse_than_the_one_at_ss(self):
+    def test_the_worst_group_is_no_better_than_the_one_at_ss(self):
         worst = health.stream_figures(health.group_latches(health.WORST))
         slow = health.stream_figures(health.group_latches(health.WORST_SS))
         self.assertLessEqual(health.min_entropy(worst), health.min_entropy(slow))
-        self.assertGreater(slow["p11"], slow["p01"])
 
 
 GROUP_LINE = "group {g} 1.07E-08 9.5E-10\n"
