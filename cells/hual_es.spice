@@ -16,8 +16,8 @@ XMFL SL PH2D VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2
 XSENL A PH1 DL VSS sky130_fd_pr__nfet_01v8_lvt W=0.63 L=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
 * ^ SE: lone lvt NMOS, it only passes the trip point. Its threshold-dependent
 *   channel charge is most of the offset that does not follow d: at 0.84 um
-*   the offset read 1.35 mV at ff, and at 0.42 um (latch J) the equalize
-*   residual 80 uV at ss
+*   the offset read 1.35 mV at ff, and at 0.42 um that part falls but the
+*   slope on d rises as much
 XSDL PH1B A PH1B VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * ^ SE dummy, gate on A and both ends on PH1B. Without it the common-mode
 *   charge that SE leaves runs the free drains off in the gap at ss. Turned

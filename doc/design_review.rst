@@ -528,3 +528,10 @@ they follow the circuit. A row that is not met yet stands in
        rates at the default cutoffs are printed as computed, and named so.
      - ``health_bench`` rows ``health_rct_count_ratio`` and
        ``health_apt_count_ratio``.
+   * - Memory of the last decision
+     - The detector stack's node, recharging in equalization, moved the flip
+       point 186 uV toward repeating at ss.
+     - high
+     - Detector pull-up supplied from PH2D (design-log note 59).
+     - Rows ``eq_residual`` and ``eq_residual_ends``, as the flip point's
+       shift.

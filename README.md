@@ -43,45 +43,40 @@ the columns on each clock together, so its clock tracks are short.
 
 | Layout | Area | DRC (Magic, KLayout) | LVS (netgen) | Picture |
 |---|---|---|---|---|
-| `hual_es` | 635.6 um2 | clean | match | `doc/hual_es_layout.png` |
+| `hual_es` | 619.6 um2 | clean | match | `doc/hual_es_layout.png` |
 | `hual_ngen` | 268.3 um2 | clean | match | `doc/hual_ngen_layout.png` |
 | `hual_xor4` | 300.0 um2 | clean | match | `doc/hual_xor4_layout.png` |
 | `hual_dff` | 60.7 um2 | clean | match | `doc/hual_dff_layout.png` |
 
-(`signoff run` on each block configuration, run W: SIGNOFF PASS on all
+(`signoff run` on each block configuration, run X: SIGNOFF PASS on all
 four. Areas are the cells' bounding boxes.)
 
 ## Results
 
-The figures are from run W, `.ci/run` on a clean clone of commit 3c7154a
+The figures are from run X, `.ci/run` on a clean clone of commit bd7282f
 (2026-12-24, 8 cores, empty HOME), which runs `signoff run` whole on every
 configuration. All four analog blocks are simulated as their extracted
 layouts in every bench, and signoff reports no row "on the schematic".
 Model figures come from the model's equations on the block runs of the
 extracted latch that the model bench makes at each corner and sample.
-Everything that is missed stands in `signoff/pending`. Run W2, the same
-on commit c302922 (the layout scripts' shared column template, shape for
-shape the same GDS), gave the same table and values to the digit in 21.1
-minutes (5796 s of user CPU time), and run W3 on commit 76a48f7 (the
-generator's rails from the same module, checkers sharing their readers) gave
-it again in 22.5 minutes (5859 s). Run J, named for
-comparison, is the run before the generator and the flip-flop were drawn
-(the design log's run list).
+Everything that is missed stands in `signoff/pending`. Run W, named for
+comparison, is the run before the detectors took their supply from PH2D
+(the design log's run list and note 59).
 
-| Row (locked limit) | Limit | Figure (run W) | Where | Source | Status |
+| Row (locked limit) | Limit | Figure (run X) | Where | Source | Status |
 |---|---|---|---|---|---|
 | pattern_1mv_tt: errors at ±1 mV | 0 | 0 | tt | extracted | met |
 | pattern_2mv: errors at ±2 mV | 0 | 0 in all 12 runs | tt, ss, ff × 1.5/1.95 V × -40/105 C | extracted | met |
-| power_tt | ≤ 250 uW | 249.38 uW | tt, 1.8 V, 27 C | extracted | met |
-| offset_sigma (50 samples a corner) | ≤ 1.2 mV | 0.891 / 0.796 / 1.123 mV | tt / ss / ff | extracted | met |
-| offset_sigma_stretch | ≤ 0.8 mV | 1.123 mV | ff | extracted | missed at tt and ff (stretch, gates nothing) |
-| noise_rms (.noise estimate) | ≥ 0.6 mV | 0.620 / 0.626 / 0.617 mV | tt / ss / ff at -40 C | extracted | met |
-| tres_slow | ≤ 4 ns | 5.34 ns | ss, 1.5 V, -40 C | extracted | missed (pending) |
-| eq_residual | ≤ 60 uV | 34.6 uV | ss, 1.5 V, -40 C | extracted | met |
-| eq_loop_stability | ≥ 45 deg | 74.4 / 59.1 / 76.8 deg | tt / ss / ff | extracted | met |
-| xor_bias_median (2 samples a corner) | ≤ 0.3 | 0.026 / 0.039, 0.010 / 0.116, 0.033 / 0.087 | tt, ss, ff | model | met |
-| model_tres_agreement | ≤ 20% | 2.6 / 2.7%, 3.3 / 13.6%, 3.5 / 2.7% | tt, ss, ff | model against extracted | met |
-| hmin_post_stretch | ≥ 0.997 | 1.000 / 1.000, 0.983 / 0.969, 1.000 / 1.000 | tt, ss, ff | model | missed at ss (stretch, gates nothing) |
+| power_tt | ≤ 250 uW | 245.92 uW | tt, 1.8 V, 27 C | extracted | met |
+| offset_sigma (50 samples a corner) | ≤ 1.2 mV | 1.021 / 1.010 / 1.186 mV | tt / ss / ff | extracted | met |
+| offset_sigma_stretch | ≤ 0.8 mV | 1.186 mV | ff | extracted | missed at every corner (stretch, gates nothing) |
+| noise_rms (.noise estimate) | ≥ 0.6 mV | 0.624 / 0.628 / 0.621 mV | tt / ss / ff at -40 C | extracted | met |
+| tres_slow | ≤ 4 ns | 5.15 ns | ss, 1.5 V, -40 C | extracted | missed (pending) |
+| eq_residual | ≤ 60 uV | 0.03 uV | ss, 1.5 V, -40 C | extracted | met |
+| eq_loop_stability | ≥ 45 deg | 74.2 / 59.0 / 76.6 deg | tt / ss / ff | extracted | met |
+| xor_bias_median (2 samples a corner) | ≤ 0.3 | 0.043 / 0.002, 0.049 / 0.031, 0.024 / 0.059 | tt, ss, ff | model | met |
+| model_tres_agreement | ≤ 20% | 6.7 / 1.9%, 6.1 / 11.6%, 6.2 / 1.5% | tt, ss, ff | model against extracted | met |
+| hmin_post_stretch | ≥ 0.997 | 0.999 / 1.000, 1.000 / 1.000, 0.987 / 1.000 | tt, ss, ff | model | missed at ff (stretch, gates nothing) |
 | vn_bench: failures | 0 | 0 | every block and flag pair, Figure 3.7, 2^18 bits | cocotb on Icarus | met |
 | vn_exe: efficiency error | ≤ 1% | 0.124% | 2^18 unbiased bits | cocotb on Icarus | met |
 | vn_reset: unknown outputs | 0 | 0 | after reset, post-processor and health tests | Icarus | met |
@@ -90,18 +85,23 @@ comparison, is the run before the generator and the flip-flop were drawn
 | flow_setup_fast, flow_hold_fast | ≥ 0 | 5.33 ns, 0.30 ns | ff, 1.95 V, -40 C Liberty | routed, extracted RC | met |
 | flow_route_drc, flow_antenna | 0 | 0, 0 | after detailed routing | OpenROAD flow | met |
 
-Project rows (`signoff/hual.toml`), run W: offset_mean (flip point without
-mismatch, ±0.66 mV) 0.053 / 0.046 / 0.064 mV at tt / ss / ff;
+The equalize residual is half the shift of the nominal latch's flip point
+with its last decision, in A-B where the benches land their steps
+(`benches/eqres.sp`).
+
+Project rows (`signoff/hual.toml`), run X: offset_mean (flip point without
+mismatch, ±0.66 mV) 0.053 / 0.046 / 0.063 mV at tt / ss / ff;
 offset_within_noise (the rms flip point of the model's 12 latches against
-twice their noise, at most 1) 0.50 / 0.71 at tt, 0.51 / 0.82 at ss and
-0.57 / 0.87 at ff, met at every corner; eq_residual_ends 34.6 uV worst
-over every corner and end; ph2e_resolved 799 mV or more (1154 mV at ss);
-the generator's gaps 0.327 to 0.852 ns, phases 8.11 ns or more at 45% and
-55% duty, PH2D 0.899 ns after PH2 at ss, 1.5 V, -40 C, rising 0.357 ns or
-more after PH2 and falling 0.042 ns or more ahead of it; XOR tree without
-error, 1.368 ns at ss, 1.5 V, -40 C; xor4_disturbance 6.07% at worst;
-flip-flop without error, setup 0.432 ns and hold 0.114 ns at worst. The
-ten health-test rows are met (section "Health tests").
+twice their noise, at most 1) 0.56 / 0.93 at tt, 0.54 / 0.73 at ss and
+0.59 / 1.15 at ff, missed at ff sample 2 (pending, design-log note 60);
+eq_residual_ends 21.0 uV worst over every corner and end (ss, 1.5 V,
+105 C); ph2e_resolved 705 mV or more (997 mV at ss); the generator's gaps
+0.327 to 0.852 ns, phases 8.11 ns or more at 45% and 55% duty, PH2D
+0.920 ns after PH2 at ss, 1.5 V, -40 C, rising 0.366 ns or more after PH2
+and falling 0.020 ns or more ahead of it; XOR tree without error, 1.368 ns
+at ss, 1.5 V, -40 C; xor4_disturbance 6.08% at worst; flip-flop without
+error, setup 0.432 ns and hold 0.114 ns at worst. The ten health-test rows
+are met (section "Health tests").
 
 ### The latch
 
@@ -114,91 +114,105 @@ footer on PH2DB and is at minimum width, the SX NMOS is 1.26 um wide, the
 footer is a low-threshold device, the bias leg is 0.75 um long, and a
 0.84 um PMOS on each gate node, gated by the other half's set or reset
 line, pulls the winning node up once the other node's detector has
-tripped.
+tripped. Each detector's pull-up is a single PMOS whose source is PH2D, so
+that in equalization no node beside A or B floats and moves with the last
+decision (note 59).
 
 Extracted wiring capacitance of the latch's nodes (`signoff extract
-signoff/hual_es.toml hual_es` on commit 3c7154a, the layout of run W, and
+signoff/hual_es.toml hual_es` on commit bd7282f, the layout of run X, and
 on run I's layout; the sum of each net's capacitors; device junctions are
 in the device parameters), against run I's channel-track layout:
 
 | Node | J2, compact core | Run I |
 |---|---|---|
-| A, B | 2.29, 2.30 fF | 3.68, 3.68 fF |
+| A, B | 2.31, 2.31 fF | 3.68, 3.68 fF |
 | DL, DR | 1.48, 1.48 fF | 4.47, 4.32 fF |
 | DL to DR | 0.29 fF | 0.95 fF |
-| SL, SR | 1.55, 1.55 fF | 1.11, 1.11 fF |
-| ALOW, BLOW | 5.05, 5.05 fF | 4.96, 4.95 fF |
-| Q, QB | 12.0, 12.1 fF | 14.0, 14.2 fF |
-| SN, RN | 15.4, 15.5 fF | |
+| SL, SR | 1.49, 1.49 fF | 1.11, 1.11 fF |
+| ALOW, BLOW | 4.99, 4.99 fF | 4.96, 4.95 fF |
+| Q, QB | 11.8, 11.8 fF | 14.0, 14.2 fF |
+| SN, RN | 15.2, 15.3 fF | |
 | PH1, PH1B | 1.56, 2.85 fF | 3.88, 3.97 fF |
-| PH2, PH2B | 1.61, 6.13 fF | 3.60, 2.49 fF |
-| PH2D, PH2DB | 14.4, 16.3 fF | 6.74 fF |
+| PH2, PH2B | 1.61, 5.94 fF | 3.60, 2.49 fF |
+| PH2D, PH2DB | 15.3, 14.2 fF | 6.74 fF |
 
-The whole gate node C_A (noise bench at -40 C, run W) is 21.0 / 18.8 /
-20.4 fF at tt / ss / ff, against 17.1 fF for latch A on its schematic at
-ff (noise bench on the schematic of commit dfbc814). The drawn cell is 635.6 um2 (run W's `hual_es` configuration). Against the plan's budgets the core misses
-two: C_A is about 3 fF over the schematic's (budget 1.5 fF) and DL and DR
-carry about 1.5 fF of wiring (budget 0.3 fF), because the SX PMOS holds
-the place beside the axis, so the inverter drains do not line up
-(design-log note 41). A and B are within 0.01 fF of each other and DL and
-DR within 0.01 fF. SN and RN cross the axis to the pull-ups, and PH2B,
-which no device of the latch uses any more, passes through the cell as a
-labelled line for the flip-flop. The latch benches' fixture
-(`benches/latch_fixture.inc`) still loads the phase lines with what three
-of run I's latches put on them; it was not extracted again for J2, whose
-PH1, PH1B and PH2 lines are lighter and whose PH2D line is heavier.
+The whole gate node C_A (noise bench at -40 C, run X) is 20.8 / 18.7 /
+20.2 fF at tt / ss / ff, against 17.1 fF for latch A on its schematic at
+ff (noise bench on the schematic of commit dfbc814). The drawn cell is
+619.6 um2 (run X's `hual_es` configuration). Against the plan's budgets
+the core misses two: C_A is about 3 fF over the schematic's (budget
+1.5 fF) and DL and DR carry about 1.5 fF of wiring (budget 0.3 fF),
+because the SX PMOS holds the place beside the axis, so the inverter
+drains do not line up (design-log note 41). A and B are within 0.01 fF of
+each other and DL and DR within 0.01 fF. SN and RN cross the axis to the
+pull-ups, and PH2B, which no device of the latch uses any more, passes
+through the cell as a labelled line for the flip-flop. The latch benches'
+fixture (`benches/latch_fixture.inc`) still loads the phase lines with
+what three of run I's latches put on them; it was not extracted again for
+J2, whose PH1, PH1B and PH2 lines are lighter and whose PH2D line is
+heavier.
 
-The compensation at work (run W, `make offset-summary`, extracted latch;
+The compensation at work (run X, `make offset-summary`, extracted latch;
 charge is the part not following d times the mean C_A of the offset
 bench's calibration):
 
 | Corner | sigma of d | sigma of the residual | slope on d | part not following d | C_A | charge |
 |---|---|---|---|---|---|---|
-| tt | 4.92 mV | 0.891 mV | 0.129 | 0.631 mV | 22.7 fF | 14.3 aC |
-| ss | 5.13 mV | 0.796 mV | 0.106 | 0.588 mV | 19.4 fF | 11.4 aC |
-| ff | 4.77 mV | 1.123 mV | 0.168 | 0.797 mV | 22.8 fF | 18.1 aC |
+| tt | 5.83 mV | 1.021 mV | 0.142 | 0.601 mV | 22.4 fF | 13.4 aC |
+| ss | 6.23 mV | 1.010 mV | 0.139 | 0.521 mV | 19.2 fF | 10.0 aC |
+| ff | 5.54 mV | 1.186 mV | 0.176 | 0.684 mV | 22.5 fF | 15.4 aC |
+
+Magic numbers the extracted devices by their place, so each change to the
+drawing gives the latch another draw of mismatch over the same seeds. Run
+W's draw read a sigma of d of 4.77 to 5.13 mV and offsets of 0.891 /
+0.796 / 1.123 mV; on one draw the detectors of note 59 change the ff
+offset by 0.5% (note 60).
 
 Which margins gave way. tres_slow's 4 ns is not reached: J read 3.86 ns on
 its schematic (run T) and 5.11 ns extracted (run J0, design-log note 43),
-and the latch as drawn reads 5.34 ns at ss (PH2 to PH2D 0.86 ns, to 30 mV
-1.74 ns, to 90% of VDD 2.73 ns), against 6.69 ns in run I; three more
+and the latch as drawn reads 5.15 ns at ss (PH2 to PH2D 0.87 ns, to 30 mV
+1.71 ns, to 90% of VDD 2.57 ns), against 6.69 ns in run I; three more
 attempts on the drawn core (note 58) gained 0.03 to 0.07 ns. The offset
-budget of 1.0 mV is missed at ff (the row's 1.2 mV is met at every
-corner), the slope budget of 0.12 at tt and ff and the 14 aC charge budget
-at tt and ff, because SE stays at 0.63 um for the equalize residual; the
-noise budget of 0.62 mV is missed at ff by 3 uV (the row's 0.6 mV is met);
-and the 235 uW power aim gives way to the equalize residual, the pull-ups'
-wiring and the drawn generator (249.38 uW).
+budget of 1.0 mV is missed at every corner (the row's 1.2 mV is met at
+every corner), the slope budget of 0.12 at every corner and the 14 aC
+charge budget at ff. The slope on d sets most of the offset at ff, and
+neither SE at 0.42 um, compensation capacitors at L = 0.6 um nor footers
+at 0.5 um moves it by more than 1.5% (note 60). offset_within_noise is
+missed at ff sample 2, a group of latches that all lean one way. The
+noise budget of 0.62 mV is met at every corner, by 1 uV at ff, and the
+235 uW power aim gives way to the pull-ups' wiring and the drawn
+generator (245.92 uW).
 
 ### Power split
 
 The four blocks of `hual_core` have supply pins of their own (VDDES,
 VDDNG, VDDXOR, VDDFF, joined at the macro's boundary), and the pattern bench
 prints each block's mean supply current over each phase of its 64 cycles,
-every latch decided. At tt, 1.8 V, 27 C and 1 mV (run W, every block
+every latch decided. At tt, 1.8 V, 27 C and 1 mV (run X, every block
 extracted):
 
 | Block | PH1 | PH2 before PH2D | PH2D | gaps | Power |
 |---|---|---|---|---|---|
-| four latches (`hual_es`) | 121.0 uA | 137.4 uA | 66.8 uA | 216.1 uA | 183.2 uW |
-| generator (`hual_ngen`) | 8.5 uA | 281.6 uA | 19.6 uA | 211.7 uA | 56.5 uW |
-| XOR tree (`hual_xor4`) | 0.02 uA | -0.16 uA | 9.0 uA | -0.07 uA | 7.2 uW |
-| flip-flop (`hual_dff`) | 0.08 uA | 13.4 uA | 0.39 uA | 12.6 uA | 2.2 uW |
-| core | | | | | 249.4 uW |
+| four latches (`hual_es`) | 119.6 uA | 124.6 uA | 56.3 uA | 224.0 uA | 173.5 uW |
+| generator (`hual_ngen`) | 8.7 uA | 273.3 uA | 29.1 uA | 210.0 uA | 63.0 uW |
+| XOR tree (`hual_xor4`) | 0.02 uA | -0.06 uA | 9.0 uA | -0.18 uA | 7.2 uW |
+| flip-flop (`hual_dff`) | 0.08 uA | 14.7 uA | 0.36 uA | 12.6 uA | 2.2 uW |
+| core | | | | | 245.9 uW |
 
 The equalization current of one latch, the pattern bench's mean over PH1
-(run W), is 30.2 uA at tt; 7.4 uA at ss, 1.5 V, -40 C; 48.4 uA at ff,
-1.95 V, 105 C (11.5 to 40.1 uA over the supply and temperature ends at tt,
-7.4 to 32.3 uA at ss, 16.8 to 51.0 uA at ff). The noise bench at -40 C,
+(run X), is 29.9 uA at tt; 7.1 uA at ss, 1.5 V, -40 C; 47.9 uA at ff,
+1.95 V, 105 C (11.2 to 39.7 uA over the supply and temperature ends at tt,
+7.1 to 31.9 uA at ss, 16.6 to 50.5 uA at ff). The noise bench at -40 C,
 output latch decided: 26.8 / 5.8 / 49.1 uA, with VM 0.876 / 0.700 /
 0.980 V and SE's resistance 5.4 / 77.2 / 2.7 kohm at tt / ss / ff. The
-generator's 56.5 uW against run J's 50.8 uW is its drawn wiring, with the
-PH2D line (14.4 fF a latch) and PH2B's through line.
+generator's 63.0 uW against run J's 50.8 uW is its drawn wiring, with the
+PH2D line (15.3 fF a latch) and PH2B's through line, and the charge of the
+detectors' outputs, which PH2D supplies (5.0 fF each).
 
-Figures that explain them (pattern bench, run W): non-overlap gap 0.47 ns
-at tt, CLK to RAW 0.62 to 0.77 ns at tt and 0.449 to 1.687 ns over every
-corner and end, capture setup margin 6.56 ns and hold margin 12.97 ns at
-tt, and 2.72 ns of setup margin at ss, 1.5 V, -40 C and 2 mV, the thinnest
+Figures that explain them (pattern bench, run X): non-overlap gap 0.47 ns
+at tt, CLK to RAW 0.62 to 0.77 ns at tt and 0.447 to 1.681 ns over every
+corner and end, capture setup margin 6.57 ns and hold margin 12.97 ns at
+tt, and 2.99 ns of setup margin at ss, 1.5 V, -40 C and 2 mV, the thinnest
 of the 13 pattern runs. The flow's RAW input window, 0.37 to 1.75 ns,
 holds these.
 
@@ -228,8 +242,8 @@ word, and after the hold it starts a new block with the next bit.
 | Port of `hual_logic` | Direction | Default | Description |
 |---|---|---|---|
 | clk, rst_n, raw | input | | the post-processor's clock, asynchronous reset (active low) and RAW |
-| rct_cutoff[7:0] | input | 42 | a run of this many equal samples is a repetition failure |
-| apt_cutoff[10:0] | input | 795 | this many samples equal to a window's first is a proportion failure |
+| rct_cutoff[7:0] | input | 57 | a run of this many equal samples is a repetition failure |
+| apt_cutoff[10:0] | input | 859 | this many samples equal to a window's first is a proportion failure |
 | alarm_window[15:0] | input | 16384 | samples from a first failure within which the failures are counted |
 | alarm_count[3:0] | input | 6 | failures within the window that set the alarm |
 | bits[3:0], nbits[2:0], valid | output | | the post-processor's word, as in `hual_vn4w` |
@@ -243,54 +257,54 @@ constraints); tie them to the defaults or set them from registers.
 How the defaults follow (`python3 scripts/health_cutoffs.py`). The
 min-entropy H must be a lower bound for each part, so the cutoffs come from
 the worst of the model's 18 groups of four latches (six model runs, two
-samples at each corner, run O1 of the design log, extracted latch), with
+samples at each corner, run X1 of the design log, extracted latch), with
 the XOR stream's memory included: each latch's flip point d and its memory
 r (the shift of its flip point with its last decision) make a chain of the
 four latches' joint state, and H is -log2 of the largest of P(1), P(0) and
-the long-run chance of repeating a bit. The worst group, ss sample 2 group
-0, has P(1) 0.316, P(1|0) 0.291, P(1|1) 0.371, a long-run repeat chance of
-0.709 and H 0.496. With alpha = 2^-20:
+the long-run chance of repeating a bit. The worst group, ff sample 2 group
+1, has four latches that all lean to 0 (flip points -0.76 to -4.38 mV,
+memories of 0.002 mV or less): P(1) 0.222, P(1|0) 0.222, P(1|1) 0.221, a
+long-run repeat chance of 0.778 and H 0.362. With alpha = 2^-20:
 
-- repetition cutoff 1 + ceil(20 / H) = 1 + ceil(40.34) = 42;
-- proportion cutoff 795, the smallest count whose chance under
-  Binomial(1024, 2^-H = 0.709) is at most 2^-20;
+- repetition cutoff 1 + ceil(20 / H) = 1 + ceil(55.30) = 57;
+- proportion cutoff 859, the smallest count whose chance under
+  Binomial(1024, 2^-H = 0.778) is at most 2^-20;
 - alarm window 16 windows, 16384 samples, and alarm count 6, the least
   count at which a source that fails at the cutoffs' own bound (2^-20 per
   sample for each test's samples) sets the alarm less than once in ten
   years: 3.7e-10 a second, computed.
 
 The detection limit that results: a proportion window fails with even odds
-at P(1) of 0.776 and with all but 2^-20 certainty at 0.833 (or the same
-below 0.5). A stuck source fails the repetition test every 42 samples and
-sets the alarm in 252; a part whose H is below 0.496 fails more often than
+at P(1) of 0.838 and with all but 2^-20 certainty at 0.888 (or the same
+below 0.5). A stuck source fails the repetition test every 57 samples and
+sets the alarm in 342; a part whose H is below 0.362 fails more often than
 alpha, and a part well above it is tested more loosely than a cutoff of its
 own would test it. A designer who knows a part's H can set its own
 cutoffs with the same formulas.
 
 The health bench (`tb/health_bench.py`, cocotb on Icarus, project rows in
-`signoff/hual.toml`, run W) at the default cutoffs:
+`signoff/hual.toml`, run X) at the default cutoffs:
 
 | Source | First failure | Alarm | Failures |
 |---|---|---|---|
-| stuck at 0, stuck at 1 | 42 samples, then every 42 | 252 samples | |
-| biased, P(1) 0.833 | 1441 samples (within two windows) | 6255 samples | |
+| stuck at 0, stuck at 1 | 57 samples, then every 57 | 342 samples | |
+| biased, P(1) 0.888 | 1458 samples (within two windows) | 5295 samples | |
 | stuck in the first window (a run of 50 zeros at sample 500) | | | ready at 2048 samples, one window late |
-| unbiased, the model's worst group (P(0) 0.684), its Markov source (P(1|0) 0.291, P(1|1) 0.371) | | | 0 in 20,000 samples each |
+| unbiased, the model's worst group (P(0) 0.778), the worst group at ss as a Markov source (P(1|0) 0.568, P(1|1) 0.568) | | | 0 in 20,000 samples each |
 | start-up on an unbiased source | | | ready at 1024 samples |
 
-At the default cutoffs a false failure comes once in millions of samples,
-far beyond what Icarus runs in CI, so these rates are computed from the
+At the default cutoffs a false failure of a healthy source is far too rare
+to count in what Icarus runs in CI, so these rates are computed from the
 formulas of `scripts/health_cutoffs.py` and not measured: an unbiased
-source fails 1.1e-5 times a second (once in about 24 hours), the
-worst group as an independent source 1.8 times a second and with its memory
-7.3 times a second, and their false alarms come 6.8e-50, 1.1e-18 and
-4.9e-15 times a second. The counting itself is measured at cutoffs lowered
+source fails 3.5e-10 times a second (once in about 90 years), the worst
+group 6.9 times a second and the worst group at ss 2.1e-7 times a second,
+and their false alarms come 5.5e-77, 3.9e-15 and 2.6e-60 times a second. The counting itself is measured at cutoffs lowered
 to 9 and 522 on 300,000 unbiased samples: 594 repetition failures against
 587.1 computed (ratio 1.012) and 77 proportion failures against 84.5 (ratio
 0.912), within the rows' bounds of about 3.4 standard deviations.
 
 The stock OpenROAD flow takes the post-processor and the health tests as
-one top, `hual_logic` (run W, flow bench): 7527 um2 of cells on sky130hd,
+one top, `hual_logic` (run X, flow bench): 7527 um2 of cells on sky130hd,
 and a total power of 348.2 uW at the slow corner and 732.4 uW at the fast,
 at the flow's default switching activity, with the rows below met.
 
@@ -299,7 +313,7 @@ at the flow's default switching activity, with the rows below met.
 Each is a patch that signoff applies to a copy of the project; its first lines
 say that it is a deliberate test bug.
 
-| Fault | Patch | Row that must fail | Run W |
+| Fault | Patch | Row that must fail | Run X |
 |---|---|---|---|
 | 1, SE and SX NMOS phases swapped in the latch | `tests/faults/se_sx_swap.patch` | eq_residual | caught |
 | 2, the SE dummy drawn in one half of the latch only | `tests/faults/one_sided_slip.patch` | xor_bias_median | caught |
@@ -390,24 +404,29 @@ derivation.
 
 ## Bench times
 
-Run W, `.ci/run` on a clean clone on 8 cores, one thread per ngspice run
-(R15): 19.97 minutes of wall time in all, 5329 s of user and 95 s of
-system CPU time (about 90 CPU minutes, so some 45 minutes on 2 cores). The
-`spec` check of `signoff run signoff/hual.toml` took 613 s and its five
-faults 516 s, the four block configurations about 40 s together. Per
-bench, CPU time summed over its runs, with its longest run (`make
-bench-times` on run W's folder): offset 153 runs, 1857 s (21 s); model 6
-runs, 1037 s (196 s); pattern 13 runs, 1031 s (91 s); blk_ngen 24 runs,
-174 s; blk_dff 12 runs, 143 s; flow 141 s; blk_xor4 12 runs, 140 s;
-eqres 13 runs, 46 s; tres 3 runs, 35 s; health_bench 31 s; vn_bench 31 s;
-noise 3 runs, 3 s; stability 1 s; vn_reset 0.2 s; 4670 CPU seconds in all.
-Each fault runs its checks with one job (`-j 1`), so its wall time, read
-from the times of its folder's files, is its CPU time: one_sided_slip 514 s
-(six model runs, two at ss searching 8 and 9 runs, the four at tt and ff
-stopping after one, design-log note 56), rct_not_cleared 35 s,
-vn_table_swap 29 s, phase_over_a 21 s and se_sx_swap 4 s, 603 s in all.
-The other 151 CPU seconds of the run are the unit tests, the layouts, the
-Python environment and the four block configurations.
+Run X, `.ci/run` on a clean clone on 8 cores, one thread per ngspice run
+(R15): 43.3 minutes of wall time in all. The `spec` check of `signoff run
+signoff/hual.toml` took 1202 s and its five faults 1226 s, and the rest of the
+run (unit tests, layouts, the Python environment and the four block
+configurations) 171 s. Per bench, CPU time summed over its
+runs, with its longest run (`make bench-times` on run X's folder): offset
+153 runs, 3103 s (38 s); model 6 runs, 2289 s (462 s); pattern 13 runs,
+2167 s (193 s); blk_ngen 24 runs, 359 s; blk_dff 12 runs, 272 s; blk_xor4
+12 runs, 259 s; flow 256 s; eqres 13 runs, 230 s (24 s); health_bench
+74 s; tres 3 runs, 56 s; vn_bench 50 s; noise 3 runs, 4 s; stability 3 s;
+vn_reset 0.5 s; 9123 CPU seconds in all. Each fault runs its checks with
+one job (`-j 1`), so its wall time, read from the times of its folder's
+files, is its CPU time: one_sided_slip 1223 s (six model runs, design-log
+note 56), rct_not_cleared 80 s, vn_table_swap 59 s, phase_over_a 41 s and
+se_sx_swap 26 s, 1429 s in all.
+
+The machine ran run X at about half the speed of run W (19.97 minutes,
+5329 s of user CPU time, 4670 s in the benches): the benches that the
+changes since run W leave alone (blk_ngen, blk_xor4, blk_dff, flow,
+vn_bench) took 1.6 to 2.1 times their run W CPU time. At run W's speed the
+run would take about 22 minutes, an estimate that was not measured. The
+one bench that grew is eqres, which now searches the flip point after
+each decision: 230 s against 46 s, about 75 s more at run W's speed.
 Against run J (50.4 minutes, about 14,600 CPU seconds) the block benches
 save only what they measure, and the latch and model searches close by
 secant steps (design-log notes 44 to 46, 50 and 56); run L, before note
