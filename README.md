@@ -67,7 +67,7 @@ comparison, is the run before the detectors took their supply from PH2D
 |---|---|---|---|---|---|
 | pattern_1mv_tt: errors at ±1 mV | 0 | 0 | tt | extracted | met |
 | pattern_2mv: errors at ±2 mV | 0 | 0 in all 12 runs | tt, ss, ff × 1.5/1.95 V × -40/105 C | extracted | met |
-| power_tt | ≤ 250 uW | 245.92 uW | tt, 1.8 V, 27 C | extracted | met |
+| power_tt | ≤ 250 uW | 245.92 uW | tt, 1.8 V, 27 C, 50 MHz, ±1 mV sign pattern | extracted | met |
 | offset_sigma (50 samples a corner) | ≤ 1.2 mV | 1.021 / 1.010 / 1.186 mV | tt / ss / ff | extracted | met |
 | offset_sigma_stretch | ≤ 0.8 mV | 1.186 mV | ff | extracted | missed at every corner (stretch, gates nothing) |
 | noise_rms (.noise estimate) | ≥ 0.6 mV | 0.624 / 0.628 / 0.621 mV | tt / ss / ff at -40 C | extracted | met |

@@ -106,7 +106,11 @@ that each block's current can be measured.
 
 The corners are tt (1.8 V, 27 C), ss (1.5 V, -40 C, high resistance and
 capacitance) and ff (1.95 V, 105 C, low resistance and capacitance); block
-rows also run at both supply and temperature ends of every corner.
+rows also run at both supply and temperature ends of every corner. The rows
+hold at these corners. On fast-NMOS, slow-PMOS silicon (fs) at a supply of
+1.6 V or less the latches fail to equalize within PH1 and repeat their last
+decision, so RAW is constant and the repetition test sets the alarm; at
+1.7 V and -40 C their offset sigma exceeds the offset row's 1.2 mV.
 
 ## Electrical characteristics
 
@@ -120,7 +124,7 @@ otherwise.
 | Parameter | Condition | tt | ss | ff | Limit | Source | Status |
 |---|---|---|---|---|---|---|---|
 | Sign pattern errors, 64 cycles | ±1 mV (tt), ±2 mV at both supply and temperature ends | 0 | 0 | 0 | 0 | extracted | met |
-| Analog power | 1.8 V, 27 C, 50 MHz | 245.92 uW | | | ≤ 250 uW | extracted | met |
+| Analog power | 1.8 V, 27 C, 50 MHz, ±1 mV sign pattern | 245.92 uW | | | ≤ 250 uW | extracted | met |
 | Power by block, tt | latches, generator, XOR, flip-flop | 173.5, 63.0, 7.2, 2.2 uW | | | | extracted | |
 | Latch current in equalization, one latch | mean over PH1 | 29.9 uA | 7.1 uA | 47.9 uA | | extracted | |
 | Residual offset sigma, untrimmed | 50 mismatch samples | 1.021 mV | 1.010 mV | 1.186 mV | ≤ 1.2 mV | extracted | met |
@@ -298,4 +302,6 @@ goal stands open in the project's list of open items, with its reason.
 
 The noise (0.621 mV at ff, -40 C, against 0.6 mV) and the offset sigma
 (1.186 mV at ff against 1.2 mV) are met with little margin, and the analog
-power is 245.92 uW against 250 uW (all run X, extracted).
+power is 245.92 uW against 250 uW (all run X, extracted). The figure is
+for the ±1 mV sign pattern. Smaller imbalances, as the latches meet in use,
+regenerate for longer and draw more.
