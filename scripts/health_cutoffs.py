@@ -23,7 +23,7 @@ YEAR_S = 365.25 * 24 * 3600
 # The model's worst group over the three corners (lowest H, memory included)
 # and the worst at ss: flip point d and memory r of Q for each latch and the
 # noise sigma, in mV. They come from the model bench on the extracted latch
-# (run X1 of the design log), two samples at each of tt, ss and ff; --runs
+# (run V1 of the design log), two samples at each of tt, ss and ff; --runs
 # finds them again in the run folders of such a run.
 WORST = {"run": "ff_sample_2 group 1", "sigma": 0.7922,
          "latches": [(-0.7559, -0.0014), (-2.4351, -0.0008), (-1.1295, -0.0009), (-4.3847, -0.0012)]}

@@ -48,22 +48,24 @@ the columns on each clock together, so its clock tracks are short.
 | `hual_xor4` | 300.0 um2 | clean | match | `doc/hual_xor4_layout.png` |
 | `hual_dff` | 60.7 um2 | clean | match | `doc/hual_dff_layout.png` |
 
-(`signoff run` on each block configuration, run X: SIGNOFF PASS on all
+(`signoff run` on each block configuration, run V: SIGNOFF PASS on all
 four. Areas are the cells' bounding boxes.)
 
 ## Results
 
-The figures are from run X, `.ci/run` on a clean clone of commit bd7282f
+The figures are from run V, `.ci/run` on a clean clone of commit bd7282f
 (2026-12-24, 8 cores, empty HOME), which runs `signoff run` whole on every
 configuration. All four analog blocks are simulated as their extracted
 layouts in every bench, and signoff reports no row "on the schematic".
 Model figures come from the model's equations on the block runs of the
 extracted latch that the model bench makes at each corner and sample.
-Everything that is missed stands in `signoff/pending`. Run W, named for
+Everything that is missed stands in `signoff/pending`. Run V3, the same
+on commit e66d569 (the datasheet's and README's words on power and on fs
+silicon), gave the same values to the digit. Run W, named for
 comparison, is the run before the detectors took their supply from PH2D
 (the design log's run list and note 59).
 
-| Row (locked limit) | Limit | Figure (run X) | Where | Source | Status |
+| Row (locked limit) | Limit | Figure (run V) | Where | Source | Status |
 |---|---|---|---|---|---|
 | pattern_1mv_tt: errors at ±1 mV | 0 | 0 | tt | extracted | met |
 | pattern_2mv: errors at ±2 mV | 0 | 0 in all 12 runs | tt, ss, ff × 1.5/1.95 V × -40/105 C | extracted | met |
@@ -89,7 +91,7 @@ The equalize residual is half the shift of the nominal latch's flip point
 with its last decision, in A-B where the benches land their steps
 (`benches/eqres.sp`).
 
-Project rows (`signoff/hual.toml`), run X: offset_mean (flip point without
+Project rows (`signoff/hual.toml`), run V: offset_mean (flip point without
 mismatch, ±0.66 mV) 0.053 / 0.046 / 0.063 mV at tt / ss / ff;
 offset_within_noise (the rms flip point of the model's 12 latches against
 twice their noise, at most 1) 0.56 / 0.93 at tt, 0.54 / 0.73 at ss and
@@ -119,7 +121,7 @@ that in equalization no node beside A or B floats and moves with the last
 decision (note 59).
 
 Extracted wiring capacitance of the latch's nodes (`signoff extract
-signoff/hual_es.toml hual_es` on commit bd7282f, the layout of run X, and
+signoff/hual_es.toml hual_es` on commit bd7282f, the layout of run V, and
 on run I's layout; the sum of each net's capacitors; device junctions are
 in the device parameters), against run I's channel-track layout:
 
@@ -136,10 +138,10 @@ in the device parameters), against run I's channel-track layout:
 | PH2, PH2B | 1.61, 5.94 fF | 3.60, 2.49 fF |
 | PH2D, PH2DB | 15.3, 14.2 fF | 6.74 fF |
 
-The whole gate node C_A (noise bench at -40 C, run X) is 20.8 / 18.7 /
+The whole gate node C_A (noise bench at -40 C, run V) is 20.8 / 18.7 /
 20.2 fF at tt / ss / ff, against 17.1 fF for latch A on its schematic at
 ff (noise bench on the schematic of commit dfbc814). The drawn cell is
-619.6 um2 (run X's `hual_es` configuration). Against the plan's budgets
+619.6 um2 (run V's `hual_es` configuration). Against the plan's budgets
 the core misses two: C_A is about 3 fF over the schematic's (budget
 1.5 fF) and DL and DR carry about 1.5 fF of wiring (budget 0.3 fF),
 because the SX PMOS holds the place beside the axis, so the inverter
@@ -152,7 +154,7 @@ what three of run I's latches put on them; it was not extracted again for
 J2, whose PH1, PH1B and PH2 lines are lighter and whose PH2D line is
 heavier.
 
-The compensation at work (run X, `make offset-summary`, extracted latch;
+The compensation at work (run V, `make offset-summary`, extracted latch;
 charge is the part not following d times the mean C_A of the offset
 bench's calibration):
 
@@ -188,7 +190,7 @@ generator (245.92 uW).
 The four blocks of `hual_core` have supply pins of their own (VDDES,
 VDDNG, VDDXOR, VDDFF, joined at the macro's boundary), and the pattern bench
 prints each block's mean supply current over each phase of its 64 cycles,
-every latch decided. At tt, 1.8 V, 27 C and 1 mV (run X, every block
+every latch decided. At tt, 1.8 V, 27 C and 1 mV (run V, every block
 extracted):
 
 | Block | PH1 | PH2 before PH2D | PH2D | gaps | Power |
@@ -200,7 +202,7 @@ extracted):
 | core | | | | | 245.9 uW |
 
 The equalization current of one latch, the pattern bench's mean over PH1
-(run X), is 29.9 uA at tt; 7.1 uA at ss, 1.5 V, -40 C; 47.9 uA at ff,
+(run V), is 29.9 uA at tt; 7.1 uA at ss, 1.5 V, -40 C; 47.9 uA at ff,
 1.95 V, 105 C (11.2 to 39.7 uA over the supply and temperature ends at tt,
 7.1 to 31.9 uA at ss, 16.6 to 50.5 uA at ff). The noise bench at -40 C,
 output latch decided: 26.8 / 5.8 / 49.1 uA, with VM 0.876 / 0.700 /
@@ -209,7 +211,7 @@ generator's 63.0 uW against run J's 50.8 uW is its drawn wiring, with the
 PH2D line (15.3 fF a latch) and PH2B's through line, and the charge of the
 detectors' outputs, which PH2D supplies (5.0 fF each).
 
-Figures that explain them (pattern bench, run X): non-overlap gap 0.47 ns
+Figures that explain them (pattern bench, run V): non-overlap gap 0.47 ns
 at tt, CLK to RAW 0.62 to 0.77 ns at tt and 0.447 to 1.681 ns over every
 corner and end, capture setup margin 6.57 ns and hold margin 12.97 ns at
 tt, and 2.99 ns of setup margin at ss, 1.5 V, -40 C and 2 mV, the thinnest
@@ -257,7 +259,7 @@ constraints); tie them to the defaults or set them from registers.
 How the defaults follow (`python3 scripts/health_cutoffs.py`). The
 min-entropy H must be a lower bound for each part, so the cutoffs come from
 the worst of the model's 18 groups of four latches (six model runs, two
-samples at each corner, run X1 of the design log, extracted latch), with
+samples at each corner, run V1 of the design log, extracted latch), with
 the XOR stream's memory included: each latch's flip point d and its memory
 r (the shift of its flip point with its last decision) make a chain of the
 four latches' joint state, and H is -log2 of the largest of P(1), P(0) and
@@ -283,7 +285,7 @@ own would test it. A designer who knows a part's H can set its own
 cutoffs with the same formulas.
 
 The health bench (`tb/health_bench.py`, cocotb on Icarus, project rows in
-`signoff/hual.toml`, run X) at the default cutoffs:
+`signoff/hual.toml`, run V) at the default cutoffs:
 
 | Source | First failure | Alarm | Failures |
 |---|---|---|---|
@@ -304,7 +306,7 @@ to 9 and 522 on 300,000 unbiased samples: 594 repetition failures against
 0.912), within the rows' bounds of about 3.4 standard deviations.
 
 The stock OpenROAD flow takes the post-processor and the health tests as
-one top, `hual_logic` (run X, flow bench): 7527 um2 of cells on sky130hd,
+one top, `hual_logic` (run V, flow bench): 7527 um2 of cells on sky130hd,
 and a total power of 348.2 uW at the slow corner and 732.4 uW at the fast,
 at the flow's default switching activity, with the rows below met.
 
@@ -313,7 +315,7 @@ at the flow's default switching activity, with the rows below met.
 Each is a patch that signoff applies to a copy of the project; its first lines
 say that it is a deliberate test bug.
 
-| Fault | Patch | Row that must fail | Run X |
+| Fault | Patch | Row that must fail | Run V |
 |---|---|---|---|
 | 1, SE and SX NMOS phases swapped in the latch | `tests/faults/se_sx_swap.patch` | eq_residual | caught |
 | 2, the SE dummy drawn in one half of the latch only | `tests/faults/one_sided_slip.patch` | xor_bias_median | caught |
@@ -404,12 +406,12 @@ derivation.
 
 ## Bench times
 
-Run X, `.ci/run` on a clean clone on 8 cores, one thread per ngspice run
+Run V, `.ci/run` on a clean clone on 8 cores, one thread per ngspice run
 (R15): 43.3 minutes of wall time in all. The `spec` check of `signoff run
 signoff/hual.toml` took 1202 s and its five faults 1226 s, and the rest of the
 run (unit tests, layouts, the Python environment and the four block
 configurations) 171 s. Per bench, CPU time summed over its
-runs, with its longest run (`make bench-times` on run X's folder): offset
+runs, with its longest run (`make bench-times` on run V's folder): offset
 153 runs, 3103 s (38 s); model 6 runs, 2289 s (462 s); pattern 13 runs,
 2167 s (193 s); blk_ngen 24 runs, 359 s; blk_dff 12 runs, 272 s; blk_xor4
 12 runs, 259 s; flow 256 s; eqres 13 runs, 230 s (24 s); health_bench
@@ -420,7 +422,8 @@ files, is its CPU time: one_sided_slip 1223 s (six model runs, design-log
 note 56), rct_not_cleared 80 s, vn_table_swap 59 s, phase_over_a 41 s and
 se_sx_swap 26 s, 1429 s in all.
 
-The machine ran run X at about half the speed of run W (19.97 minutes,
+Run V3 took 44.1 minutes, with 11,596 s of user and 142 s of system CPU
+time. The machine ran run V at about half the speed of run W (19.97 minutes,
 5329 s of user CPU time, 4670 s in the benches): the benches that the
 changes since run W leave alone (blk_ngen, blk_xor4, blk_dff, flow,
 vn_bench) took 1.6 to 2.1 times their run W CPU time. At run W's speed the

@@ -27,7 +27,7 @@ generator `hual_ngen`.
 | PH2D | 0.37 to 0.92 ns after PH2 | the footer turns on and the resolution detectors are enabled |
 
 (Gap and PH2D delay over every corner, both duties and both supply and
-temperature ends: generator bench of run X, extracted.)
+temperature ends: generator bench of run V, extracted.)
 
 A resolution detector on each gate node sets the latch's output SR latch once
 that node has fallen to about 0.4 of VDD, so an undecided pair is never
@@ -38,7 +38,7 @@ other gate node, which pulls the winning node to VDD. The SR latch holds Q from 
 `hual_xor4` combines the four Q outputs, and the flip-flop `hual_dff` takes
 the XOR at the end of evaluation (PH2B rising). RAW therefore moves 0.447 to
 1.681 ns after the rising edge of CLK (pattern bench, every corner and end,
-run X, every block extracted).
+run V, every block extracted).
 
 The post-processor `hual_vn4w` takes RAW on the falling edge of its clock,
 gathers blocks of four bits and maps each block through the tables of the
@@ -61,7 +61,7 @@ by 12.7% of the supply at ff, 1.95 V, -40 C (run H, extracted, design-log
 note 33). A
 break-before-make select would cost about 1.5 gate delays on the slow path
 against the 1.5 ns delay budget. The static stage holds every node within
-6.1% of its rail and delays the tree 1.37 ns at ss (run X, extracted).
+6.1% of its rail and delays the tree 1.37 ns at ss (run V, extracted).
 
 ## Pins
 
@@ -76,7 +76,7 @@ the health tests `hual_health` and the post-processor `hual_vn4w`.
 | `hual_core` | VDDFF | supply | the capture flip-flop |
 | `hual_core` | VSS | supply | ground |
 | `hual_core` | CLK | input | 50 MHz sampling clock |
-| `hual_core` | RAW | output | raw bit, the XOR of the four latches; moves 0.447 to 1.681 ns after CLK rises (run X, extracted) |
+| `hual_core` | RAW | output | raw bit, the XOR of the four latches; moves 0.447 to 1.681 ns after CLK rises (run V, extracted) |
 | `hual_core` | A0 to A3, B0 to B3 | analog | latch gate nodes, for bench access only; left open in the product |
 | `hual_logic` | clk | input | the same clock as CLK |
 | `hual_logic` | rst_n | input | asynchronous reset, active low |
@@ -115,7 +115,7 @@ decision, so RAW is constant and the repetition test sets the alarm; at
 ## Electrical characteristics
 
 Every figure names its source: extracted (all four analog blocks as drawn,
-capacitance extracted by Magic), schematic, or model. All come from run X,
+capacitance extracted by Magic), schematic, or model. All come from run V,
 `.ci/run` on a clean clone of commit bd7282f (2026-12-24), which runs the
 project's sign-off `signoff run signoff/hual.toml`. Latch figures are at
 -40 C where the noise is concerned and at the corner's own temperature
@@ -154,7 +154,7 @@ otherwise.
 ## Curves
 
 The curves below are made by `scripts/plot_datasheet.py` (`make
-datasheet-plots`) from run X's `values.csv`, its offset runs and the
+datasheet-plots`) from run V's `values.csv`, its offset runs and the
 waveform that the tres bench writes at ss. All three are of the extracted
 latch.
 
@@ -175,30 +175,30 @@ the corner's sigma and the 1.2 mV limit.
 |A-B| after a 0.2 mV imbalance at ss, 1.5 V, -40 C, from PH2 rising at the
 cell, for a decision against a previous 0 (cycle 3) and against a previous
 1 (cycle 5). The footer turns on with PH2D 0.87 ns after PH2, and both
-decisions reach 90% of VDD within 5.15 ns of PH2 (tres bench, run X,
+decisions reach 90% of VDD within 5.15 ns of PH2 (tres bench, run V,
 extracted), in the 9 ns phase.
 
 ![Entropy latch layout](hual_es_layout.png)
 
-The entropy latch, 619.6 um2 (bounding box of the drawn cell, run X): mirror halves about the A/B axis, a compact
+The entropy latch, 619.6 um2 (bounding box of the drawn cell, run V): mirror halves about the A/B axis, a compact
 core of inverters, switches and compensation capacitors in two rows at the
 axis with the latch nodes on short lines between them, supplies and phases
 on the outside.
 
 ![Phase generator layout](hual_ngen_layout.png)
 
-The phase generator, 268.3 um2 (drawn, run X): the PH1 and PH2 drivers in two rows mirrored
+The phase generator, 268.3 um2 (drawn, run V): the PH1 and PH2 drivers in two rows mirrored
 about a shared supply rail, each PH1 column with its PH2 twin in the same
 place, and the phase outputs on the right.
 
 ![XOR tree layout](hual_xor4_layout.png)
 
-The XOR tree, 300.0 um2 (drawn, run X): transmission gates in the first level, a static
+The XOR tree, 300.0 um2 (drawn, run V): transmission gates in the first level, a static
 AOI22 in the second.
 
 ![Capture flip-flop layout](hual_dff_layout.png)
 
-The capture flip-flop, 60.7 um2 (drawn, run X): one local clock inverter between the
+The capture flip-flop, 60.7 um2 (drawn, run V): one local clock inverter between the
 columns on CK and the columns on CKB, so both clock tracks are short.
 
 ## Post-processor interface and timing
@@ -228,18 +228,18 @@ The logic, `hual_logic` (post-processor and health tests), goes through
 the kit's stock OpenROAD flow on sky130hd with a 20 ns clock (`flow/`, run
 by the `flow` bench). RAW is constrained to arrive 0.37 to 1.75 ns after
 the rising edge of clk, which holds the least and greatest CLK to RAW of
-the pattern bench over every corner and end (0.447 and 1.681 ns, run X).
+the pattern bench over every corner and end (0.447 and 1.681 ns, run V).
 The health tests' settings are timed as outputs of registers on clk. The
 routed design is timed with the flow's extracted RC, one Liberty corner at
 a time, with a 5% derate early and late.
 
-| Figure (run X, flow bench) | Slow (ss, 1.44 V, -40 C) | Fast (ff, 1.95 V, -40 C) |
+| Figure (run V, flow bench) | Slow (ss, 1.44 V, -40 C) | Fast (ff, 1.95 V, -40 C) |
 |---|---|---|
 | Worst setup slack | 1.10 ns | 5.33 ns |
 | Worst hold slack | 0.92 ns | 0.30 ns |
 | Total power, the flow's default activity | 348.2 uW | 732.4 uW |
 
-The cell area is 7527 um2 (run X, flow bench). Detailed routing and the antenna check leave no
+The cell area is 7527 um2 (run V, flow bench). Detailed routing and the antenna check leave no
 violation. The slow Liberty is at 1.44 V, the nearest view under the
 macro's 1.5 V.
 
@@ -256,14 +256,14 @@ the post-processor takes no bit and drops its partial block.
 
 The default cutoffs hold alpha = 2^-20 per sample for the worst of the
 model's 18 groups of four latches, memory included (H = 0.362 bits per
-sample, ff, a group whose four latches all lean to 0; run X1 of the design
-log, model on the extracted latch, the same model runs as run X's). A part
+sample, ff, a group whose four latches all lean to 0; run V1 of the design
+log, model on the extracted latch, the same model runs as run V's). A part
 known to have more entropy may take tighter cutoffs: repetition cutoff
 1 + ceil(20 / H), and proportion cutoff the least count whose chance under
 Binomial(1024, 2^-H) is at most 2^-20 (`scripts/health_cutoffs.py`). The
 settings must be static or come from registers on clk.
 
-| Figure (run X, health bench, cocotb on Icarus) | Default cutoffs |
+| Figure (run V, health bench, cocotb on Icarus) | Default cutoffs |
 |---|---|
 | Stuck source: first failure, alarm | 57 samples, 342 samples |
 | Source biased to P(1) 0.888: first failure, alarm | 1458 samples, 5295 samples |
@@ -286,12 +286,12 @@ Every row below is measured on every run; each row that is not a stretch
 goal stands open in the project's list of open items, with its reason.
 
 - At ss, 1.5 V, -40 C a 0.2 mV decision reaches full level in 5.15 ns
-  against 4 ns (run X, extracted). The schematic of the fastest candidate
+  against 4 ns (run V, extracted). The schematic of the fastest candidate
   reads 3.86 ns (run T of the design log), and the drawn loop's capacitance
   costs more than 1 ns; an earlier PH2D, wider footers or a shorter bias
   leg gain 0.03 to 0.07 ns (design-log note 58).
 - The rms flip point of the model's 12 latches is 1.15 times twice their
-  noise at ff in sample 2, against 1 (run X, model on the extracted latch),
+  noise at ff in sample 2, against 1 (run V, model on the extracted latch),
   where one group's four latches all lean one way. The expected ratio at
   ff, the offset sigma over twice the noise at 105 C, is 0.75, and no
   change tried moved the ff offset by more than 1.5% (design-log note 60).
@@ -302,6 +302,6 @@ goal stands open in the project's list of open items, with its reason.
 
 The noise (0.621 mV at ff, -40 C, against 0.6 mV) and the offset sigma
 (1.186 mV at ff against 1.2 mV) are met with little margin, and the analog
-power is 245.92 uW against 250 uW (all run X, extracted). The figure is
+power is 245.92 uW against 250 uW (all run V, extracted). The figure is
 for the ±1 mV sign pattern. Smaller imbalances, as the latches meet in use,
 regenerate for longer and draw more.

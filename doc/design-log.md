@@ -533,7 +533,7 @@ note says otherwise; each names the bench or scratch run that gave it.
     point with its last decision (in A-B where the steps land, as every
     imbalance of the benches is), the latch read 186.4 uV at ss, 1.5 V,
     -40 C against 60 uV, leaning toward repeating, where A-B 0.5 ns before
-    PH1 falls, the bench's earlier figure, read 34.6 uV (run X0). At 1.95 V,
+    PH1 falls, the bench's earlier figure, read 34.6 uV (run V0). At 1.95 V,
     and at tt and ff, it read 2 uV or less. Cause: the middle node of each
     detector's PMOS stack (ALX, BLX). While A is high in evaluation the
     A-gated PMOS is off and the node discharges through the PH2DB PMOS into
@@ -550,7 +550,7 @@ note says otherwise; each names the bench or scratch run that gave it.
     one PMOS whose source is PH2D, which gives it no supply in equalization,
     in place of the stack with its second PMOS on PH2DB, so no node beside A
     floats. At the same size the DC trip point is within 5 mV of the stack's
-    at every corner and end (scratch DC runs). Run X1: residual 0.03 uV at
+    at every corner and end (scratch DC runs). Run V1: residual 0.03 uV at
     ss, 1.5 V, -40 C and 21.0 uV at worst over every corner and end (ss,
     1.5 V, 105 C, where A-B at the end of equalization reads 27 uV, as
     before the fix); tres at ss 5.15 ns against 5.34 ns; 245.9 uW at tt
@@ -565,7 +565,7 @@ note says otherwise; each names the bench or scratch run that gave it.
     tests' defaults follow the new worst group (note 60).
 
 60. **The new drawing drew new mismatch, and offset_within_noise missed at
-    ff.** Run X1 read offset sigmas of 1.021 / 1.010 / 1.186 mV at tt / ss /
+    ff.** Run V1 read offset sigmas of 1.021 / 1.010 / 1.186 mV at tt / ss /
     ff against 0.891 / 0.796 / 1.123 mV in run W, and offset_within_noise
     1.150 at ff sample 2 against 1. Cause: Magic numbers the extracted
     devices by their place, so any change to the drawing reorders the
@@ -573,15 +573,15 @@ note says otherwise; each names the bench or scratch run that gave it.
     d over the same 50 seeds rose from between 4.77 and 5.13 mV to between
     5.54 and 6.23 mV, and ff sample 2 holds a group of four latches that all
     lean one way (flip points -0.76 to -4.38 mV, d of one -16.9 mV). On one
-    draw the detector costs nothing: the 50 ff offset decks of run X1 with
+    draw the detector costs nothing: the 50 ff offset decks of run V1 with
     the old stack edited back in place (its second PMOS appended after every
     other device, so that each keeps its draw) read 1.180 mV against
-    1.186 mV, 0.039 mV rms apart sample by sample (run P). The model at ff
-    on three more seeds reads 0.71 to 0.88 (run X1S), and the expected ratio
+    1.186 mV, 0.039 mV rms apart sample by sample (run V2). The model at ff
+    on three more seeds reads 0.71 to 0.88 (run V1S), and the expected ratio
     at ff, the offset sigma over twice the model's noise at 105 C
     (0.792 mV), is 0.75, so a group of 12 latches passes 1 about one time in
-    twenty. Attempts on the ff offset, each on run X1's draw in the same way
-    (50 samples, run P): SE at 0.42 um 1.195 mV (slope 0.188, 0.587 mV not
+    twenty. Attempts on the ff offset, each on run V1's draw in the same way
+    (50 samples, run V2): SE at 0.42 um 1.195 mV (slope 0.188, 0.587 mV not
     following d), the compensation capacitors at L = 0.6 um 1.170 mV (C_A up
     1.3 fF, noise down about 3%), the footers at 0.5 um 1.183 mV, against
     1.186 mV (slope 0.176, 0.677 mV). None moves it by more than 1.5%, where
@@ -1151,16 +1151,17 @@ Run W: `.ci/run` on a clean clone of the commit that the README's results
 name, with an empty HOME.
 Run W2: the same on commit c302922, with the same table and values.
 Run W3: the same on commit 76a48f7, in a temporary folder, with the same table.
-Run X0: `signoff sim signoff/hual.toml eqres --corner ss` on commit b0ab688
+Run V0: `signoff sim signoff/hual.toml eqres --corner ss` on commit b0ab688
 (the eqres bench of note 59 on the latch of run W), and scratch transients
 of that deck, forced 1, none, forced 0, none, on copies of the deck and of
 its extracted netlist that the repository does not keep.
-Run X1: `signoff run signoff/hual.toml` on the working tree of commit
+Run V1: `signoff run signoff/hual.toml` on the working tree of commit
 832c487 (the detector of note 59); its logic benches failed for want of
 their Python environment, and its model runs give the health tests'
 defaults.
-Run X1S: `signoff sim signoff/hual.toml model --corner ff --seed S` for S of
+Run V1S: `signoff sim signoff/hual.toml model --corner ff --seed S` for S of
 2, 3 and 4, on commits b0ab688 and 832c487.
-Run P: the 50 offset decks of run X1 at ff, run by ngspice on edited copies
+Run V2: the 50 offset decks of run V1 at ff, run by ngspice on edited copies
 of their extracted netlist that the repository does not keep (note 60).
-Run X: `.ci/run` on a clean clone of commit bd7282f, with an empty HOME.
+Run V: `.ci/run` on a clean clone of commit bd7282f, with an empty HOME.
+Run V3: the same on commit e66d569, with the same values.
